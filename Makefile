@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# Makefile  builds, simulates and tests larlna
+# ---------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MODELS   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+OSDI     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+
+LEAVES   := lna_stage lna_buffer lna_trim lna_sense
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+BENCHES  := sparam noise startup amplify linearity trim
+SPICE    := spice/coil.spice spice/larlna_core.spice spice/larlna.spice
+
+BENCH ?= sparam
+CODE  ?= 8
+
+.PHONY: all netlists table typical hand test clean
+
+# ---------------------------------------------------------------------------
+# Build
+# ---------------------------------------------------------------------------
+all: netlists build/trim_table.csv
+
+netlists: $(NETLISTS)
+
+# Make ~/.xschem first: xschem exits without a netlist where HOME lacks it.
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(HOME)/.xschem build/xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	    -o build/xschem $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no netlist of $*, see build/xschem/$*.log"; exit 1; }
+
+build/spice/.spiceinit: Makefile
+	@mkdir -p build/spice
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' \
+	    'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' 'osdi $(OSDI)/mosvar.osdi' \
+	    'setcs sourcepath = ( $$sourcepath $(MODELS) $(CURDIR) )' > $@
+
+# The committed table is larlna/trim_table.csv; signoff compares it with this one.
+build/trim_table.csv: $(NETLISTS) $(SPICE) benches/tester.sp benches/fixture.inc \
+                      scripts/make_trim_table.py build/spice/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) scripts/make_trim_table.py build/trim_table $@
+
+table: build/trim_table.csv
+	cp build/trim_table.csv larlna/trim_table.csv
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+# Every bench at the typical corner, at the code that trim picks.
+typical: all
+	@for bench in $(BENCHES); do \
+	    signoff sim signoff/larlna.toml $$bench --corner tt || exit 1; \
+	done 2>&1 | tee build/typical.txt
+
+# One plain deck by hand at the typical corner: make hand BENCH=noise CODE=5
+hand: netlists build/spice/.spiceinit
+	@mkdir -p build/hand
+	sed 's/^\.param code=.*/.param code=$(CODE)/' benches/$(BENCH).sp > build/hand/$(BENCH).sp
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b build/hand/$(BENCH).sp
+
+# What CI runs: the unit tests, then the whole sign-off.
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/larlna.toml
+
+clean:
+	rm -rf build

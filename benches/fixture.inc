@@ -1,0 +1,40 @@
+* ---------------------------------------------------------------------------
+* fixture.inc  supplies, code drivers and pads around larlna
+* ---------------------------------------------------------------------------
+* The deck sets code (0 to 15) and power_up (1 for a run from zero, else 0).
+* Its VCCL feed, source and load stay in the deck.
+
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8)}
+
+* ---------------------------------------------------------------------------
+* VCC through 0.5 ohm and a 1 nH pad and wire
+* ---------------------------------------------------------------------------
+VVCC    VCC_SOURCE 0       dc {vdd} pwl(0 {(1-power_up)*vdd} 10n {vdd})
+RVCC    VCC_SOURCE VCC_WIRE 0.5
+LVCC    VCC_WIRE   VCC      1n
+
+* ---------------------------------------------------------------------------
+* CODE drivers through 1 kohm, 100 ps edges
+* ---------------------------------------------------------------------------
+VCODE0  CODE0_SOURCE 0 dc {vlogic*bit0} pwl(0 {(1-power_up)*vlogic*bit0} 100p {vlogic*bit0})
+VCODE1  CODE1_SOURCE 0 dc {vlogic*bit1} pwl(0 {(1-power_up)*vlogic*bit1} 100p {vlogic*bit1})
+VCODE2  CODE2_SOURCE 0 dc {vlogic*bit2} pwl(0 {(1-power_up)*vlogic*bit2} 100p {vlogic*bit2})
+VCODE3  CODE3_SOURCE 0 dc {vlogic*bit3} pwl(0 {(1-power_up)*vlogic*bit3} 100p {vlogic*bit3})
+RCODE0  CODE0_SOURCE CODE0 1k
+RCODE1  CODE1_SOURCE CODE1 1k
+RCODE2  CODE2_SOURCE CODE2 1k
+RCODE3  CODE3_SOURCE CODE3 1k
+
+* ---------------------------------------------------------------------------
+* Macro and pads
+* ---------------------------------------------------------------------------
+.include spice/coil.spice
+.include spice/larlna_core.spice
+.include spice/larlna.spice
+
+XDUT    IN OUT VCC VCCL 0 SENSE CODE0 CODE1 CODE2 CODE3    larlna
+CPADIN  IN  0 80f
+CLOAD   OUT 0 100f

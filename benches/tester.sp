@@ -1,0 +1,44 @@
+* tester  bias-sense reading of larlna at production trim
+.include benches/typical.inc
+.param code=8
+.param power_up=0
+.include benches/fixture.inc
+
+* ---------------------------------------------------------------------------
+* Tester: VCCL through RT, force-sense loop on SENSE
+* ---------------------------------------------------------------------------
+* The loop integrates the sense error, so at rest SENSE sits at exactly 1.5 V
+* and the tap carries no current. The reading is the drop across RT.
+.param rt_ohm = 10.0
+VREFERENCE  REFERENCE 0 dc 1.5
+GLOOP       0 LOOP REFERENCE SENSE 1m
+CLOOP       LOOP 0 1n
+EFORCE      FORCE 0 LOOP 0 1
+RTESTER     FORCE VCCL_WIRE {rt_ohm}
+LVCCL       VCCL_WIRE VCCL 1n
+
+* ---------------------------------------------------------------------------
+* 50 ohm source and load
+* ---------------------------------------------------------------------------
+RSOURCE IN  0 50
+RLOAD   OUT 0 50
+
+* ---------------------------------------------------------------------------
+* Analysis
+* ---------------------------------------------------------------------------
+* Read at the end of a transient from the operating point, as the tester
+* settles before it reads.
+.control
+save v(FORCE) v(VCCL_WIRE) v(SENSE) @q.xdut.xcore.xstage.xq1.qnpn13g2[ic]
+tran 100p 200n 0 100p
+
+let reading = v(FORCE) - v(VCCL_WIRE)
+let ic_q1   = @q.xdut.xcore.xstage.xq1.qnpn13g2[ic]
+meas tran bias_sense FIND reading  AT=200n
+meas tran ic_end     FIND ic_q1    AT=200n
+meas tran sense_end  FIND v(SENSE) AT=200n
+echo "bias_sense_v = $&bias_sense"
+echo "ic_a = $&ic_end"
+echo "sense_v = $&sense_end"
+.endc
+.end

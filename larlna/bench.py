@@ -1,0 +1,191 @@
+# ---------------------------------------------------------------------------
+# bench.py  trimmed bench runs of larlna under sign-off
+# ---------------------------------------------------------------------------
+"""Run a row bench at the code that production trim picks for its process.
+
+Called by signoff as a command bench (``python3 -m larlna.bench BENCH``). The
+tester's reading is simulated at the corner's process at 1.5 V and 27 C,
+the trim procedure picks and verifies the code, and the row's plain deck then
+runs at the corner with that code. Every figure of the deck is printed with
+the code, and any failed simulation ends the run with a non-zero exit.
+"""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from larlna import trim
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+TABLE = ROOT / "larlna" / "trim_table.csv"
+
+# ---------------------------------------------------------------------------
+# Benches and the figures each must print
+# ---------------------------------------------------------------------------
+FIGURES = {
+    "sparam":    ("s21_min_db", "s11_max_db", "k_min", "delta_max"),
+    "noise":     ("nf_4g_db",),
+    "startup":   ("ic_err_pct", "vce_max_v", "power_mw", "q2_emitter_v"),
+    "amplify":   ("gain_db",),
+    "linearity": ("iip3_dbm",),
+    "tester":    ("bias_sense_v", "ic_a", "sense_v"),
+}
+
+TRIM_VDD  = 1.5
+TRIM_TEMP = 27
+
+HAND_RUN_LINE = ".include benches/typical.inc"
+FIGURE_LINE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+FAILURE_LINE  = re.compile(r"^\s*error\b|\bfailed\b|timestep too small|singular matrix",
+                           re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A deck that could not be built, run or read."""
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+def compose(deck_text, header_text, netlist_path, code):
+    """Put the sign-off header, the leaf netlists and the code into a deck."""
+    if not (isinstance(code, int) and 0 <= code <= 15):
+        raise BenchError(f"code {code!r} is not 0 to 15")
+
+    lines = deck_text.splitlines()
+    hand = [i for i, line in enumerate(lines) if line.strip() == HAND_RUN_LINE]
+    codes = [i for i, line in enumerate(lines) if re.match(r"^\.param\s+code\s*=", line)]
+    if len(hand) != 1 or len(codes) != 1:
+        raise BenchError("a deck needs one hand-run include and one code parameter")
+
+    lines[codes[0]] = f".param code={code}"
+    lines[hand[0]] = f"{header_text.rstrip()}\n.include {netlist_path}"
+    return "\n".join(lines) + "\n"
+
+
+def trim_header(header_text):
+    """The corner's header at the trim conditions, 1.5 V and 27 C."""
+    text, temps = re.subn(r"(?m)^\.temp\s+\S+\s*$", f".temp {TRIM_TEMP}", header_text)
+    text, vdds = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={TRIM_VDD}", text)
+    if temps != 1 or vdds != 1:
+        raise BenchError("the header needs one .temp line and one .param vdd line")
+    return text
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+def read_figures(log_text, names):
+    """Figures printed by a deck, or BenchError for any sign of failure."""
+    figures = {}
+    for line in log_text.splitlines():
+        if FAILURE_LINE.search(line):
+            raise BenchError(f"simulation failed: {line.strip()}")
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"figure {match.group(1)} is not a number: {match.group(2)}")
+            if not math.isfinite(value):
+                raise BenchError(f"figure {match.group(1)} is {value}")
+            figures[match.group(1)] = value
+
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise BenchError(f"figures missing: {', '.join(missing)}")
+    return figures
+
+
+def simulate(deck_text, name, workdir, names):
+    """Run one deck in ngspice and return its figures."""
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{name}.sp"
+    log_path = workdir / f"{name}.log"
+    deck_path.write_text(deck_text)
+
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=workdir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exit {result.returncode} on {deck_path}")
+    return read_figures(result.stdout, names)
+
+
+class Part:
+    """One simulated part: a corner, a sample, its netlist and its runs."""
+
+    def __init__(self, header_text, netlist_path, workdir):
+        self.header_text = header_text
+        self.tester_header = trim_header(header_text)
+        self.netlist_path = netlist_path
+        self.workdir = pathlib.Path(workdir)
+        self.readings = {}
+
+    def run(self, bench, code, header_text=None):
+        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        text = compose(deck, header_text or self.header_text, self.netlist_path, code)
+        return simulate(text, f"{bench}_code{code}", self.workdir, FIGURES[bench])
+
+    def read(self, code):
+        """The tester's bias-sense reading at a code, in volts."""
+        if code not in self.readings:
+            self.readings[code] = self.run("tester", code, self.tester_header)
+        return self.readings[code]["bias_sense_v"]
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+def main(argv):
+    if len(argv) != 2 or argv[1] not in set(FIGURES) | {"trim"}:
+        print(f"usage: python3 -m larlna.bench {{{'|'.join(sorted(FIGURES))}|trim}}",
+              file=sys.stderr)
+        return 2
+    bench = argv[1]
+
+    try:
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"bench: {missing} is not set", file=sys.stderr)
+        return 2
+
+    part = Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
+    table = trim.load_table(TABLE)
+    try:
+        result = trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, table)
+    except (trim.TrimError, trim.TrimFailure, BenchError) as failure:
+        print(f"bench: trim failed: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {result.code}")
+    print(f"trim_first_code = {result.first_code}")
+    for order, (code, volts) in enumerate(result.readings, start=1):
+        print(f"reading{order}_code = {code}")
+        print(f"reading{order}_mv = {1e3*volts:.4f}")
+
+    try:
+        if bench == "trim":
+            ic_code8 = part.readings[8]["ic_a"]
+            ic_trimmed = part.readings[result.code]["ic_a"]
+            print(f"ic_code8_ma = {1e3*ic_code8:.5f}")
+            print(f"ic_trimmed_ma = {1e3*ic_trimmed:.5f}")
+            print(f"ic_trim_err_pct = {100*abs(ic_trimmed/trim.TARGET_A - 1):.4f}")
+            print(f"ic_untrimmed_err_pct = {100*abs(ic_code8/trim.TARGET_A - 1):.4f}")
+        else:
+            for name, value in part.run(bench, result.code).items():
+                print(f"{name} = {value:.6g}")
+    except BenchError as failure:
+        print(f"bench: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

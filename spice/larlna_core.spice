@@ -1,0 +1,10 @@
+* ---------------------------------------------------------------------------
+* larlna_core.spice  drawn core: gain stage, buffer and trim ladder
+* ---------------------------------------------------------------------------
+* Leaves come from the xschem netlists (lna_stage, lna_buffer, lna_trim).
+
+.subckt larlna_core IN OUT VCC VCCL GND E COL LT CODE0 CODE1 CODE2 CODE3
+XSTAGE  IN COL LT E LADB GND                              lna_stage
+XBUFFER COL OUT VCC GND                                   lna_buffer
+XTRIM   VCCL LADB VCC GND CODE0 CODE1 CODE2 CODE3         lna_trim
+.ends larlna_core

@@ -1,0 +1,127 @@
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------
+* lna_stage.sch
+* Input HBT stage with collector-feedback self-bias
+* ------------------------------------------------------------
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_stage  input stage: self-biased HBT, collector feedback} 0 -120 0 0 0.4 0.4 {}
+C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=IN}
+C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=COL}
+C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=LT}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=E}
+C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=LADB}
+C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=GND}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1
+model=npn13G2
+spiceprefix=X
+Nx=10}
+N 320 -30 320 -50 {lab=COL}
+C {devices/lab_pin.sym} 320 -50 0 1 {name=p7 lab=COL}
+C {devices/lab_pin.sym} 280 0 0 0 {name=p8 lab=B}
+N 320 30 320 50 {lab=E}
+C {devices/lab_pin.sym} 320 50 0 1 {name=p9 lab=E}
+N 320 0 400 0 {lab=GND}
+C {devices/lab_pin.sym} 400 0 0 1 {name=p10 lab=GND}
+T {Nx 10: base resistance for NF} 260 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RB
+w=1e-6
+l=1.5e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+N 600 -30 600 -50 {lab=COL}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=p11 lab=COL}
+N 600 30 600 50 {lab=B}
+C {devices/lab_pin.sym} 600 50 0 1 {name=p12 lab=B}
+T {about 460 ohm: match and self-bias} 560 70 0 0 0.2 0.2 {}
+T {RB Cin under 2.5 ns} 560 86 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 0 0 0 {name=RC
+w=4e-6
+l=3e-6
+model=rsil
+body=GND
+spiceprefix=X
+b=0
+m=1}
+N 900 -30 900 -50 {lab=LADB}
+C {devices/lab_pin.sym} 900 -50 0 1 {name=p13 lab=LADB}
+N 900 30 900 50 {lab=LT}
+C {devices/lab_pin.sym} 900 50 0 1 {name=p14 lab=LT}
+T {about 7 ohm: fixed share of the load} 860 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RD
+w=1e-6
+l=2e-6
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+N 1200 -30 1200 -50 {lab=LT}
+C {devices/lab_pin.sym} 1200 -50 0 1 {name=p15 lab=LT}
+N 1200 30 1200 50 {lab=COL}
+C {devices/lab_pin.sym} 1200 50 0 1 {name=p16 lab=COL}
+T {about 590 ohm across the choke:} 1160 70 0 0 0.2 0.2 {}
+T {damps the collector resonance} 1160 86 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CIN
+model=cap_cmim
+w=50e-6
+l=50e-6
+m=1
+spiceprefix=X}
+N 300 170 300 150 {lab=B}
+C {devices/lab_pin.sym} 300 150 0 1 {name=p17 lab=B}
+N 300 230 300 250 {lab=IN}
+C {devices/lab_pin.sym} 300 250 0 1 {name=p18 lab=IN}
+T {3.8 pF, bottom plate on the pad side} 260 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=WIN
+model=cparasitic
+C=31f
+spiceprefix=X}
+N 600 170 600 150 {lab=IN}
+C {devices/lab_pin.sym} 600 150 0 1 {name=p19 lab=IN}
+N 600 230 600 250 {lab=GND}
+C {devices/lab_pin.sym} 600 250 0 1 {name=p20 lab=GND}
+T {wire plus Cin bottom plate estimate} 560 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=WB
+model=cparasitic
+C=10f
+spiceprefix=X}
+N 900 170 900 150 {lab=B}
+C {devices/lab_pin.sym} 900 150 0 1 {name=p21 lab=B}
+N 900 230 900 250 {lab=GND}
+C {devices/lab_pin.sym} 900 250 0 1 {name=p22 lab=GND}
+T {base wiring estimate} 860 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=WCOL
+model=cparasitic
+C=20f
+spiceprefix=X}
+N 1200 170 1200 150 {lab=COL}
+C {devices/lab_pin.sym} 1200 150 0 1 {name=p23 lab=COL}
+N 1200 230 1200 250 {lab=GND}
+C {devices/lab_pin.sym} 1200 250 0 1 {name=p24 lab=GND}
+T {collector wiring estimate} 1160 270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=WE
+model=cparasitic
+C=8f
+spiceprefix=X}
+N 300 370 300 350 {lab=E}
+C {devices/lab_pin.sym} 300 350 0 1 {name=p25 lab=E}
+N 300 430 300 450 {lab=GND}
+C {devices/lab_pin.sym} 300 450 0 1 {name=p26 lab=GND}
+T {emitter wiring estimate} 260 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=WLT
+model=cparasitic
+C=5f
+spiceprefix=X}
+N 600 370 600 350 {lab=LT}
+C {devices/lab_pin.sym} 600 350 0 1 {name=p27 lab=LT}
+N 600 430 600 450 {lab=GND}
+C {devices/lab_pin.sym} 600 450 0 1 {name=p28 lab=GND}
+T {load tap wiring estimate} 560 470 0 0 0.2 0.2 {}
