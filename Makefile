@@ -18,7 +18,7 @@ SPICE    := spice/coil.spice spice/larlna_core.spice spice/larlna.spice
 BENCH ?= sparam
 CODE  ?= 8
 
-.PHONY: all netlists table typical hand test clean
+.PHONY: all netlists table plots typical hand test clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -47,6 +47,10 @@ build/trim_table.csv: $(NETLISTS) $(SPICE) benches/tester.sp benches/fixture.inc
 
 table: build/trim_table.csv
 	cp build/trim_table.csv larlna/trim_table.csv
+
+# Curves of the README, committed; needs matplotlib.
+plots: netlists build/spice/.spiceinit
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) scripts/plot_curves.py build/plots doc/curves_tt.png
 
 # ---------------------------------------------------------------------------
 # Runs

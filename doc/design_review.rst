@@ -95,5 +95,7 @@ signoff/larlna.toml``).
        reading included.
      - every row at every corner, with the wires in the benches; the tester
        deck run once by hand with VCC tied to VCCL on chip read 111 mV for
-       a part at 7.03 mA (tt), against 70.4 mV with VCCL on its own pad
-     - fixed; every row met with the wires
+       a part at 7.03 mA (tt), against 70.4 mV with VCCL on its own pad;
+       the project's row sense_alone holds the reading to RT Ic within
+       0.5 %
+     - fixed; every row met with the wires, sense_alone met (0.27 %)

@@ -178,6 +178,8 @@ def main(argv):
             print(f"ic_trimmed_ma = {1e3*ic_trimmed:.5f}")
             print(f"ic_trim_err_pct = {100*abs(ic_trimmed/trim.TARGET_A - 1):.4f}")
             print(f"ic_untrimmed_err_pct = {100*abs(ic_code8/trim.TARGET_A - 1):.4f}")
+            reading = part.readings[result.code]["bias_sense_v"]
+            print(f"sense_excess_pct = {100*(reading/(trim.RT_OHM*ic_trimmed) - 1):.4f}")
         else:
             for name, value in part.run(bench, result.code).items():
                 print(f"{name} = {value:.6g}")

@@ -28,3 +28,13 @@ N 300 30 300 50 {lab=SENSE}
 C {devices/lab_pin.sym} 300 50 0 1 {name=p4 lab=SENSE}
 T {about 2.1 kohm: keeps} 260 70 0 0 0.2 0.2 {}
 T {the SENSE pad off VCCL} 260 86 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=WSENSE
+model=cparasitic
+C=10f
+spiceprefix=X}
+N 600 -30 600 -50 {lab=SENSE}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=p5 lab=SENSE}
+N 600 30 600 50 {lab=0}
+C {devices/lab_pin.sym} 600 50 0 1 {name=p6 lab=0}
+T {wire to the SENSE pad} 560 70 0 0 0.2 0.2 {}
+T {estimate, to ground} 560 86 0 0 0.2 0.2 {}

@@ -60,7 +60,16 @@ the code that the trim procedure picks for its corner's process.
 | NF at 4 GHz (stretch) | under 3.5 dB | 2.66 dB | | tt only |
 | model NF against transistors | within 0.5 dB | not built | | |
 
-The rows still open, and the parts not built yet, are listed in signoff/pending.
+The configuration adds one row of its own, sense_alone, which holds the tester's
+reading to within 0.5 % of RT times the collector current of Q1 (0.27 % worst,
+slow_hot, the base current). The rows still open, and the parts not built yet,
+are listed in signoff/pending.
+
+The main curves of the typical schematic at code 8 are shown below (`make
+plots`, schematic, tt, 1.5 V, 27 C). The peak near 1.4 GHz, below the band, is
+the supply bond wires resonating with the on-chip bypass.
+
+![S21, S11, Rollett K and NF of the typical schematic](doc/curves_tt.png)
 
 ## 3. Integration
 
@@ -96,7 +105,9 @@ bash .ci/run      # the tests as CI runs them: pytest, then signoff run
 
 `make hand BENCH=noise CODE=5` runs one plain deck by hand at the typical corner
 with a given code. `make table` rebuilds the committed trim table
-larlna/trim_table.csv from the typical schematic.
+larlna/trim_table.csv from the typical schematic, and `make plots` the committed
+curves doc/curves_tt.png, which needs matplotlib. CI installs pytest alone,
+because the tests import nothing else.
 
 ## 5. Files
 
@@ -108,7 +119,7 @@ The repository holds the following.
 | spice/ | coil model, larlna_core and larlna, above the leaves |
 | benches/ | plain ngspice decks and their fixture |
 | larlna/ | trim procedure, trimmed bench driver and trim table |
-| scripts/ | generator of the trim table |
+| scripts/ | generators of the trim table and the curves |
 | signoff/ | sign-off configuration, locked limits and pending list |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the curves |
