@@ -10,7 +10,6 @@ SPICE_USERINIT_DIR with the kit's OSDI models (make plots sets both up).
 """
 
 import pathlib
-import subprocess
 import sys
 
 import matplotlib
@@ -18,16 +17,19 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-CODE = 8
+sys.path.insert(0, str(ROOT))
+
+from larlna.bench import FIGURES, simulate  # noqa: E402
+
+CODE = 8    # the decks' own code, which trim picks at tt
 
 NOISE_POINT = "noise v(OUT) VSIGNAL lin 1 4G 4G 1"
 NOISE_SWEEP = "noise v(OUT) VSIGNAL lin 81 1G 9G 1"
 
 
-def run(bench, workdir, edits, outputs):
-    """Run a deck by hand with text edits and the vectors to write."""
+def run(bench, workdir, edits, outputs, figures):
+    """Run a deck by hand with text edits, the vectors to write and its figures."""
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    text = text.replace(".param code=8", f".param code={CODE}")
     for old, new in edits:
         if old not in text:
             raise RuntimeError(f"{bench}: no line '{old}' to edit")
@@ -35,13 +37,7 @@ def run(bench, workdir, edits, outputs):
     data = workdir / f"{bench}.txt"
     text = text.replace(".endc", f"wrdata {data} {' '.join(outputs)}\n.endc")
 
-    deck = workdir / f"{bench}.sp"
-    deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, text=True,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    (workdir / f"{bench}.log").write_text(result.stdout)
-    if result.returncode != 0 or not data.exists():
-        raise RuntimeError(f"{bench}: ngspice failed, see {workdir / bench}.log")
+    simulate(text, bench, workdir, figures)
 
     # wrdata writes an abscissa before every vector
     rows = [[float(value) for value in line.split()] for line in data.read_text().splitlines()]
@@ -55,8 +51,10 @@ def main(argv):
     workdir = pathlib.Path(argv[1]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    frequency, s21, s11, rollett = run("sparam", workdir, [], ["s21_db", "s11_db", "rollett"])
-    noise_frequency, nf = run("noise", workdir, [(NOISE_POINT, NOISE_SWEEP)], ["nf_db"])
+    frequency, s21, s11, rollett = run("sparam", workdir, [], ["s21_db", "s11_db", "rollett"],
+                                          FIGURES["sparam"])
+    # the sweep prints nf_db as a vector, so no single figure is due
+    noise_frequency, nf = run("noise", workdir, [(NOISE_POINT, NOISE_SWEEP)], ["nf_db"], ())
 
     # ---------------------------------------------------------------------------
     # Figure
