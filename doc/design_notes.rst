@@ -7,7 +7,11 @@ larlna design notes
 ==================
 
 Each note records a failure met while sizing the first cut, its cause and its
-fix. Figures are from ngspice runs of the schematic at the corner named.
+fix. The figures of each failure come from ngspice runs of the circuit netlist
+while sizing, at the corner named, which are not kept. The figures after each
+fix come from the schematic in the sign-off run (``signoff run
+signoff/larlna.toml``), except the curve of note 5, which is from ``make
+plots``.
 
 1. Input match of the first sizing
 ==================================

@@ -62,7 +62,7 @@ the code that the trim procedure picks for its corner's process.
 
 The configuration adds one row of its own, sense_alone, which holds the tester's
 reading to within 0.5 % of RT times the collector current of Q1 (0.27 % worst,
-slow_hot, the base current). The rows still open, and the parts not built yet,
+slow_hot, the base current, in the same sign-off run on the schematic). The rows still open, and the parts not built yet,
 are listed in signoff/pending.
 
 The main curves of the typical schematic at code 8 are shown below (`make
