@@ -9,9 +9,11 @@ larlna design notes
 Each note records a failure met while sizing the first cut, its cause and its
 fix. The figures of each failure come from ngspice runs of the circuit netlist
 while sizing, at the corner named, which are not kept. The figures after each
-fix come from the schematic in the sign-off run (``signoff run
-signoff/larlna.toml``), except the curve of note 5, which is from ``make
-plots``.
+fix come from the schematic: in the sign-off run (``signoff run
+signoff/larlna.toml``) for single figures, in ``make plots`` for the band of
+note 2, in the committed trim table for note 4, in a hand run of the sparam
+deck with two more measures for note 5, and in ``signoff sim`` of the faulted
+copy for note 6.
 
 1. Input match of the first sizing
 ==================================
