@@ -11,9 +11,9 @@ MODELS   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 
 LEAVES   := lna_stage lna_buffer lna_trim lna_sense
-NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/larlna_core.spice
 BENCHES  := sparam noise startup amplify linearity trim
-SPICE    := spice/coil.spice spice/larlna_core.spice spice/larlna.spice
+SPICE    := spice/coil.spice spice/larlna.spice
 
 BENCH ?= sparam
 CODE  ?= 8
@@ -33,6 +33,11 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	    -o build/xschem $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "no netlist of $*, see build/xschem/$*.log"; exit 1; }
+
+# The core's schematic for simulation and LVS: its three leaves and the level above.
+build/xschem/larlna_core.spice: build/xschem/lna_stage.spice build/xschem/lna_buffer.spice \
+                                build/xschem/lna_trim.spice spice/larlna_core.spice
+	cat $^ > $@
 
 build/spice/.spiceinit: Makefile
 	@mkdir -p build/spice

@@ -2,6 +2,7 @@
 .include benches/typical.inc
 .param code=8
 .param power_up=0
+.param lground=0.2n
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -15,9 +16,9 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 .param signal_dbm = -30
 .param signal_peak = {sqrt(8*50*1e-3*10**(signal_dbm/10))}
-VSIGNAL SIGNAL 0  dc 0 sin(0 {signal_peak} 4G)
+VSIGNAL SIGNAL VSS  dc 0 sin(0 {signal_peak} 4G)
 RSOURCE SIGNAL IN 50
-RLOAD   OUT    0  50
+RLOAD   OUT    VSS  50
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -25,14 +26,15 @@ RLOAD   OUT    0  50
 * Take the 4 GHz component over the last 16 periods, after the coupling
 * capacitors have settled from the operating point.
 .control
-save v(OUT)
+save v(OUT) v(VSS)
 tran 1p 10n 0 1p
-linearize v(OUT)
+linearize v(OUT) v(VSS)
+let vout = v(OUT) - v(VSS)
 
 let window  = time ge 6n
 let phase   = 2*pi*4e9*time
-let cos_sum = mean(v(OUT)*cos(phase)*window)/mean(window)
-let sin_sum = mean(v(OUT)*sin(phase)*window)/mean(window)
+let cos_sum = mean(vout*cos(phase)*window)/mean(window)
+let sin_sum = mean(vout*sin(phase)*window)/mean(window)
 let out_peak = 2*sqrt(cos_sum^2 + sin_sum^2)
 
 * transducer gain: 2 Vout / Vsource for equal 50 ohm ends

@@ -1,8 +1,8 @@
 * ---------------------------------------------------------------------------
 * fixture.inc  supplies, code drivers and pads around larlna
 * ---------------------------------------------------------------------------
-* The deck sets code (0 to 15) and power_up (1 for a run from zero, else 0).
-* Its VCCL feed, source and load stay in the deck.
+* The deck sets code (0 to 15), power_up (1 for a run from zero, else 0) and
+* lground, the ground return. Its VCCL feed, source and load stay in the deck.
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -31,10 +31,17 @@ RCODE3  CODE3_SOURCE CODE3 1k
 * ---------------------------------------------------------------------------
 * Macro and pads
 * ---------------------------------------------------------------------------
+* The core comes with the cells: its schematic in hand runs, its extracted
+* netlist under sign-off.
 .include spice/coil.spice
-.include spice/larlna_core.spice
 .include spice/larlna.spice
 
-XDUT    IN OUT VCC VCCL 0 SENSE CODE0 CODE1 CODE2 CODE3    larlna
-CPADIN  IN  0 80f
-CLOAD   OUT 0 100f
+XDUT    IN OUT VCC VCCL VSS SENSE CODE0 CODE1 CODE2 CODE3  larlna
+CPADIN  IN  VSS 80f
+CLOAD   OUT VSS 100f
+
+* ---------------------------------------------------------------------------
+* VSS to the supplies' ground through several ground pads in parallel
+* ---------------------------------------------------------------------------
+* Keep a floor of 1 fH so that a sweep may reach a zero return.
+LGROUND VSS 0 {max(lground, 1e-15)}

@@ -2,6 +2,7 @@
 .include benches/typical.inc
 .param code=8
 .param power_up=0
+.param lground=0.2n
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -15,10 +16,10 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 .param tone_dbm = -30
 .param tone_peak = {sqrt(8*50*1e-3*10**(tone_dbm/10))}
-VTONE1  SIGNAL 0     dc 0 sin(0 {tone_peak} 4.0G)
+VTONE1  SIGNAL VSS     dc 0 sin(0 {tone_peak} 4.0G)
 VTONE2  SIGNAL TONE2 dc 0 sin(0 {tone_peak} 4.1G)
 RSOURCE TONE2  IN    50
-RLOAD   OUT    0     50
+RLOAD   OUT    VSS     50
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -26,21 +27,22 @@ RLOAD   OUT    0     50
 * Fourier sums over the last 10 ns, one whole period of the 100 MHz spacing,
 * so the tones at 3.9, 4.0, 4.1 and 4.2 GHz fall on exact bins.
 .control
-save v(OUT)
+save v(OUT) v(VSS)
 tran 1p 15n 0 1p
-linearize v(OUT)
+linearize v(OUT) v(VSS)
+let vout = v(OUT) - v(VSS)
 
 let window = time ge 5n
 let weight = mean(window)
 
 let phase = 2*pi*3.9e9*time
-let im3_low  = 2*sqrt((mean(v(OUT)*cos(phase)*window)/weight)^2 + (mean(v(OUT)*sin(phase)*window)/weight)^2)
+let im3_low  = 2*sqrt((mean(vout*cos(phase)*window)/weight)^2 + (mean(vout*sin(phase)*window)/weight)^2)
 let phase = 2*pi*4.0e9*time
-let main_low = 2*sqrt((mean(v(OUT)*cos(phase)*window)/weight)^2 + (mean(v(OUT)*sin(phase)*window)/weight)^2)
+let main_low = 2*sqrt((mean(vout*cos(phase)*window)/weight)^2 + (mean(vout*sin(phase)*window)/weight)^2)
 let phase = 2*pi*4.1e9*time
-let main_high = 2*sqrt((mean(v(OUT)*cos(phase)*window)/weight)^2 + (mean(v(OUT)*sin(phase)*window)/weight)^2)
+let main_high = 2*sqrt((mean(vout*cos(phase)*window)/weight)^2 + (mean(vout*sin(phase)*window)/weight)^2)
 let phase = 2*pi*4.2e9*time
-let im3_high = 2*sqrt((mean(v(OUT)*cos(phase)*window)/weight)^2 + (mean(v(OUT)*sin(phase)*window)/weight)^2)
+let im3_high = 2*sqrt((mean(vout*cos(phase)*window)/weight)^2 + (mean(vout*sin(phase)*window)/weight)^2)
 
 * IIP3 = Pin + (P1 - P3)/2, with each pair's mean in dB
 let tone_peak = @VTONE1[sin][1]

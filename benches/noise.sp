@@ -2,6 +2,7 @@
 .include benches/typical.inc
 .param code=8
 .param power_up=0
+.param lground=0.2n
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -15,15 +16,15 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 * Keep both resistors noiseless: NF then follows from the input-referred
 * density against the 290 K source noise alone, at every corner temperature.
-VSIGNAL SIGNAL 0   dc 0 ac 1
+VSIGNAL SIGNAL VSS   dc 0 ac 1
 RSOURCE SIGNAL IN  50 noisy=0
-RLOAD   OUT    0   50 noisy=0
+RLOAD   OUT    VSS   50 noisy=0
 
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
 .control
-noise v(OUT) VSIGNAL lin 1 4G 4G 1
+noise v(OUT,VSS) VSIGNAL lin 1 4G 4G 1
 setplot noise1
 let source_density = 4*1.380649e-23*290*50
 let nf_db = 10*log10(1 + inoise_spectrum^2/source_density)

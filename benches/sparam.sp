@@ -2,6 +2,7 @@
 .include benches/typical.inc
 .param code=8
 .param power_up=0
+.param lground=0.2n
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -13,8 +14,8 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 * 50 ohm ports at the pads
 * ---------------------------------------------------------------------------
-VPORT1  IN  0 dc 0 ac 1 portnum 1 z0 50
-VPORT2  OUT 0 dc 0 ac 0 portnum 2 z0 50
+VPORT1  IN  VSS dc 0 ac 1 portnum 1 z0 50
+VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -24,17 +25,25 @@ sp lin 300 0.1G 30G
 
 let s21_db = db(s_2_1)
 let s11_db = db(s_1_1)
+let s22_db = db(s_2_2)
 let delta  = s_1_1*s_2_2 - s_1_2*s_2_1
 let rollett = (1 - mag(s_1_1)^2 - mag(s_2_2)^2 + mag(delta)^2)/(2*mag(s_1_2*s_2_1))
 let delta_mag = mag(delta)
 
 meas sp s21_min  MIN s21_db    from=2G   to=6G
 meas sp s11_max  MAX s11_db    from=2G   to=6G
+meas sp s21_max  MAX s21_db    from=2G   to=6G
+meas sp s21_low  MAX s21_db    from=0.1G to=2G
+meas sp s22_max  MAX s22_db    from=2G   to=6G
 meas sp k_min    MIN rollett   from=0.1G to=30G
 meas sp d_max    MAX delta_mag from=0.1G to=30G
 
 echo "s21_min_db = $&s21_min"
 echo "s11_max_db = $&s11_max"
+echo "s22_max_db = $&s22_max"
+echo "s21_low_peak_db = $&s21_low"
+let s21_low_excess = s21_low - s21_max
+echo "s21_low_excess_db = $&s21_low_excess"
 echo "k_min = $&k_min"
 echo "delta_max = $&d_max"
 .endc

@@ -2,6 +2,7 @@
 .include benches/typical.inc
 .param code=8
 .param power_up=1
+.param lground=0.2n
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -13,8 +14,8 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 * 50 ohm source and load
 * ---------------------------------------------------------------------------
-RSOURCE IN  0 50
-RLOAD   OUT 0 50
+RSOURCE IN  VSS 50
+RLOAD   OUT VSS 50
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -23,12 +24,12 @@ RLOAD   OUT 0 50
 * still takes seconds. Both supplies start at zero (uic from a dead part).
 .control
 save v(VCC_SOURCE) i(VVCC) v(VCC) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.E2)
-save @q.xdut.xcore.xstage.xq1.qnpn13g2[ic]
+save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 tran 50p 2.01u 0 50p uic
 
 let vce_q1 = v(XDUT.COL) - v(XDUT.E)
 let vce_q2 = v(VCC) - v(XDUT.XCORE.XBUFFER.E2)
-let ic_q1  = @q.xdut.xcore.xstage.xq1.qnpn13g2[ic]
+let ic_q1  = @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 let supply_power = -v(VCC_SOURCE)*i(VVCC)
 
 meas tran vce_q1_max MAX vce_q1

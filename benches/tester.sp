@@ -2,6 +2,7 @@
 .include benches/typical.inc
 .param code=8
 .param power_up=0
+.param lground=0.2n
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -20,8 +21,8 @@ LVCCL       VCCL_WIRE VCCL 1n
 * ---------------------------------------------------------------------------
 * 50 ohm source and load
 * ---------------------------------------------------------------------------
-RSOURCE IN  0 50
-RLOAD   OUT 0 50
+RSOURCE IN  VSS 50
+RLOAD   OUT VSS 50
 
 * ---------------------------------------------------------------------------
 * Analysis
@@ -29,11 +30,12 @@ RLOAD   OUT 0 50
 * Read at the end of a transient from the operating point, as the tester
 * settles before it reads.
 .control
-save v(FORCE) v(VCCL_WIRE) v(SENSE) @q.xdut.xcore.xstage.xq1.qnpn13g2[ic]
+save v(FORCE) v(VCCL_WIRE) v(SENSE)
+save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 tran 100p 200n 0 100p
 
 let reading = v(FORCE) - v(VCCL_WIRE)
-let ic_q1   = @q.xdut.xcore.xstage.xq1.qnpn13g2[ic]
+let ic_q1   = @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 meas tran bias_sense FIND reading  AT=200n
 meas tran ic_end     FIND ic_q1    AT=200n
 meas tran sense_end  FIND v(SENSE) AT=200n

@@ -26,7 +26,8 @@ TABLE = ROOT / "larlna" / "trim_table.csv"
 # Benches and the figures each must print
 # ---------------------------------------------------------------------------
 FIGURES = {
-    "sparam":    ("s21_min_db", "s11_max_db", "k_min", "delta_max"),
+    "sparam":    ("s21_min_db", "s11_max_db", "s22_max_db", "s21_low_peak_db",
+                  "s21_low_excess_db", "k_min", "delta_max"),
     "noise":     ("nf_4g_db",),
     "startup":   ("ic_err_pct", "vce_max_v", "power_mw", "q2_emitter_v"),
     "amplify":   ("gain_db",),
@@ -38,6 +39,7 @@ TRIM_VDD  = 1.5
 TRIM_TEMP = 27
 
 HAND_RUN_LINE = ".include benches/typical.inc"
+PARAMETER_LINE = re.compile(r"(?m)^\.param\s+([A-Za-z_]\w*)\s*=[^=]*$")
 FIGURE_LINE   = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE_LINE  = re.compile(r"^\s*error\b|\bfailed\b|timestep too small|singular matrix",
                            re.IGNORECASE)
@@ -62,6 +64,15 @@ def compose(deck_text, header_text, netlist_path, code):
         raise BenchError("a deck needs one hand-run include and one code parameter")
 
     lines[codes[0]] = f".param code={code}"
+
+    # ngspice keeps the last of two .param lines, so drop the deck's default
+    # of any parameter that the header sets (a swept ground return, say)
+    overridden = set(PARAMETER_LINE.findall(header_text)) - {"code"}
+    for index, line in enumerate(lines):
+        match = PARAMETER_LINE.match(line)
+        if match and match.group(1) in overridden:
+            lines[index] = f"* {line.strip()}, set by the header"
+
     lines[hand[0]] = f"{header_text.rstrip()}\n.include {netlist_path}"
     return "\n".join(lines) + "\n"
 

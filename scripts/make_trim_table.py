@@ -5,7 +5,7 @@
 
 Each code is read in the tester's own deck (benches/tester.sp), so the
 table holds RC, the coil and switch resistance and the VBE shift. Needs the
-leaf netlists in build/xschem and SPICE_USERINIT_DIR with the kit's OSDI
+cell netlists in build/xschem (the core's schematic with its leaves) and SPICE_USERINIT_DIR with the kit's OSDI
 models (make table sets both up).
 """
 
@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from larlna.bench import Part  # noqa: E402
 
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-LEAVES = ("lna_stage", "lna_buffer", "lna_trim", "lna_sense")
+CELLS  = ("larlna_core", "lna_sense")
 
 # ---------------------------------------------------------------------------
 # Typical corner, as the sign-off configuration sets it
@@ -29,7 +29,7 @@ HEADER = f"""* typical corner for the trim table
 .lib {MODELS}/cornerHBT.lib hbt_typ
 .lib {MODELS}/cornerRES.lib res_typ
 .lib {MODELS}/cornerCAP.lib cap_typ
-.option reltol=1e-4 method=gear
+.option reltol=1e-4 method=gear rshunt=1e12
 .temp 27
 .param vdd=1.5
 .param vlogic=1.2
@@ -45,8 +45,8 @@ def main(argv):
     workdir.mkdir(parents=True, exist_ok=True)
 
     netlist = workdir / "cells.spice"
-    netlist.write_text("".join((ROOT / "build/xschem" / f"{leaf}.spice").read_text()
-                               for leaf in LEAVES))
+    netlist.write_text("".join((ROOT / "build/xschem" / f"{cell}.spice").read_text()
+                               for cell in CELLS))
 
     part = Part(HEADER, str(netlist), workdir)
     currents = [part.run("tester", code)["ic_a"] for code in range(16)]

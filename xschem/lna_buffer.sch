@@ -13,24 +13,24 @@ T {lna_buffer  output buffer: emitter follower into 50 ohm} 0 -120 0 0 0.4 0.4 {
 C {devices/ipin.sym} 0 0 0 0 {name=p1 lab=COL}
 C {devices/opin.sym} 0 40 0 0 {name=p2 lab=OUT}
 C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=VCC}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=GND}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q2
 model=npn13G2
 spiceprefix=X
-Nx=4}
+Nx=6}
 N 320 -30 320 -50 {lab=VCC}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=p5 lab=VCC}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p6 lab=B2}
 N 320 30 320 50 {lab=E2}
 C {devices/lab_pin.sym} 320 50 0 1 {name=p7 lab=E2}
-N 320 0 400 0 {lab=GND}
-C {devices/lab_pin.sym} 400 0 0 1 {name=p8 lab=GND}
+N 320 0 400 0 {lab=VSS}
+C {devices/lab_pin.sym} 400 0 0 1 {name=p8 lab=VSS}
 T {4 mA follower} 260 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RTOP
 w=1e-6
 l=3.2e-6
 model=rppd
-body=GND
+body=VSS
 spiceprefix=X
 b=0
 m=1}
@@ -43,14 +43,14 @@ C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RBOT
 w=1e-6
 l=18e-6
 model=rppd
-body=GND
+body=VSS
 spiceprefix=X
 b=0
 m=1}
 N 900 -30 900 -50 {lab=B2}
 C {devices/lab_pin.sym} 900 -50 0 1 {name=p11 lab=B2}
-N 900 30 900 50 {lab=GND}
-C {devices/lab_pin.sym} 900 50 0 1 {name=p12 lab=GND}
+N 900 30 900 50 {lab=VSS}
+C {devices/lab_pin.sym} 900 50 0 1 {name=p12 lab=VSS}
 T {divider bottom, about 4.75 kohm:} 860 70 0 0 0.2 0.2 {}
 T {ratio 0.84, Thevenin 0.76 kohm} 860 86 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CC
@@ -66,17 +66,17 @@ C {devices/lab_pin.sym} 1200 50 0 1 {name=p14 lab=COL}
 T {0.4 pF: Thevenin R times C} 1160 70 0 0 0.2 0.2 {}
 T {under 0.5 ns} 1160 86 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 200 0 0 {name=RE
-w=2e-6
-l=28e-6
+w=6e-6
+l=84e-6
 model=rsil
-body=GND
+body=VSS
 spiceprefix=X
 b=0
 m=1}
 N 300 170 300 150 {lab=E2}
 C {devices/lab_pin.sym} 300 150 0 1 {name=p15 lab=E2}
-N 300 230 300 250 {lab=GND}
-C {devices/lab_pin.sym} 300 250 0 1 {name=p16 lab=GND}
+N 300 230 300 250 {lab=VSS}
+C {devices/lab_pin.sym} 300 250 0 1 {name=p16 lab=VSS}
 T {about 100 ohm emitter bias} 260 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=COUT
 model=cap_cmim
@@ -97,8 +97,8 @@ m=1
 spiceprefix=X}
 N 900 170 900 150 {lab=VCC}
 C {devices/lab_pin.sym} 900 150 0 1 {name=p19 lab=VCC}
-N 900 230 900 250 {lab=GND}
-C {devices/lab_pin.sym} 900 250 0 1 {name=p20 lab=GND}
+N 900 230 900 250 {lab=DAMPV}
+C {devices/lab_pin.sym} 900 250 0 1 {name=p20 lab=DAMPV}
 T {VCC bypass against the bond wire} 860 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=CBYP2
 model=cap_cmim
@@ -108,8 +108,8 @@ m=1
 spiceprefix=X}
 N 1200 170 1200 150 {lab=VCC}
 C {devices/lab_pin.sym} 1200 150 0 1 {name=p21 lab=VCC}
-N 1200 230 1200 250 {lab=GND}
-C {devices/lab_pin.sym} 1200 250 0 1 {name=p22 lab=GND}
+N 1200 230 1200 250 {lab=DAMPV}
+C {devices/lab_pin.sym} 1200 250 0 1 {name=p22 lab=DAMPV}
 T {second half of the VCC bypass} 1160 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=WB2
 model=cparasitic
@@ -117,8 +117,8 @@ C=8f
 spiceprefix=X}
 N 300 370 300 350 {lab=B2}
 C {devices/lab_pin.sym} 300 350 0 1 {name=p23 lab=B2}
-N 300 430 300 450 {lab=GND}
-C {devices/lab_pin.sym} 300 450 0 1 {name=p24 lab=GND}
+N 300 430 300 450 {lab=VSS}
+C {devices/lab_pin.sym} 300 450 0 1 {name=p24 lab=VSS}
 T {base wiring estimate} 260 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=WE2
 model=cparasitic
@@ -126,8 +126,8 @@ C=10f
 spiceprefix=X}
 N 600 370 600 350 {lab=E2}
 C {devices/lab_pin.sym} 600 350 0 1 {name=p25 lab=E2}
-N 600 430 600 450 {lab=GND}
-C {devices/lab_pin.sym} 600 450 0 1 {name=p26 lab=GND}
+N 600 430 600 450 {lab=VSS}
+C {devices/lab_pin.sym} 600 450 0 1 {name=p26 lab=VSS}
 T {emitter wiring estimate} 560 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=WOUT
 model=cparasitic
@@ -135,6 +135,20 @@ C=42f
 spiceprefix=X}
 N 900 370 900 350 {lab=OUT}
 C {devices/lab_pin.sym} 900 350 0 1 {name=p27 lab=OUT}
-N 900 430 900 450 {lab=GND}
-C {devices/lab_pin.sym} 900 450 0 1 {name=p28 lab=GND}
+N 900 430 900 450 {lab=VSS}
+C {devices/lab_pin.sym} 900 450 0 1 {name=p28 lab=VSS}
 T {wire plus Cout bottom plate estimate} 860 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1500 200 0 0 {name=RDAMP
+w=4e-6
+l=4e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1500 170 1500 150 {lab=DAMPV}
+C {devices/lab_pin.sym} 1500 150 0 1 {name=p1201 lab=DAMPV}
+N 1500 230 1500 250 {lab=VSS}
+C {devices/lab_pin.sym} 1500 250 0 1 {name=p1202 lab=VSS}
+T {about 8 ohm in series with the bypass:} 1460 270 0 0 0.2 0.2 {}
+T {damps the VCC wire resonance to Q near 1} 1460 286 0 0 0.2 0.2 {}

@@ -14,11 +14,12 @@ T {Keep the tap high-ohmic: the SENSE pad and its probe must not load VCCL.} 0 -
 T {The tester's sense input draws no current, so the tap drops no voltage.} 0 -56 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VCCL}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=SENSE}
+C {devices/iopin.sym} 0 80 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RTAP
 w=1e-6
 l=8e-6
 model=rppd
-body=0
+body=VSS
 spiceprefix=X
 b=0
 m=1}
@@ -34,7 +35,7 @@ C=10f
 spiceprefix=X}
 N 600 -30 600 -50 {lab=SENSE}
 C {devices/lab_pin.sym} 600 -50 0 1 {name=p5 lab=SENSE}
-N 600 30 600 50 {lab=0}
-C {devices/lab_pin.sym} 600 50 0 1 {name=p6 lab=0}
+N 600 30 600 50 {lab=VSS}
+C {devices/lab_pin.sym} 600 50 0 1 {name=p6 lab=VSS}
 T {wire to the SENSE pad} 560 70 0 0 0.2 0.2 {}
-T {estimate, to ground} 560 86 0 0 0.2 0.2 {}
+T {estimate, to VSS} 560 86 0 0 0.2 0.2 {}

@@ -15,24 +15,37 @@ C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=COL}
 C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=LT}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=E}
 C {devices/iopin.sym} 0 160 0 0 {name=p5 lab=LADB}
-C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=GND}
-C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1
+C {devices/iopin.sym} 0 200 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 300 0 0 0 {name=Q1A
 model=npn13G2
 spiceprefix=X
-Nx=10}
+Nx=8}
 N 320 -30 320 -50 {lab=COL}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=p7 lab=COL}
 C {devices/lab_pin.sym} 280 0 0 0 {name=p8 lab=B}
 N 320 30 320 50 {lab=E}
 C {devices/lab_pin.sym} 320 50 0 1 {name=p9 lab=E}
-N 320 0 400 0 {lab=GND}
-C {devices/lab_pin.sym} 400 0 0 1 {name=p10 lab=GND}
-T {Nx 10: base resistance for NF} 260 70 0 0 0.2 0.2 {}
+N 320 0 400 0 {lab=VSS}
+C {devices/lab_pin.sym} 400 0 0 1 {name=p10 lab=VSS}
+T {two of Nx 8: half the base resistance} 260 70 0 0 0.2 0.2 {}
+T {of one Nx 10, for NF} 260 86 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 300 400 0 0 {name=Q1B
+model=npn13G2
+spiceprefix=X
+Nx=8}
+N 320 370 320 350 {lab=COL}
+C {devices/lab_pin.sym} 320 350 0 1 {name=p1001 lab=COL}
+C {devices/lab_pin.sym} 280 400 0 0 {name=p1101 lab=B}
+N 320 430 320 450 {lab=E}
+C {devices/lab_pin.sym} 320 450 0 1 {name=p1002 lab=E}
+N 320 400 400 400 {lab=VSS}
+C {devices/lab_pin.sym} 400 400 0 1 {name=p1102 lab=VSS}
+T {second half of Q1} 260 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RB
 w=1e-6
 l=1.5e-6
 model=rppd
-body=GND
+body=VSS
 spiceprefix=X
 b=0
 m=1}
@@ -43,10 +56,10 @@ C {devices/lab_pin.sym} 600 50 0 1 {name=p12 lab=B}
 T {about 460 ohm: match and self-bias} 560 70 0 0 0.2 0.2 {}
 T {RB Cin under 2.5 ns} 560 86 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 900 0 0 0 {name=RC
-w=4e-6
-l=3e-6
+w=12e-6
+l=6e-6
 model=rsil
-body=GND
+body=VSS
 spiceprefix=X
 b=0
 m=1}
@@ -54,12 +67,13 @@ N 900 -30 900 -50 {lab=LADB}
 C {devices/lab_pin.sym} 900 -50 0 1 {name=p13 lab=LADB}
 N 900 30 900 50 {lab=LT}
 C {devices/lab_pin.sym} 900 50 0 1 {name=p14 lab=LT}
-T {about 7 ohm: fixed share of the load} 860 70 0 0 0.2 0.2 {}
+T {about 4 ohm: fixed share of the load} 860 70 0 0 0.2 0.2 {}
+T {w 12: 35 contacts an end for 9 mA} 860 86 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=RD
 w=1e-6
 l=2e-6
 model=rppd
-body=GND
+body=VSS
 spiceprefix=X
 b=0
 m=1}
@@ -86,8 +100,8 @@ C=31f
 spiceprefix=X}
 N 600 170 600 150 {lab=IN}
 C {devices/lab_pin.sym} 600 150 0 1 {name=p19 lab=IN}
-N 600 230 600 250 {lab=GND}
-C {devices/lab_pin.sym} 600 250 0 1 {name=p20 lab=GND}
+N 600 230 600 250 {lab=VSS}
+C {devices/lab_pin.sym} 600 250 0 1 {name=p20 lab=VSS}
 T {wire plus Cin bottom plate estimate} 560 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=WB
 model=cparasitic
@@ -95,8 +109,8 @@ C=10f
 spiceprefix=X}
 N 900 170 900 150 {lab=B}
 C {devices/lab_pin.sym} 900 150 0 1 {name=p21 lab=B}
-N 900 230 900 250 {lab=GND}
-C {devices/lab_pin.sym} 900 250 0 1 {name=p22 lab=GND}
+N 900 230 900 250 {lab=VSS}
+C {devices/lab_pin.sym} 900 250 0 1 {name=p22 lab=VSS}
 T {base wiring estimate} 860 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=WCOL
 model=cparasitic
@@ -104,8 +118,8 @@ C=20f
 spiceprefix=X}
 N 1200 170 1200 150 {lab=COL}
 C {devices/lab_pin.sym} 1200 150 0 1 {name=p23 lab=COL}
-N 1200 230 1200 250 {lab=GND}
-C {devices/lab_pin.sym} 1200 250 0 1 {name=p24 lab=GND}
+N 1200 230 1200 250 {lab=VSS}
+C {devices/lab_pin.sym} 1200 250 0 1 {name=p24 lab=VSS}
 T {collector wiring estimate} 1160 270 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=WE
 model=cparasitic
@@ -113,8 +127,8 @@ C=8f
 spiceprefix=X}
 N 300 370 300 350 {lab=E}
 C {devices/lab_pin.sym} 300 350 0 1 {name=p25 lab=E}
-N 300 430 300 450 {lab=GND}
-C {devices/lab_pin.sym} 300 450 0 1 {name=p26 lab=GND}
+N 300 430 300 450 {lab=VSS}
+C {devices/lab_pin.sym} 300 450 0 1 {name=p26 lab=VSS}
 T {emitter wiring estimate} 260 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=WLT
 model=cparasitic
@@ -122,6 +136,6 @@ C=5f
 spiceprefix=X}
 N 600 370 600 350 {lab=LT}
 C {devices/lab_pin.sym} 600 350 0 1 {name=p27 lab=LT}
-N 600 430 600 450 {lab=GND}
-C {devices/lab_pin.sym} 600 450 0 1 {name=p28 lab=GND}
+N 600 430 600 450 {lab=VSS}
+C {devices/lab_pin.sym} 600 450 0 1 {name=p28 lab=VSS}
 T {load tap wiring estimate} 560 470 0 0 0.2 0.2 {}

@@ -27,12 +27,12 @@ B 5 77.5 7.5 82.5 12.5 {name=COL dir=inout}
 B 5 77.5 -12.5 82.5 -7.5 {name=LT dir=inout}
 B 5 -82.5 -12.5 -77.5 -7.5 {name=E dir=inout}
 B 5 77.5 -32.5 82.5 -27.5 {name=LADB dir=inout}
-B 5 -82.5 7.5 -77.5 12.5 {name=GND dir=inout}
+B 5 -82.5 7.5 -77.5 12.5 {name=VSS dir=inout}
 T {IN} -55 -36 0 0 0.2 0.2 {}
 T {COL} 55 4 0 1 0.2 0.2 {}
 T {LT} 55 -16 0 1 0.2 0.2 {}
 T {E} -55 -16 0 0 0.2 0.2 {}
 T {LADB} 55 -36 0 1 0.2 0.2 {}
-T {GND} -55 4 0 0 0.2 0.2 {}
+T {VSS} -55 4 0 0 0.2 0.2 {}
 T {@symname} 0 32 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 55 0 0 0.2 0.2 {hcenter=true}

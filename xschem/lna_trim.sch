@@ -13,76 +13,11 @@ T {lna_trim  four-bit load trim: switched rsil ladder, VCCL to LADB} 0 -120 0 0 
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VCCL}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=LADB}
 C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=VCC}
-C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=GND}
+C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VSS}
 C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=CODE0}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=CODE1}
 C {devices/ipin.sym} 0 240 0 0 {name=p7 lab=CODE2}
 C {devices/ipin.sym} 0 280 0 0 {name=p8 lab=CODE3}
-C {sg13g2_pr/rsil.sym} 300 220 0 0 {name=RFIX
-w=4e-6
-l=64e-6
-model=rsil
-body=GND
-spiceprefix=X
-b=0
-m=1}
-N 300 190 300 170 {lab=VCCL}
-C {devices/lab_pin.sym} 300 170 0 1 {name=p9 lab=VCCL}
-N 300 250 300 270 {lab=LADB}
-C {devices/lab_pin.sym} 300 270 0 1 {name=p10 lab=LADB}
-T {fixed branch, about 114 ohm} 260 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 600 220 0 0 {name=R0
-w=1e-6
-l=278e-6
-model=rsil
-body=GND
-spiceprefix=X
-b=0
-m=1}
-N 600 190 600 170 {lab=N0}
-C {devices/lab_pin.sym} 600 170 0 1 {name=p11 lab=N0}
-N 600 250 600 270 {lab=LADB}
-C {devices/lab_pin.sym} 600 270 0 1 {name=p12 lab=LADB}
-T {bit 0 branch, 8 units} 560 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 900 220 0 0 {name=R1
-w=1e-6
-l=139e-6
-model=rsil
-body=GND
-spiceprefix=X
-b=0
-m=1}
-N 900 190 900 170 {lab=N1}
-C {devices/lab_pin.sym} 900 170 0 1 {name=p13 lab=N1}
-N 900 250 900 270 {lab=LADB}
-C {devices/lab_pin.sym} 900 270 0 1 {name=p14 lab=LADB}
-T {bit 1 branch, 4 units} 860 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 220 0 0 {name=R2
-w=2e-6
-l=139e-6
-model=rsil
-body=GND
-spiceprefix=X
-b=0
-m=1}
-N 1200 190 1200 170 {lab=N2}
-C {devices/lab_pin.sym} 1200 170 0 1 {name=p15 lab=N2}
-N 1200 250 1200 270 {lab=LADB}
-C {devices/lab_pin.sym} 1200 270 0 1 {name=p16 lab=LADB}
-T {bit 2 branch, 2 units} 1160 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1500 220 0 0 {name=R3
-w=4e-6
-l=139e-6
-model=rsil
-body=GND
-spiceprefix=X
-b=0
-m=1}
-N 1500 190 1500 170 {lab=N3}
-C {devices/lab_pin.sym} 1500 170 0 1 {name=p17 lab=N3}
-N 1500 250 1500 270 {lab=LADB}
-C {devices/lab_pin.sym} 1500 270 0 1 {name=p18 lab=LADB}
-T {bit 3 branch, about 250 ohm} 1460 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=S0
 l=0.45u
 w=75u
@@ -200,10 +135,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 620 630 620 610 {lab=G0}
 C {devices/lab_pin.sym} 620 610 0 1 {name=p39 lab=G0}
 C {devices/lab_pin.sym} 580 660 0 0 {name=p40 lab=CODE0}
-N 620 690 620 710 {lab=GND}
-C {devices/lab_pin.sym} 620 710 0 1 {name=p41 lab=GND}
-N 620 660 700 660 {lab=GND}
-C {devices/lab_pin.sym} 700 660 0 1 {name=p42 lab=GND}
+N 620 690 620 710 {lab=VSS}
+C {devices/lab_pin.sym} 620 710 0 1 {name=p41 lab=VSS}
+N 620 660 700 660 {lab=VSS}
+C {devices/lab_pin.sym} 700 660 0 1 {name=p42 lab=VSS}
 T {small: static code,} 560 730 0 0 0.2 0.2 {}
 T {no speed needed} 560 746 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 440 0 0 {name=P1
@@ -241,10 +176,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 920 630 920 610 {lab=G1}
 C {devices/lab_pin.sym} 920 610 0 1 {name=p47 lab=G1}
 C {devices/lab_pin.sym} 880 660 0 0 {name=p48 lab=CODE1}
-N 920 690 920 710 {lab=GND}
-C {devices/lab_pin.sym} 920 710 0 1 {name=p49 lab=GND}
-N 920 660 1000 660 {lab=GND}
-C {devices/lab_pin.sym} 1000 660 0 1 {name=p50 lab=GND}
+N 920 690 920 710 {lab=VSS}
+C {devices/lab_pin.sym} 920 710 0 1 {name=p49 lab=VSS}
+N 920 660 1000 660 {lab=VSS}
+C {devices/lab_pin.sym} 1000 660 0 1 {name=p50 lab=VSS}
 T {same as N0} 860 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 440 0 0 {name=P2
 l=1u
@@ -281,10 +216,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 1220 630 1220 610 {lab=G2}
 C {devices/lab_pin.sym} 1220 610 0 1 {name=p55 lab=G2}
 C {devices/lab_pin.sym} 1180 660 0 0 {name=p56 lab=CODE2}
-N 1220 690 1220 710 {lab=GND}
-C {devices/lab_pin.sym} 1220 710 0 1 {name=p57 lab=GND}
-N 1220 660 1300 660 {lab=GND}
-C {devices/lab_pin.sym} 1300 660 0 1 {name=p58 lab=GND}
+N 1220 690 1220 710 {lab=VSS}
+C {devices/lab_pin.sym} 1220 710 0 1 {name=p57 lab=VSS}
+N 1220 660 1300 660 {lab=VSS}
+C {devices/lab_pin.sym} 1300 660 0 1 {name=p58 lab=VSS}
 T {same as N0} 1160 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1500 440 0 0 {name=P3
 l=1u
@@ -321,10 +256,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 1520 630 1520 610 {lab=G3}
 C {devices/lab_pin.sym} 1520 610 0 1 {name=p63 lab=G3}
 C {devices/lab_pin.sym} 1480 660 0 0 {name=p64 lab=CODE3}
-N 1520 690 1520 710 {lab=GND}
-C {devices/lab_pin.sym} 1520 710 0 1 {name=p65 lab=GND}
-N 1520 660 1600 660 {lab=GND}
-C {devices/lab_pin.sym} 1600 660 0 1 {name=p66 lab=GND}
+N 1520 690 1520 710 {lab=VSS}
+C {devices/lab_pin.sym} 1520 710 0 1 {name=p65 lab=VSS}
+N 1520 660 1600 660 {lab=VSS}
+C {devices/lab_pin.sym} 1600 660 0 1 {name=p66 lab=VSS}
 T {same as N0} 1460 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 880 0 0 {name=CBYP1
 model=cap_cmim
@@ -334,8 +269,8 @@ m=1
 spiceprefix=X}
 N 300 850 300 830 {lab=VCCL}
 C {devices/lab_pin.sym} 300 830 0 1 {name=p67 lab=VCCL}
-N 300 910 300 930 {lab=GND}
-C {devices/lab_pin.sym} 300 930 0 1 {name=p68 lab=GND}
+N 300 910 300 930 {lab=DAMPL}
+C {devices/lab_pin.sym} 300 930 0 1 {name=p68 lab=DAMPL}
 T {VCCL bypass against} 260 950 0 0 0.2 0.2 {}
 T {its own bond wire} 260 966 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 1100 0 0 {name=CBYP2
@@ -346,8 +281,8 @@ m=1
 spiceprefix=X}
 N 300 1070 300 1050 {lab=VCCL}
 C {devices/lab_pin.sym} 300 1050 0 1 {name=p69 lab=VCCL}
-N 300 1130 300 1150 {lab=GND}
-C {devices/lab_pin.sym} 300 1150 0 1 {name=p70 lab=GND}
+N 300 1130 300 1150 {lab=DAMPL}
+C {devices/lab_pin.sym} 300 1150 0 1 {name=p70 lab=DAMPL}
 T {second half of the VCCL bypass} 260 1170 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 300 440 0 0 {name=WLADB
 model=cparasitic
@@ -355,8 +290,8 @@ C=40f
 spiceprefix=X}
 N 300 410 300 390 {lab=LADB}
 C {devices/lab_pin.sym} 300 390 0 1 {name=p71 lab=LADB}
-N 300 470 300 490 {lab=GND}
-C {devices/lab_pin.sym} 300 490 0 1 {name=p72 lab=GND}
+N 300 470 300 490 {lab=VSS}
+C {devices/lab_pin.sym} 300 490 0 1 {name=p72 lab=VSS}
 T {ladder wiring to four branches} 260 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 880 0 0 {name=WN0
 model=cparasitic
@@ -364,8 +299,8 @@ C=5f
 spiceprefix=X}
 N 600 850 600 830 {lab=N0}
 C {devices/lab_pin.sym} 600 830 0 1 {name=p73 lab=N0}
-N 600 910 600 930 {lab=GND}
-C {devices/lab_pin.sym} 600 930 0 1 {name=p74 lab=GND}
+N 600 910 600 930 {lab=VSS}
+C {devices/lab_pin.sym} 600 930 0 1 {name=p74 lab=VSS}
 T {bit 0 switch-to-branch wiring} 560 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 880 0 0 {name=WN1
 model=cparasitic
@@ -373,8 +308,8 @@ C=5f
 spiceprefix=X}
 N 900 850 900 830 {lab=N1}
 C {devices/lab_pin.sym} 900 830 0 1 {name=p75 lab=N1}
-N 900 910 900 930 {lab=GND}
-C {devices/lab_pin.sym} 900 930 0 1 {name=p76 lab=GND}
+N 900 910 900 930 {lab=VSS}
+C {devices/lab_pin.sym} 900 930 0 1 {name=p76 lab=VSS}
 T {bit 1 switch-to-branch wiring} 860 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 880 0 0 {name=WN2
 model=cparasitic
@@ -382,8 +317,8 @@ C=5f
 spiceprefix=X}
 N 1200 850 1200 830 {lab=N2}
 C {devices/lab_pin.sym} 1200 830 0 1 {name=p77 lab=N2}
-N 1200 910 1200 930 {lab=GND}
-C {devices/lab_pin.sym} 1200 930 0 1 {name=p78 lab=GND}
+N 1200 910 1200 930 {lab=VSS}
+C {devices/lab_pin.sym} 1200 930 0 1 {name=p78 lab=VSS}
 T {bit 2 switch-to-branch wiring} 1160 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1500 880 0 0 {name=WN3
 model=cparasitic
@@ -391,6 +326,243 @@ C=5f
 spiceprefix=X}
 N 1500 850 1500 830 {lab=N3}
 C {devices/lab_pin.sym} 1500 830 0 1 {name=p79 lab=N3}
-N 1500 910 1500 930 {lab=GND}
-C {devices/lab_pin.sym} 1500 930 0 1 {name=p80 lab=GND}
+N 1500 910 1500 930 {lab=VSS}
+C {devices/lab_pin.sym} 1500 930 0 1 {name=p80 lab=VSS}
 T {bit 3 switch-to-branch wiring} 1460 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 300 2000 0 0 {name=RFIX1
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 300 1970 300 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 300 1950 0 1 {name=p1003 lab=VCCL}
+N 300 2030 300 2050 {lab=LADB}
+C {devices/lab_pin.sym} 300 2050 0 1 {name=p1004 lab=LADB}
+T {fixed branch: 9 units} 260 2070 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 450 2000 0 0 {name=RFIX2
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 450 1970 450 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 450 1950 0 1 {name=p1005 lab=VCCL}
+N 450 2030 450 2050 {lab=LADB}
+C {devices/lab_pin.sym} 450 2050 0 1 {name=p1006 lab=LADB}
+C {sg13g2_pr/rsil.sym} 600 2000 0 0 {name=RFIX3
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 600 1970 600 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 600 1950 0 1 {name=p1007 lab=VCCL}
+N 600 2030 600 2050 {lab=LADB}
+C {devices/lab_pin.sym} 600 2050 0 1 {name=p1008 lab=LADB}
+C {sg13g2_pr/rsil.sym} 750 2000 0 0 {name=RFIX4
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 750 1970 750 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 750 1950 0 1 {name=p1009 lab=VCCL}
+N 750 2030 750 2050 {lab=LADB}
+C {devices/lab_pin.sym} 750 2050 0 1 {name=p1010 lab=LADB}
+C {sg13g2_pr/rsil.sym} 900 2000 0 0 {name=RFIX5
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 900 1970 900 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 900 1950 0 1 {name=p1011 lab=VCCL}
+N 900 2030 900 2050 {lab=LADB}
+C {devices/lab_pin.sym} 900 2050 0 1 {name=p1012 lab=LADB}
+C {sg13g2_pr/rsil.sym} 1050 2000 0 0 {name=RFIX6
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1050 1970 1050 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 1050 1950 0 1 {name=p1013 lab=VCCL}
+N 1050 2030 1050 2050 {lab=LADB}
+C {devices/lab_pin.sym} 1050 2050 0 1 {name=p1014 lab=LADB}
+C {sg13g2_pr/rsil.sym} 1200 2000 0 0 {name=RFIX7
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1200 1970 1200 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 1200 1950 0 1 {name=p1015 lab=VCCL}
+N 1200 2030 1200 2050 {lab=LADB}
+C {devices/lab_pin.sym} 1200 2050 0 1 {name=p1016 lab=LADB}
+C {sg13g2_pr/rsil.sym} 1350 2000 0 0 {name=RFIX8
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1350 1970 1350 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 1350 1950 0 1 {name=p1017 lab=VCCL}
+N 1350 2030 1350 2050 {lab=LADB}
+C {devices/lab_pin.sym} 1350 2050 0 1 {name=p1018 lab=LADB}
+C {sg13g2_pr/rsil.sym} 1500 2000 0 0 {name=RFIX9
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1500 1970 1500 1950 {lab=VCCL}
+C {devices/lab_pin.sym} 1500 1950 0 1 {name=p1019 lab=VCCL}
+N 1500 2030 1500 2050 {lab=LADB}
+C {devices/lab_pin.sym} 1500 2050 0 1 {name=p1020 lab=LADB}
+C {sg13g2_pr/rsil.sym} 300 2300 0 0 {name=R0A
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 300 2270 300 2250 {lab=N0}
+C {devices/lab_pin.sym} 300 2250 0 1 {name=p1021 lab=N0}
+N 300 2330 300 2350 {lab=N0MID}
+C {devices/lab_pin.sym} 300 2350 0 1 {name=p1022 lab=N0MID}
+T {bit 0: 2 units in series} 260 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 450 2300 0 0 {name=R0B
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 450 2270 450 2250 {lab=N0MID}
+C {devices/lab_pin.sym} 450 2250 0 1 {name=p1023 lab=N0MID}
+N 450 2330 450 2350 {lab=LADB}
+C {devices/lab_pin.sym} 450 2350 0 1 {name=p1024 lab=LADB}
+C {sg13g2_pr/rsil.sym} 600 2300 0 0 {name=R1
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 600 2270 600 2250 {lab=N1}
+C {devices/lab_pin.sym} 600 2250 0 1 {name=p1025 lab=N1}
+N 600 2330 600 2350 {lab=LADB}
+C {devices/lab_pin.sym} 600 2350 0 1 {name=p1026 lab=LADB}
+T {bit 1: 1 unit} 560 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 750 2300 0 0 {name=R2A
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 750 2270 750 2250 {lab=N2}
+C {devices/lab_pin.sym} 750 2250 0 1 {name=p1027 lab=N2}
+N 750 2330 750 2350 {lab=LADB}
+C {devices/lab_pin.sym} 750 2350 0 1 {name=p1028 lab=LADB}
+T {bit 2: 2 units} 710 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 900 2300 0 0 {name=R2B
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 900 2270 900 2250 {lab=N2}
+C {devices/lab_pin.sym} 900 2250 0 1 {name=p1029 lab=N2}
+N 900 2330 900 2350 {lab=LADB}
+C {devices/lab_pin.sym} 900 2350 0 1 {name=p1030 lab=LADB}
+C {sg13g2_pr/rsil.sym} 1050 2300 0 0 {name=R3A
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1050 2270 1050 2250 {lab=N3}
+C {devices/lab_pin.sym} 1050 2250 0 1 {name=p1031 lab=N3}
+N 1050 2330 1050 2350 {lab=LADB}
+C {devices/lab_pin.sym} 1050 2350 0 1 {name=p1032 lab=LADB}
+T {bit 3: 4 units} 1010 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1200 2300 0 0 {name=R3B
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1200 2270 1200 2250 {lab=N3}
+C {devices/lab_pin.sym} 1200 2250 0 1 {name=p1033 lab=N3}
+N 1200 2330 1200 2350 {lab=LADB}
+C {devices/lab_pin.sym} 1200 2350 0 1 {name=p1034 lab=LADB}
+C {sg13g2_pr/rsil.sym} 1350 2300 0 0 {name=R3C
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1350 2270 1350 2250 {lab=N3}
+C {devices/lab_pin.sym} 1350 2250 0 1 {name=p1035 lab=N3}
+N 1350 2330 1350 2350 {lab=LADB}
+C {devices/lab_pin.sym} 1350 2350 0 1 {name=p1036 lab=LADB}
+C {sg13g2_pr/rsil.sym} 1500 2300 0 0 {name=R3D
+w=1e-6
+l=158e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1500 2270 1500 2250 {lab=N3}
+C {devices/lab_pin.sym} 1500 2250 0 1 {name=p1037 lab=N3}
+N 1500 2330 1500 2350 {lab=LADB}
+C {devices/lab_pin.sym} 1500 2350 0 1 {name=p1038 lab=LADB}
+T {unit: rsil 1 x 158 um, about 970 ohm, 3 contacts an end (0.9 mA)} 300 1880 0 0 0.25 0.25 {}
+T {fixed 9 units, so 27 contacts carry the 7.5 mA of code 3 at fast_cold} 300 1910 0 0 0.25 0.25 {}
+C {sg13g2_pr/rsil.sym} 1800 880 0 0 {name=RDAMP
+w=4e-6
+l=4e-6
+model=rsil
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+N 1800 850 1800 830 {lab=DAMPL}
+C {devices/lab_pin.sym} 1800 830 0 1 {name=p1201 lab=DAMPL}
+N 1800 910 1800 930 {lab=VSS}
+C {devices/lab_pin.sym} 1800 930 0 1 {name=p1202 lab=VSS}
+T {about 8 ohm in series with the bypass:} 1760 950 0 0 0.2 0.2 {}
+T {damps the VCCL wire resonance to Q near 1} 1760 966 0 0 0.2 0.2 {}

@@ -27,7 +27,7 @@ L 7 -80 20 -60 20 {}
 B 5 77.5 -42.5 82.5 -37.5 {name=VCCL dir=inout}
 B 5 77.5 -2.5 82.5 2.5 {name=LADB dir=inout}
 B 5 77.5 -22.5 82.5 -17.5 {name=VCC dir=inout}
-B 5 77.5 17.5 82.5 22.5 {name=GND dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=VSS dir=inout}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=CODE0 dir=in}
 B 5 -82.5 -22.5 -77.5 -17.5 {name=CODE1 dir=in}
 B 5 -82.5 -2.5 -77.5 2.5 {name=CODE2 dir=in}
@@ -35,7 +35,7 @@ B 5 -82.5 17.5 -77.5 22.5 {name=CODE3 dir=in}
 T {VCCL} 55 -46 0 1 0.2 0.2 {}
 T {LADB} 55 -6 0 1 0.2 0.2 {}
 T {VCC} 55 -26 0 1 0.2 0.2 {}
-T {GND} 55 14 0 1 0.2 0.2 {}
+T {VSS} 55 14 0 1 0.2 0.2 {}
 T {CODE0} -55 -46 0 0 0.2 0.2 {}
 T {CODE1} -55 -26 0 0 0.2 0.2 {}
 T {CODE2} -55 -6 0 0 0.2 0.2 {}
