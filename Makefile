@@ -6,9 +6,12 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 
 PYTHON   ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MODELS   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 OSDI     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LEAVES   := lna_stage lna_buffer lna_trim lna_sense
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/larlna_core.spice
@@ -18,7 +21,9 @@ SPICE    := spice/coil.spice spice/larlna.spice
 BENCH ?= sparam
 CODE  ?= 8
 
-.PHONY: all netlists table plots typical hand test clean
+DRAWN    := lna_stage lna_buffer lna_trim
+
+.PHONY: all netlists layout table plots typical hand test clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -38,6 +43,27 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 build/xschem/larlna_core.spice: build/xschem/lna_stage.spice build/xschem/lna_buffer.spice \
                                 build/xschem/lna_trim.spice spice/larlna_core.spice
 	cat $^ > $@
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+layout: $(DRAWN:%=build/layout/%.gds)
+
+# The kit's npn13G2 PCell, one Nx at a time, flattened under its own name.
+build/layout/npn13G2_nx%.gds: layout/npn13g2.py
+	@mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT) klayout -zz -rd nx=$* -rd out=$@ -r layout/npn13g2.py > $@.log 2>&1
+
+build/layout/lna_stage.gds:  build/layout/npn13G2_nx8.gds
+build/layout/lna_buffer.gds: build/layout/npn13G2_nx6.gds
+
+# Each script runs in build/layout and writes CELL.mag and CELL.magic.gds there;
+# finish_gds.py then adds the EXTBlock that Magic leaves off its rppd.
+build/layout/%.gds: layout/%.tcl layout/finish_gds.py
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
+	@test -s build/layout/$*.magic.gds || { echo "no layout of $*, see build/layout/$*.log"; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*.magic.gds $@
 
 build/spice/.spiceinit: Makefile
 	@mkdir -p build/spice

@@ -111,33 +111,6 @@ C {devices/lab_pin.sym} 1200 150 0 1 {name=p21 lab=VCC}
 N 1200 230 1200 250 {lab=DAMPV}
 C {devices/lab_pin.sym} 1200 250 0 1 {name=p22 lab=DAMPV}
 T {second half of the VCC bypass} 1160 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=WB2
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 300 370 300 350 {lab=B2}
-C {devices/lab_pin.sym} 300 350 0 1 {name=p23 lab=B2}
-N 300 430 300 450 {lab=VSS}
-C {devices/lab_pin.sym} 300 450 0 1 {name=p24 lab=VSS}
-T {base wiring estimate} 260 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=WE2
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 600 370 600 350 {lab=E2}
-C {devices/lab_pin.sym} 600 350 0 1 {name=p25 lab=E2}
-N 600 430 600 450 {lab=VSS}
-C {devices/lab_pin.sym} 600 450 0 1 {name=p26 lab=VSS}
-T {emitter wiring estimate} 560 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 400 0 0 {name=WOUT
-model=cparasitic
-C=42f
-spiceprefix=X}
-N 900 370 900 350 {lab=OUT}
-C {devices/lab_pin.sym} 900 350 0 1 {name=p27 lab=OUT}
-N 900 430 900 450 {lab=VSS}
-C {devices/lab_pin.sym} 900 450 0 1 {name=p28 lab=VSS}
-T {wire plus Cout bottom plate estimate} 860 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 1500 200 0 0 {name=RDAMP
 w=4e-6
 l=4e-6

@@ -94,48 +94,3 @@ C {devices/lab_pin.sym} 300 150 0 1 {name=p17 lab=B}
 N 300 230 300 250 {lab=IN}
 C {devices/lab_pin.sym} 300 250 0 1 {name=p18 lab=IN}
 T {3.8 pF, bottom plate on the pad side} 260 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 200 0 0 {name=WIN
-model=cparasitic
-C=31f
-spiceprefix=X}
-N 600 170 600 150 {lab=IN}
-C {devices/lab_pin.sym} 600 150 0 1 {name=p19 lab=IN}
-N 600 230 600 250 {lab=VSS}
-C {devices/lab_pin.sym} 600 250 0 1 {name=p20 lab=VSS}
-T {wire plus Cin bottom plate estimate} 560 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 200 0 0 {name=WB
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 900 170 900 150 {lab=B}
-C {devices/lab_pin.sym} 900 150 0 1 {name=p21 lab=B}
-N 900 230 900 250 {lab=VSS}
-C {devices/lab_pin.sym} 900 250 0 1 {name=p22 lab=VSS}
-T {base wiring estimate} 860 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 200 0 0 {name=WCOL
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 1200 170 1200 150 {lab=COL}
-C {devices/lab_pin.sym} 1200 150 0 1 {name=p23 lab=COL}
-N 1200 230 1200 250 {lab=VSS}
-C {devices/lab_pin.sym} 1200 250 0 1 {name=p24 lab=VSS}
-T {collector wiring estimate} 1160 270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 400 0 0 {name=WE
-model=cparasitic
-C=8f
-spiceprefix=X}
-N 300 370 300 350 {lab=E}
-C {devices/lab_pin.sym} 300 350 0 1 {name=p25 lab=E}
-N 300 430 300 450 {lab=VSS}
-C {devices/lab_pin.sym} 300 450 0 1 {name=p26 lab=VSS}
-T {emitter wiring estimate} 260 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 400 0 0 {name=WLT
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 600 370 600 350 {lab=LT}
-C {devices/lab_pin.sym} 600 350 0 1 {name=p27 lab=LT}
-N 600 430 600 450 {lab=VSS}
-C {devices/lab_pin.sym} 600 450 0 1 {name=p28 lab=VSS}
-T {load tap wiring estimate} 560 470 0 0 0.2 0.2 {}

@@ -284,51 +284,6 @@ C {devices/lab_pin.sym} 300 1050 0 1 {name=p69 lab=VCCL}
 N 300 1130 300 1150 {lab=DAMPL}
 C {devices/lab_pin.sym} 300 1150 0 1 {name=p70 lab=DAMPL}
 T {second half of the VCCL bypass} 260 1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 300 440 0 0 {name=WLADB
-model=cparasitic
-C=40f
-spiceprefix=X}
-N 300 410 300 390 {lab=LADB}
-C {devices/lab_pin.sym} 300 390 0 1 {name=p71 lab=LADB}
-N 300 470 300 490 {lab=VSS}
-C {devices/lab_pin.sym} 300 490 0 1 {name=p72 lab=VSS}
-T {ladder wiring to four branches} 260 510 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 600 880 0 0 {name=WN0
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 600 850 600 830 {lab=N0}
-C {devices/lab_pin.sym} 600 830 0 1 {name=p73 lab=N0}
-N 600 910 600 930 {lab=VSS}
-C {devices/lab_pin.sym} 600 930 0 1 {name=p74 lab=VSS}
-T {bit 0 switch-to-branch wiring} 560 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 880 0 0 {name=WN1
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 900 850 900 830 {lab=N1}
-C {devices/lab_pin.sym} 900 830 0 1 {name=p75 lab=N1}
-N 900 910 900 930 {lab=VSS}
-C {devices/lab_pin.sym} 900 930 0 1 {name=p76 lab=VSS}
-T {bit 1 switch-to-branch wiring} 860 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 880 0 0 {name=WN2
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 1200 850 1200 830 {lab=N2}
-C {devices/lab_pin.sym} 1200 830 0 1 {name=p77 lab=N2}
-N 1200 910 1200 930 {lab=VSS}
-C {devices/lab_pin.sym} 1200 930 0 1 {name=p78 lab=VSS}
-T {bit 2 switch-to-branch wiring} 1160 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1500 880 0 0 {name=WN3
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 1500 850 1500 830 {lab=N3}
-C {devices/lab_pin.sym} 1500 830 0 1 {name=p79 lab=N3}
-N 1500 910 1500 930 {lab=VSS}
-C {devices/lab_pin.sym} 1500 930 0 1 {name=p80 lab=VSS}
-T {bit 3 switch-to-branch wiring} 1460 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 2000 0 0 {name=RFIX1
 w=1e-6
 l=158e-6
