@@ -23,7 +23,7 @@ CODE  ?= 8
 
 DRAWN    := lna_stage lna_buffer lna_trim
 
-.PHONY: all netlists layout table plots typical hand test clean
+.PHONY: all netlists layout table plots typical hand crossings currents test clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -97,6 +97,27 @@ hand: netlists build/spice/.spiceinit
 	@mkdir -p build/hand
 	sed 's/^\.param code=.*/.param code=$(CODE)/' benches/$(BENCH).sp > build/hand/$(BENCH).sp
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b build/hand/$(BENCH).sp
+
+# ---------------------------------------------------------------------------
+# Records outside CI
+# ---------------------------------------------------------------------------
+CROSSINGS := fast_hot_low fast_slow_rc slow_fast_rc_cold_high
+OUTSIDE   := benches/outside.toml
+
+# The shortest benches at the crossings of the ranges, and the ground-return
+# sweep at fast_cold; results go to build/crossings.txt.
+crossings: all
+	@for corner in $(CROSSINGS); do \
+	    for bench in sparam noise startup; do \
+	        signoff sim $(OUTSIDE) $$bench --corner $$corner || exit 1; \
+	    done; \
+	done 2>&1 | tee build/crossings.txt
+	signoff sim $(OUTSIDE) sparam --corner fast_cold --at lground=0,0.25n,0.5n,0.75n,1n \
+	    2>&1 | tee -a build/crossings.txt
+
+# Currents of the high-current paths on the schematic, at every corner.
+currents: all
+	signoff sim $(OUTSIDE) currents --schematic 2>&1 | tee build/currents.txt
 
 # What CI runs: the unit tests, then the whole sign-off.
 test: all

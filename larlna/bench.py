@@ -33,6 +33,8 @@ FIGURES = {
     "amplify":   ("gain_db",),
     "linearity": ("iip3_dbm",),
     "tester":    ("bias_sense_v", "ic_a", "sense_v"),
+    "currents":  ("rc_ma", "re_ma", "rfix_unit_ma", "bit0_ma", "bit1_ma", "bit2_ma",
+                  "bit3_ma", "q1_ic_ma", "q1_ie_ma", "q2_ic_ma", "q2_ie_ma"),
 }
 
 TRIM_VDD  = 1.5

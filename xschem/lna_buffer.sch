@@ -66,8 +66,8 @@ C {devices/lab_pin.sym} 1200 50 0 1 {name=p14 lab=COL}
 T {0.4 pF: Thevenin R times C} 1160 70 0 0 0.2 0.2 {}
 T {under 0.5 ns} 1160 86 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 300 200 0 0 {name=RE
-w=6e-6
-l=84e-6
+w=8e-6
+l=112e-6
 model=rsil
 body=VSS
 spiceprefix=X
@@ -78,6 +78,7 @@ C {devices/lab_pin.sym} 300 150 0 1 {name=p15 lab=E2}
 N 300 230 300 250 {lab=VSS}
 C {devices/lab_pin.sym} 300 250 0 1 {name=p16 lab=VSS}
 T {about 100 ohm emitter bias} 260 270 0 0 0.2 0.2 {}
+T {w 8: 23 contacts an end for 6 mA} 260 286 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=COUT
 model=cap_cmim
 w=70e-6
