@@ -32,6 +32,20 @@ def test_compose_puts_header_netlist_and_code():
     assert ".include benches/typical.inc" not in text
 
 
+def test_compose_lets_the_header_set_a_deck_parameter():
+    deck = DECK.replace(".param power_up=0\n", ".param power_up=0\n.param lground=0.2n\n")
+    text = compose(deck, "* header\n.param lground=1n\n", "cells.spice", 8)
+    assert ".param lground=1n" in text.splitlines()
+    assert ".param lground=0.2n" not in text.splitlines()
+
+
+def test_compose_keeps_a_deck_parameter_the_header_leaves():
+    deck = DECK.replace(".param power_up=0\n", ".param power_up=0\n.param lground=0.2n\n")
+    text = compose(deck, "* header\n.param vdd=1.5\n", "cells.spice", 8)
+    assert ".param lground=0.2n" in text.splitlines()
+    assert ".param power_up=0" in text.splitlines()
+
+
 @pytest.mark.parametrize("code", [-1, 16, 3.0, "8", None])
 def test_compose_refuses_a_bad_code(code):
     with pytest.raises(BenchError):
@@ -71,7 +85,9 @@ def test_trim_header_refuses_a_header_without_its_line(broken):
 def test_read_figures_known_answer():
     figures = read_figures((CASES / "sparam_good.log").read_text(), SPARAM)
     assert figures == {"s21_min_db": 12.5098, "s11_max_db": -19.3929,
-                       "k_min": 2.77851, "delta_max": 0.945957}
+                       "s22_max_db": -4.4001, "s21_low_peak_db": 13.73,
+                       "s21_low_excess_db": -0.025, "k_min": 2.77851,
+                       "delta_max": 0.945957}
 
 
 def test_read_figures_ignores_measure_lines_with_another_name():
