@@ -6,14 +6,17 @@
 larlna design notes
 ==================
 
-Each note records a failure met while sizing the first cut, its cause and its
-fix. The figures of each failure come from ngspice runs of the circuit netlist
-while sizing, at the corner named, which are not kept. The figures after each
-fix come from the schematic: in the sign-off run (``signoff run
-signoff/larlna.toml``) for single figures, in ``make plots`` for the band of
-note 2, in the committed trim table for note 4, in a hand run of the sparam
-deck with two more measures for note 5, and in ``signoff sim`` of the faulted
-copy for note 6.
+Each note records a failure met while sizing, its cause and its fix. Notes 1
+to 8 come from the first cut, notes 9 to 15 from the repairs before the core
+was drawn. The figures of each failure come from runs of the bench driver
+(``python3 -m larlna.bench``) on edited copies of the netlist while sizing, at
+the corner named, which are not kept. The figures after each fix come from the
+schematic. In notes 1 to 8 they come from the first cut's sign-off run
+(``signoff run signoff/larlna.toml``), from ``make plots`` for the band of note
+2, from the first trim table for note 4, from a hand run of the sparam deck for
+note 5 and from ``signoff sim`` of the faulted copy for note 6. In notes 9 to 15
+they come from ``signoff sim signoff/larlna.toml BENCH`` on the schematic with
+its estimated wire loads, before the drawn leaves lost them.
 
 1. Input match of the first sizing
 ==================================
@@ -69,17 +72,20 @@ bypass or the package changes.
 A first planted fault drew RB a decade long. At slow_hot the bias then fell
 far enough that code 15 was still 4.4 % low, so the trim failed and the
 sparam bench exited instead of printing a missed S11. A crash is no catch,
-so the planted fault is now a pair of swapped coupling capacitors, which
-leaves the bias alone. S21 then falls to 2.9 to 3.4 dB, against the 9 dB
-limit, at every corner.
+so the planted fault became a pair of swapped coupling capacitors in
+lna_buffer, which leaves the bias alone. S21 then fell to 2.9 to 3.4 dB at
+every corner. Once the core is drawn, its rows simulate the extracted layout,
+where a schematic patch no longer reaches, so the circuit fault now enters
+the emitter coil a decade large in the level above the core (note 15).
 
 7. No ground impedance in ngspice
 =================================
 
-ngspice treats a node named GND as ground, so the GND port of each leaf is
-always node 0, whatever the bench connects to the macro's GND pin. A ground
-bond wire cannot be modelled until the port is renamed. The benches put the
-pad and wire on VCC and VCCL only.
+ngspice treats a node named GND as ground, so the GND port of each leaf was
+always node 0, whatever the bench connected to the macro's GND pin. The
+ground pin is now VSS in every leaf and level, and the benches return VSS to
+the supplies' ground through 0.2 nH, with the source, the pads and the load
+on VSS.
 
 8. Device currents missing from the transient
 =============================================
@@ -87,3 +93,100 @@ pad and wire on VCC and VCCL only.
 The first start-up deck printed no collector current, because a transient
 saves no device parameters by default. The deck now saves
 @q.xdut.xcore.xstage.xq1.qnpn13g2[ic] before the run.
+
+9. Output port active with a ground return
+==========================================
+
+With VSS returned through 0.2 nH, K fell to -0.04 at fast_cold, and S21 rose
+2.5 dB above the in-band S21 near 1.4 GHz, where the 1 nH supply wires
+resonate with the 14.7 pF bypasses at a Q near 16. Each bypass now returns
+through an rsil of about 8 ohm (w 4 um, l 4 um), near the characteristic
+impedance of its wire and capacitor. K rose to 1.98 at fast_cold and the
+below-band excess to -0.03 dB. A further undamped MIM of 1.4 to 3.8 pF beside
+the damped one moved S11 and K by a few tenths only, so none was added.
+
+10. Noise figure at slow_hot_fast_rc
+====================================
+
+The first cut gave 3.81 dB at slow_hot_fast_rc with the damped bypasses,
+against the 3.6 dB target. Q1's base resistance made 39 % of the output
+noise, RB 17 %, the emitter resistance 8 %, Q2 13 % and Q1's collector shot
+noise 11 %. Three attempts were recorded, each at slow_hot_fast_rc.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - NF
+     - S21
+     - S11
+     - note
+   * - Q2 of Nx 8
+     - 3.66 dB
+     - 11.0 dB
+     - -16.1 dB
+     - K fell to 1.65 at tt
+   * - Q1 as two Nx 10 in parallel
+     - 3.00 dB
+     - 10.1 dB
+     - -14.7 dB
+     - the same 7 mA shared by 20 emitters
+   * - Q1 as two Nx 8 in parallel
+     - 3.21 dB
+     - 10.3 dB
+     - -15.7 dB
+     - kept
+
+Two devices halve the base resistance of one Nx 10 and bring the optimum
+source resistance toward 50 ohm; the kit's PCell stops at Nx 10, so Q1 is
+two instances, Q1A and Q1B, of Nx 8 each. The tester deck and the start-up
+deck take Ic as the sum of both.
+
+11. Ladder capacitance on the collector load
+============================================
+
+A ladder built from 32 parallel units of w 1 um and l 285 um (fixed branch
+of 17 units, bits of 1, 2, 4 and 8) met the contact budget and the table
+budgets, but S21 fell from 12.5 to 10.3 dB at tt. The rsil model carries
+0.09 fF/um2 and 0.025 fF/um to the body, so the ladder put about 1.3 pF on
+LADB, which is part of the collector load and bypassed the ladder's own
+resistance at 4 GHz. Parallel units cost area as the square of their count,
+so the ladder now uses a unit of w 1 um and l 158 um: fixed branch 9 units in
+parallel, bit 3 four in parallel, bit 2 two, bit 1 one and bit 0 two in
+series, 18 units in all. The fixed branch's 27 end contacts carry its 7.3 mA
+at fast_cold, and S21 at tt lost 0.7 dB against the undersized first ladder.
+
+12. Gain at the slow corners
+============================
+
+With the ladder of note 11, S21 at slow_hot_fast_rc was 9.3 dB, 0.3 dB above
+the limit before any extraction. Lch was raised from 2.5 to 3 nH, the top of
+its budget, which lifts the load toward 6 GHz, and Q2 from Nx 4 to Nx 6. S21
+rose to 10.7 dB there. Q2 of Nx 8 gave 11.0 dB but K of 1.45 at fast_cold,
+under its 1.5 budget.
+
+13. Singular matrix at the series ladder units
+==============================================
+
+The two units of bit 0 meet at N0MID, and the first Newton step of the
+operating point found the r3_cmc internal node there singular (ngspice
+printed a warning and went on with gmin stepping). The bench driver takes any
+singular-matrix line as a failed run. Every simulation now sets
+rshunt=1e12, a 1 Tohm shunt on each node, which removes the warning and moves
+no figure (tester reading 95.758 mV with and without it).
+
+14. Emitter resistor over its contacts
+======================================
+
+The current table showed RE carrying 6.06 mA at fast_cold, against the
+5.1 mA of the 17 contacts a w 6 um rsil has at each end. RE is now w 8 um
+and l 112 um, with 23 contacts (6.9 mA).
+
+15. Circuit fault after drawing
+===============================
+
+Once the rows simulate the extracted core, a fault in a drawn leaf's
+schematic no longer reaches them. The planted circuit fault now writes the
+emitter coil Le as 3n in spice/larlna.spice, a dropped decimal point. S21
+falls to 0.6 dB at fast_cold, and the trim still passes, so the row is
+missed rather than the run crashing.
