@@ -47,7 +47,7 @@ build/xschem/larlna_core.spice: build/xschem/lna_stage.spice build/xschem/lna_bu
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: build/layout/larlna_core.gds
 
 # The kit's npn13G2 PCell, one Nx at a time, flattened under its own name.
 build/layout/npn13G2_nx%.gds: layout/npn13g2.py
@@ -56,6 +56,7 @@ build/layout/npn13G2_nx%.gds: layout/npn13g2.py
 
 build/layout/lna_stage.gds:  build/layout/npn13G2_nx8.gds
 build/layout/lna_buffer.gds: build/layout/npn13G2_nx6.gds
+build/layout/larlna_core.gds: $(DRAWN:%=build/layout/%.gds)
 
 # Each script runs in build/layout and writes CELL.mag and CELL.magic.gds there;
 # finish_gds.py then adds the EXTBlock that Magic leaves off its rppd.

@@ -1,0 +1,195 @@
+# ---------------------------------------------------------------------------
+# larlna_core.tcl  places and joins the three drawn leaves
+# ---------------------------------------------------------------------------
+# Run by make in build/layout after the leaves; writes larlna_core.mag and
+# larlna_core.magic.gds. The stage sits bottom left, the buffer bottom right
+# and the trim ladder on top, with LADB and COL rising between them and a
+# VSS bar along the bottom edge, where E, COL and LT leave for the coils.
+# Coordinates in um, origin at the lower-left corner.
+
+snap internal
+units microns
+
+file delete -force larlna_core.mag
+load larlna_core
+select top cell
+box 0 0 0 0
+
+# ---------------------------------------------------------------------------
+# Procs
+# ---------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Via area with both metals grown around it
+array set via_metals {
+    via1 {metal1 metal2 0.06}
+    via2 {metal2 metal3 0.06}
+    via3 {metal3 metal4 0.06}
+    via4 {metal4 metal5 0.06}
+    via5 {metal5 metal6 0.40}
+}
+proc via {type x1 y1 x2 y2} {
+    lassign $::via_metals($type) lower upper grow
+    foreach layer [list $lower $upper] {
+        rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+                    [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    rect $type $x1 $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box $x1 $y1 $x2 $y2
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+proc place {cell name x y} {
+    box $x $y $x $y
+    getcell $cell child ll parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+# Leaf port places are those of the leaf scripts, in leaf coordinates.
+
+set bar_top     6.0      ;# VSS bar, Metal1, y 0 to 6
+set row_y       7.0      ;# stage and buffer bottom edges
+set stage_x     0.0
+set buffer_x    103.5    ;# after the COL riser at x 100.5 to 102.5
+set trim_x      81.0     ;# trim LADB (x 10 to 16) over stage LADB (x 91 to 97)
+set trim_y      206.0    ;# 4 um over the buffer's top edge (195)
+set edge_x      251.0    ;# right edge, after the trim VSS return
+
+# ---------------------------------------------------------------------------
+# Leaves
+# ---------------------------------------------------------------------------
+
+gds readonly true
+load lna_stage
+load lna_buffer
+load lna_trim
+load larlna_core
+
+place lna_stage  XSTAGE  $stage_x  $row_y
+place lna_buffer XBUFFER $buffer_x $row_y
+place lna_trim   XTRIM   $trim_x   $trim_y
+
+# ---------------------------------------------------------------------------
+# VSS
+# ---------------------------------------------------------------------------
+# A Metal1 bar under both rows takes the stage's and the buffer's VSS; the
+# trim's Metal1 rail returns down the right edge. Only the buffer's emitter
+# current (6 mA) enters the bar, beside the VSS pin.
+
+rect metal1 0 0 $edge_x $bar_top
+
+# Stage VSS strap (x 57.35 to 58.85) down to the bar
+rect metal1 57.35 $bar_top 58.85 $row_y
+
+# Buffer VSS strap (Metal2, x 41.85 to 70) down through Via1
+set buffer_vss_x1 [expr {$buffer_x + 41.85}]
+set buffer_vss_x2 [expr {$buffer_x + 70.0}]
+rect metal2 $buffer_vss_x1 1.0 $buffer_vss_x2 $row_y
+via  via1   [expr {$buffer_vss_x1 + 0.3}] 1.3 [expr {$buffer_vss_x2 - 0.3}] 5.4
+
+# Trim rail (Metal1, y 0 to 2 of the trim) out to the right edge and down
+set rail_y1 $trim_y
+set rail_y2 [expr {$trim_y + 2.0}]
+rect metal1 [expr {$trim_x + 153.0}] $rail_y1 $edge_x $rail_y2
+rect metal1 [expr {$edge_x - 2.0}] 0 $edge_x $rail_y2
+
+# ---------------------------------------------------------------------------
+# LADB, trim to stage
+# ---------------------------------------------------------------------------
+# Stage LADB leaves on Metal2 at its top edge (y 52.2); rise to Metal5 at
+# once and run up into the trim's Metal5 exit, 6 um wide for 9.5 mA.
+
+set ladb_x1 91.0
+set ladb_x2 97.0
+set stage_top [expr {$row_y + 52.2}]
+rect metal2 $ladb_x1 $stage_top $ladb_x2 [expr {$stage_top + 3.2}]
+foreach type {via2 via3 via4} {
+    via $type [expr {$ladb_x1 + 0.2}] [expr {$stage_top + 0.2}] \
+              [expr {$ladb_x2 - 0.2}] [expr {$stage_top + 3.0}]
+}
+rect metal5 $ladb_x1 $stage_top $ladb_x2 [expr {$trim_y + 8.0}]
+
+# ---------------------------------------------------------------------------
+# COL, stage to buffer
+# ---------------------------------------------------------------------------
+# RF current only: the DC path of Q1 is the off-core choke at the bottom
+# edge. A 2 um Metal5 riser joins the stage's right-edge COL (y 13 to 19)
+# to the buffer's left-edge COL (y 102 to 110).
+
+set col_y1 [expr {$row_y + 13.0}]
+set col_y2 [expr {$row_y + 110.0}]
+rect metal5 100.5 $col_y1 102.5 $col_y2
+rect metal5 100.5 [expr {$row_y + 102.0}] [expr {$buffer_x + 1.0}] $col_y2
+
+# ---------------------------------------------------------------------------
+# VCC, buffer to trim
+# ---------------------------------------------------------------------------
+# The trim's VCC column (Metal3, x 148 to 153) steps up to TopMetal1 in the
+# gap and lands on the buffer's TopMetal1 strap (y 191 to 195).
+
+set vcc_x1   [expr {$trim_x + 148.0}]
+set vcc_x2   [expr {$trim_x + 153.0}]
+set gap_y1   [expr {$row_y + 195.0}]
+rect metal3 $vcc_x1 [expr {$gap_y1 + 0.5}] $vcc_x2 [expr {$trim_y + 1.0}]
+foreach type {via3 via4} {
+    via $type [expr {$vcc_x1 + 0.2}] [expr {$gap_y1 + 0.7}] \
+              [expr {$vcc_x2 - 0.2}] [expr {$trim_y - 0.7}]
+}
+via  via5   [expr {$vcc_x1 + 0.5}] [expr {$gap_y1 + 1.0}] \
+            [expr {$vcc_x2 - 0.5}] [expr {$trim_y - 1.0}]
+rect metal6 $vcc_x1 [expr {$gap_y1 - 3.0}] $vcc_x2 [expr {$trim_y - 0.6}]
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+# Coil pins run from the stage's bottom edge across the VSS bar to the core
+# edge; each keeps its leaf layer, so none touches the Metal1 bar.
+
+set stage_bottom $row_y
+rect metal3 59.575 0 74.375 $stage_bottom
+rect metal3 77.0   0 83.0   $stage_bottom
+rect metal2 88.07  0 99.93  $stage_bottom
+
+set out_y1 [expr {$row_y + 68.0}]
+set out_y2 [expr {$row_y + 98.0}]
+rect metal5 [expr {$buffer_x + 144.0}] $out_y1 $edge_x $out_y2
+
+set top [expr {$trim_y + 216.0}]
+
+# Ports in the schematic's order
+pin IN    metal5 0.0    [expr {$row_y + 20.0}] 1.0     [expr {$row_y + 32.0}]
+pin OUT   metal5 [expr {$edge_x - 1.0}] $out_y1 $edge_x $out_y2
+pin VCC   metal3 $vcc_x1 [expr {$top - 2.0}] $vcc_x2 $top
+pin VCCL  metal6 $trim_x [expr {$top - 6.0}] [expr {$trim_x + 90.0}] $top
+pin VSS   metal1 $buffer_vss_x1 0 $buffer_vss_x2 1.0
+pin E     metal3 59.575 0 74.375 1.0
+pin COL   metal3 77.0   0 83.0   1.0
+pin LT    metal2 88.07  0 99.93  1.0
+foreach bit {0 1 2 3} {
+    set x [expr {$trim_x + 99.85 + 4.0 * $bit}]
+    pin CODE$bit metal2 $x [expr {$top - 3.81}] [expr {$x + 0.3}] $top
+}
+
+# ---------------------------------------------------------------------------
+# Write
+# ---------------------------------------------------------------------------
+
+select top cell
+writeall force
+gds write larlna_core.magic.gds
+quit -noprompt

@@ -1,0 +1,236 @@
+# ---------------------------------------------------------------------------
+# lna_stage.tcl  common-emitter gain stage of the larlna core
+# ---------------------------------------------------------------------------
+# Run by make in build/layout; writes lna_stage.mag and lna_stage.magic.gds.
+# Left to right: CIN (IN on Metal5, B on TopMetal1), the B stack and RB,
+# Q1A over Q1B in one ptap ring, the COL bus, RD, then RC with LT down to the
+# bottom edge and LADB up to the top edge. COL reaches the right edge on
+# Metal5 over the LADB strap: the LADB-RC-LT chain spans the cell, so some
+# net must cross it, and its DC end is the quiet one to cross.
+# Coordinates in um, origin at the bottom-left corner.
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Move an instance so that its bounding-box centre lands on (x, y)
+proc centre {name x y} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}]um [expr {$y - ($y2 - $y1) / 2.0}]um
+    select clear
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# ---------------------------------------------------------------------------
+# Floorplan
+# ---------------------------------------------------------------------------
+
+set width     100.5  ;# right edge
+set height    52.2   ;# top edge
+
+set q_x       60.5   ;# Q1 origin x, first emitter
+set qa_y      10.96  ;# Q1A origin y, emitter band centre
+set qb_y      5.2    ;# Q1B origin y, mirrored; rings shared at qa_y - 5.76
+
+set cin_x     25.6   ;# CIN centre
+set cin_y     26.1
+set rb_x      53.7   ;# RB centre, upright
+set rb_y      10.76
+set rd_x      85.6   ;# RD centre, turned 90
+set rd_y      2.68
+set rc_x      94.0   ;# RC centre, upright
+set rc_y      8.5
+
+set stack_x1  52.6   ;# B stack to TopMetal1
+set stack_x2  54.8
+set bus_x1    77.0   ;# COL bus on Metal3
+set bus_x2    83.0
+set col_y1    13.0   ;# COL to the right edge on Metal5
+set col_y2    19.0
+set ladb_x1   91.0   ;# LADB strap on Metal2
+set ladb_x2   97.0
+
+# ---------------------------------------------------------------------------
+# Devices
+# ---------------------------------------------------------------------------
+
+# Start from nothing: a stale lna_stage.mag would be read back
+file delete -force lna_stage.mag
+
+# Spend the first gencell of the session on a scratch cell: it draws nothing
+load lna_stage_scratch
+magic::gencell sg13g2::rsil scratch w 1 l 1 m 1 nx 1 bar 0 guard 0
+
+gds readonly true
+gds read npn13G2_nx8.gds
+load lna_stage
+
+getcell npn13G2_nx8   child 0 0 parent ${q_x}um ${qa_y}um
+identify q1a
+getcell npn13G2_nx8 v child 0 0 parent ${q_x}um ${qb_y}um
+identify q1b
+
+# Raise the generator's 30 um MIM limit; the deck allows 5625 um2 (MIM.g)
+magic::gencell sg13g2::cap_cmim cin w 50 l 50  m 1 wmax 50 lmax 50
+magic::gencell sg13g2::rppd     rb  w 1  l 1.5 m 1 nx 1 bar 0 guard 0
+magic::gencell sg13g2::rppd     rd  w 1  l 2   m 1 nx 1 bar 0 guard 0
+magic::gencell sg13g2::rsil     rc  w 12 l 6   m 1 nx 1 bar 0 guard 0
+
+select cell rd
+rotate 90
+select clear
+
+centre cin $cin_x $cin_y
+centre rb  $rb_x  $rb_y
+centre rd  $rd_x  $rd_y
+centre rc  $rc_x  $rc_y
+
+# ---------------------------------------------------------------------------
+# Substrate ring
+# ---------------------------------------------------------------------------
+# Contact only the outer sides of the two PCell rings; the shared middle
+# side stays bare so that the base bar crosses it on Metal1.
+
+set ring_l [expr {$q_x - 3.15}]
+set ring_r [expr {$q_x + 16.1}]
+set ring_b [expr {$qb_y - 3.58}]
+set ring_t [expr {$qa_y + 3.58}]
+
+foreach {x1 y1 x2 y2} [list \
+        $ring_l $ring_b $ring_r [expr {$ring_b + 0.5}] \
+        $ring_l [expr {$ring_t - 0.5}] $ring_r $ring_t \
+        $ring_l $ring_b [expr {$ring_l + 0.5}] $ring_t \
+        [expr {$ring_r - 0.5}] $ring_b $ring_r $ring_t] {
+    rect ptap   $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect ptapc  [expr {$x1 + 0.17}] [expr {$y1 + 0.17}] \
+                [expr {$x2 - 0.17}] [expr {$y2 - 0.17}]
+}
+
+# VSS to the bottom edge
+rect metal1 $ring_l 0 [expr {$ring_l + 1.5}] [expr {$ring_b + 0.5}]
+
+# ---------------------------------------------------------------------------
+# Base
+# ---------------------------------------------------------------------------
+# One bar joins both base strips at their left end and is tapped at
+# mid-height, so both halves see the same length.
+
+set bar_x  [expr {$q_x - 0.975}]
+set base_y [expr {$qa_y - 2.88}]
+set sy1    [expr {$base_y - 1.1}]
+set sy2    [expr {$base_y + 1.1}]
+
+rect metal1 $bar_x [expr {$qb_y + 1.02}] [expr {$bar_x + 0.5}] [expr {$qa_y - 1.02}]
+rect via1   [expr {$bar_x + 0.15}] [expr {$base_y - 0.1}] \
+            [expr {$bar_x + 0.35}] [expr {$base_y + 0.1}]
+rect metal2 $stack_x1 [expr {$base_y - 0.25}] [expr {$bar_x + 0.5}] [expr {$base_y + 0.25}]
+
+# B stack up to the CIN top plate
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer $stack_x1 $sy1 $stack_x2 $sy2
+}
+foreach via {via2 via3 via4} {
+    rect $via [expr {$stack_x1 + 0.1}] [expr {$sy1 + 0.1}] \
+              [expr {$stack_x2 - 0.1}] [expr {$sy2 - 0.1}]
+}
+rect via5   [expr {$stack_x1 + 0.49}] [expr {$base_y - 0.61}] \
+            [expr {$stack_x2 - 0.49}] [expr {$base_y + 0.61}]
+rect metal6 50.0 $sy1 $stack_x2 $sy2
+
+# RB ends: B stack below, Q1A collector strap above
+set rb_l [expr {$rb_x - 0.43}]
+set rb_r [expr {$rb_x + 0.43}]
+rect metal2 $rb_l $sy2 $rb_r [expr {$rb_y - 0.8}]
+rect metal2 $rb_l [expr {$rb_y + 0.8}] $rb_r [expr {$qa_y + 1.1}]
+
+# ---------------------------------------------------------------------------
+# Collector
+# ---------------------------------------------------------------------------
+# Widen each collector strap to 3 um of Metal2 (4.5 mA each) and join both
+# at the COL bus, which runs down to the bottom edge.
+
+set ca1 [expr {$qa_y + 1.02}]
+set cb2 [expr {$qb_y - 1.02}]
+
+rect metal2 $rb_l                   $ca1                 $bus_x2 [expr {$ca1 + 3.0}]
+rect metal2 [expr {$q_x - 0.925}]   [expr {$cb2 - 3.0}]  [expr {$rd_x - 1.055}] $cb2
+rect via1   [expr {$q_x - 0.875}]   [expr {$qa_y + 1.14}] [expr {$q_x + 13.825}] [expr {$qa_y + 1.34}]
+rect via1   [expr {$q_x - 0.875}]   [expr {$qb_y - 1.34}] [expr {$q_x + 13.825}] [expr {$qb_y - 1.14}]
+
+rect metal3 $bus_x1 0 $bus_x2 $col_y2
+rect via2   [expr {$bus_x1 + 0.1}] [expr {$ca1 + 0.1}] [expr {$bus_x2 - 0.1}] [expr {$ca1 + 2.9}]
+rect via2   [expr {$bus_x1 + 0.1}] [expr {$cb2 - 2.9}] [expr {$bus_x2 - 0.1}] [expr {$cb2 - 0.1}]
+
+# COL up to Metal5 and out to the right edge
+rect metal4 $bus_x1 $col_y1 $bus_x2 $col_y2
+rect metal5 $bus_x1 $col_y1 $width  $col_y2
+foreach via {via3 via4} {
+    rect $via [expr {$bus_x1 + 0.1}] [expr {$col_y1 + 0.1}] \
+              [expr {$bus_x2 - 0.1}] [expr {$col_y2 - 0.1}]
+}
+
+# ---------------------------------------------------------------------------
+# Emitter
+# ---------------------------------------------------------------------------
+# One Metal3 plate over both emitter bands, down to the bottom edge.
+
+set ex1 [expr {$q_x - 0.925}]
+set ex2 [expr {$q_x + 13.875}]
+
+rect metal3 $ex1 0 $ex2 [expr {$qa_y + 0.77}]
+rect via2   [expr {$ex1 + 0.1}] [expr {$qa_y - 0.685}] [expr {$ex2 - 0.1}] [expr {$qa_y + 0.67}]
+rect via2   [expr {$ex1 + 0.1}] [expr {$qb_y - 0.67}]  [expr {$ex2 - 0.1}] [expr {$qb_y + 0.685}]
+
+# ---------------------------------------------------------------------------
+# RC and RD straps
+# ---------------------------------------------------------------------------
+
+set rc_l [expr {$rc_x - 5.93}]
+set rc_r [expr {$rc_x + 5.93}]
+
+rect metal2 $rc_l 0 $rc_r [expr {$rc_y - 3.055}]                          ;# LT
+rect metal2 [expr {$rd_x + 1.055}] [expr {$rd_y - 0.43}] $rc_l [expr {$rd_y + 0.43}]
+rect metal2 $ladb_x1 [expr {$rc_y + 3.055}] $ladb_x2 $height              ;# LADB
+
+# ---------------------------------------------------------------------------
+# Ports and labels
+# ---------------------------------------------------------------------------
+
+pin IN   metal5 0                   20.0                 1.0                  32.0
+pin COL  metal5 [expr {$width - 1}] $col_y1              $width               $col_y2
+pin LT   metal2 $rc_l               0                    $rc_r                0.5
+pin E    metal3 $ex1                0                    $ex2                 0.5
+pin LADB metal2 $ladb_x1            [expr {$height - 0.5}] $ladb_x2           $height
+pin VSS  metal1 $ring_l             0                    [expr {$ring_l + 1.5}] 0.5
+pin COL  metal3 $bus_x1             0                    $bus_x2              0.5
+
+box values 56.0um [expr {$base_y - 0.25}]um 57.0um [expr {$base_y + 0.25}]um
+label B c metal2
+
+# ---------------------------------------------------------------------------
+# Output
+# ---------------------------------------------------------------------------
+
+# Drop the scratch cells so that writeall leaves only this hierarchy
+foreach cell [cellname list topcells] {
+    if {$cell ne "lna_stage"} {cellname delete $cell}
+}
+
+select top cell
+writeall force
+gds write lna_stage.magic.gds
+quit -noprompt
