@@ -23,12 +23,12 @@ CODE  ?= 8
 
 DRAWN    := lna_stage lna_buffer lna_trim
 
-.PHONY: all netlists layout table plots typical hand crossings currents test clean
+.PHONY: all netlists layout picture table plots typical hand crossings currents test clean
 
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
-all: netlists build/trim_table.csv
+all: netlists layout build/trim_table.csv
 
 netlists: $(NETLISTS)
 
@@ -65,6 +65,10 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s build/layout/$*.magic.gds || { echo "no layout of $*, see build/layout/$*.log"; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*.magic.gds $@
+
+# Picture of the core, committed; drawn from the GDS with the klayout module.
+picture: build/layout/larlna_core.gds
+	$(PYTHON_EXE) scripts/layout_picture.py $< doc/larlna_core.png
 
 build/spice/.spiceinit: Makefile
 	@mkdir -p build/spice
@@ -123,6 +127,7 @@ currents: all
 # What CI runs: the unit tests, then the whole sign-off.
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/larlna_core.toml
 	signoff run signoff/larlna.toml
 
 clean:

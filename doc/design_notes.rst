@@ -8,7 +8,7 @@ larlna design notes
 
 Each note records a failure met while sizing, its cause and its fix. Notes 1
 to 8 come from the first cut, notes 9 to 15 from the repairs before the core
-was drawn. The figures of each failure come from runs of the bench driver
+was drawn, and notes 16 to 18 from drawing it. The figures of each failure come from runs of the bench driver
 (``python3 -m larlna.bench``) on edited copies of the netlist while sizing, at
 the corner named, which are not kept. The figures after each fix come from the
 schematic. In notes 1 to 8 they come from the first cut's sign-off run
@@ -190,3 +190,32 @@ schematic no longer reaches them. The planted circuit fault now writes the
 emitter coil Le as 3n in spice/larlna.spice, a dropped decimal point. S21
 falls to 0.6 dB at fast_cold, and the trim still passes, so the row is
 missed rather than the run crashing.
+
+16. Magic's generators in a fresh session
+=========================================
+
+The first gencell of a Magic session drew an empty cell, and a leaf script
+rerun in build/layout read its previous .mag back and painted over it. Each
+leaf script now spends its first gencell on a scratch cell and deletes its
+own .mag before it starts. Magic's cap_cmim generator also stops at 30 um a
+side, so the scripts pass wmax and lmax for the 50 and 70 um MIMs, which the
+kit's deck accepts (MIM.g limits the area to 5625 um2).
+
+17. The two halves of Q1 after extraction
+=========================================
+
+The extracted core keeps the name of a lone npn13G2 (XBUFFER_XQ2), but the
+two parallel halves of Q1 come back as numbered devices, so the tester and
+start-up decks lost their collector-current probes. The bench driver now
+finds the halves in the flat netlist by their collector COL and emitter E and
+renames the probes, and renames inner nets such as XBUFFER.E2 to the flat
+XBUFFER_E2. A hierarchical netlist is left as it is.
+
+18. Start-up run time on the extracted core
+===========================================
+
+The start-up transient runs 2 us at a 50 ps step and took about 90 s a corner
+on the extracted core, against seconds on the schematic, because the switch
+PMOS are extracted finger by finger (154 devices). The whole sign-off run of
+the macro took 4 min 45 s on 8 cores, inside the CI budget, so the step was
+kept.

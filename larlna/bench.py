@@ -89,6 +89,51 @@ def trim_header(header_text):
 
 
 # ---------------------------------------------------------------------------
+# Probes of an extracted core
+# ---------------------------------------------------------------------------
+# The decks probe the core by its schematic names. An extracted core is flat:
+# an inner net x1/n becomes x1_n, a lone npn13G2 keeps its name as x1_xq2,
+# and the two parallel halves of Q1 come back with numbered names, so they
+# are found by their connections (collector COL, emitter E).
+CORE = "xdut.xcore."
+Q1_HALVES = ("xstage.xq1a", "xstage.xq1b")
+
+
+def core_devices(netlist_text):
+    """The flat core's npn13G2 instances, or None for a hierarchical core."""
+    match = re.search(r"(?ims)^\.subckt\s+larlna_core\b(.*?)^\.ends", netlist_text)
+    if not match:
+        raise BenchError("the netlist holds no larlna_core")
+    body = match.group(1)
+    if re.search(r"(?im)^x\S*\s.*\blna_stage\s*$", body):
+        return None
+
+    devices = []
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) >= 6 and fields[0][0] in "xX" and fields[5].lower() == "npn13g2":
+            devices.append((fields[0].lower(), [field.upper() for field in fields[1:5]]))
+    return devices
+
+
+def flat_probes(deck_text, netlist_text):
+    """The deck with its core probes renamed for a flat, extracted core."""
+    devices = core_devices(netlist_text)
+    if devices is None:
+        return deck_text
+
+    halves = sorted(name for name, pins in devices if pins[0] == "COL" and pins[2] == "E")
+    if len(halves) != len(Q1_HALVES):
+        raise BenchError(f"the extracted core has {len(halves)} npn13G2 on COL and E, not 2")
+
+    text = deck_text
+    for schematic, extracted in zip(Q1_HALVES, halves):
+        text = re.sub(re.escape(CORE + schematic) + r"\b", CORE + extracted, text,
+                      flags=re.IGNORECASE)
+    return re.sub(r"(?i)(xdut\.xcore\.)(x[a-z]+)\.(\w+)", r"\1\2_\3", text)
+
+
+# ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
 def read_figures(log_text, names):
@@ -136,11 +181,12 @@ class Part:
         self.header_text = header_text
         self.tester_header = trim_header(header_text)
         self.netlist_path = netlist_path
+        self.netlist_text = pathlib.Path(netlist_path).read_text()
         self.workdir = pathlib.Path(workdir)
         self.readings = {}
 
     def run(self, bench, code, header_text=None):
-        deck = (ROOT / "benches" / f"{bench}.sp").read_text()
+        deck = flat_probes((ROOT / "benches" / f"{bench}.sp").read_text(), self.netlist_text)
         text = compose(deck, header_text or self.header_text, self.netlist_path, code)
         return simulate(text, f"{bench}_code{code}", self.workdir, FIGURES[bench])
 

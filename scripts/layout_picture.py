@@ -14,7 +14,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-WIDTH_PIXELS = 900
+WIDTH_PIXELS = 480
 
 
 def main(argv):

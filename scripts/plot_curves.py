@@ -5,7 +5,7 @@
 
 Runs the plain sparam and noise decks by hand (typical corner, code 8, the
 code that trim picks at tt), with the noise analysis widened to a sweep, and
-writes doc/curves_tt.png. Needs the leaf netlists in build/xschem and
+writes doc/curves_tt.png. Needs the cell netlists in build/xschem and
 SPICE_USERINIT_DIR with the kit's OSDI models (make plots sets both up).
 """
 
@@ -23,8 +23,8 @@ from larlna.bench import FIGURES, simulate  # noqa: E402
 
 CODE = 8    # the decks' own code, which trim picks at tt
 
-NOISE_POINT = "noise v(OUT) VSIGNAL lin 1 4G 4G 1"
-NOISE_SWEEP = "noise v(OUT) VSIGNAL lin 81 1G 9G 1"
+NOISE_POINT = "noise v(OUT,VSS) VSIGNAL lin 1 4G 4G 1"
+NOISE_SWEEP = "noise v(OUT,VSS) VSIGNAL lin 81 1G 9G 1"
 
 
 def run(bench, workdir, edits, outputs, figures):

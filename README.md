@@ -10,64 +10,82 @@ noise figure of at most 4 dB at 4 GHz at the worst corner.
 
 ## 1. Design
 
-The gain stage Q1 is a common-emitter npn13G2 (Nx 10) with collector-feedback
-self-bias. RB, from collector to base, sets both the base bias and the wideband
-input match. The collector is fed from VCCL through the 4-bit trim ladder, RC and
-the supply choke Lch, so the ladder sets the collector current. An emitter
-follower Q2 on VCC, AC-coupled from the collector, drives the 50 ohm output. The
-coils Lch (2.5 nH) and Le (0.3 nH) are lumped, with Q of 12 at 2.4 GHz, and lie
-outside the drawn core.
+The gain stage Q1 is a common-emitter npn13G2 with collector-feedback self-bias,
+drawn as two halves of Nx 8 in parallel (Q1A and Q1B), which halve the base
+resistance of one Nx 10 for noise. RB, from collector to base, sets both the
+base bias and the wideband input match. The collector is fed from VCCL through
+the 4-bit trim ladder, RC and the supply choke Lch, so the ladder sets the
+collector current. An emitter follower Q2 (Nx 6) on VCC, AC-coupled from the
+collector, drives the 50 ohm output. The coils Lch (3 nH) and Le (0.3 nH) are
+lumped, with Q of 12 at 2.4 GHz, and lie outside the drawn core.
 
 ```
  VCCL ──┬─────────────────────────  VCC ──────────┬──────────────┐
         │ lna_sense: rppd ─► SENSE                │              │
    lna_trim (CODE[3:0], hv PMOS, rsil) ◄── VCC    rppd divider   Q2 npn13G2 (EF)
         │ LADB                                    │   base ◄─ Cc ─┤ COL
-        RC (rsil)                                 │              E2 ── RE ── GND
+        RC (rsil)                                 │              E2 ── RE ── VSS
         │ LT ──[Lch ∥ RD]── COL                                  └─ Cout ─► OUT
  IN ─ Cin ─► B ── RB ── COL
- (50 ohm, 80 fF pad)   Q1 npn13G2, E1 ──[Le]── GND
+ (50 ohm, 80 fF pad)   Q1A, Q1B npn13G2, E ──[Le]── VSS
 ```
 
-The trim ladder is a fixed rsil branch in parallel with four binary-weighted rsil
-branches, each switched at its rail end by an sg13_hv PMOS. Four hv inverters on
-VCC drive the switch gates rail to rail from the CODE pins, and a higher code
-gives more current. At production trim the tester reads the bias-sense voltage
-across its reference resistor on VCCL at code 8, and the procedure in
-larlna/trim.py picks the code from the simulated trim table and verifies it with
-a second reading.
+The trim ladder is built from one unit rsil segment (w 1 um, l 158 um): a fixed
+branch of nine units in parallel and four binary branches of two units in
+series, one unit, two and four in parallel, each switched at its rail end by an
+sg13_hv PMOS. Four hv inverters on VCC drive the switch gates rail to rail from
+the CODE pins, and a higher code gives more current. At production trim the
+tester reads the bias-sense voltage across its reference resistor on VCCL at
+code 8, and the procedure in larlna/trim.py picks the code from the simulated
+trim table and verifies it with a second reading.
+
+Both supplies are decoupled on chip by 14.7 pF that returns to VSS through an
+rsil of about 8 ohm, which damps the resonance of the bond wires with the
+bypass. The core (gain stage, buffer and trim ladder) is drawn in Magic by the
+scripts in layout/; the sense tap and the coils stay outside it.
+
+![Layout of the drawn core, 251 um by 422 um](doc/larlna_core.png)
 
 ## 2. Results
 
-The table below gives each row of the specification at the typical corner and at
-its worst corner. Every figure comes from the schematic, with estimated wire
-loads, in the sign-off run `signoff run signoff/larlna.toml`; each bench runs at
-the code that the trim procedure picks for its corner's process.
+The table below gives each row of the specification at its worst corner, on
+the schematic and on the extracted core. Each bench runs at the code that the
+trim procedure picks for its corner's process. The extracted figures come from
+`signoff run signoff/larlna.toml`, which simulates the core's extracted netlist
+(capacitance only) with lna_sense on its schematic; signoff marks these rows
+"on the schematic" because lna_sense is not drawn, and its report notes
+lna_sense alone as simulated from SPICE. The schematic figures come from
+`signoff sim signoff/larlna.toml BENCH --schematic` on the same commit, with no
+wire loads in the drawn leaves.
 
-| row | limit | typical | worst | worst corner |
+| row | limit | schematic | extracted | worst corner |
 |---|---|---|---|---|
-| S21, 2 to 6 GHz | at least 9 dB | 12.5 dB | 11.2 dB | slow_hot |
-| S11, 2 to 6 GHz | at most -9 dB | -19.4 dB | -14.9 dB | slow_cold |
-| NF at 4 GHz | at most 4.0 dB | 2.66 dB | 3.53 dB | slow_hot |
-| Rollett K, 0.1 to 30 GHz | above 1 | 2.78 | 2.02 | fast_cold |
-| \|Delta\|, 0.1 to 30 GHz | below 1 | 0.946 | 0.968 | fast_cold |
+| S21, 2 to 6 GHz | at least 9 dB | 11.01 dB | 10.74 dB | slow_hot_fast_rc |
+| S11, 2 to 6 GHz | at most -9 dB | -13.5 dB | -14.9 dB | fast_cold |
+| NF at 4 GHz | at most 4.0 dB | 3.09 dB | 3.15 dB | slow_hot_fast_rc |
+| Rollett K, 0.1 to 30 GHz | above 1 | 1.51 | 1.86 | fast_cold |
+| \|Delta\|, 0.1 to 30 GHz | below 1 | 0.974 | 0.973 | fast_cold |
 | Ic 1 us after the ramp | within 2 % | 0.00 % | 0.00 % | all |
-| VCE of any npn13G2 | at most 1.4 V | 1.16 V | 1.22 V | fast_cold |
-| Ic after trim, 20 samples | within 5 % | 1.13 % | 1.87 % | fast_cold |
-| supply power | at most 20 mW | 16.6 mW | | tt only |
-| transient gain at 4 GHz | at least 9 dB | 12.6 dB | 11.5 dB | slow_hot |
-| IIP3 (stretch) | at least -12 dBm | -7.4 dBm | | tt only |
-| NF at 4 GHz (stretch) | under 3.5 dB | 2.66 dB | | tt only |
-| model NF against transistors | within 0.5 dB | not built | | |
+| VCE of any npn13G2 | at most 1.4 V | 1.196 V | 1.197 V | fast_cold |
+| Ic after trim, 20 samples | within 5 % | 1.53 % | 1.68 % | fast_cold |
+| supply power | at most 20 mW | 16.9 mW | 16.9 mW | tt only |
+| transient gain at 4 GHz, tt | at least 9 dB | 13.65 dB | 13.25 dB | tt only |
+| transient gain at 4 GHz | at least 9 dB | 11.17 dB | 10.72 dB | slow_hot_fast_rc |
+| IIP3 (stretch) | at least -12 dBm | -7.9 dBm | -7.7 dBm | tt only |
+| NF at 4 GHz (stretch) | under 3.5 dB | 2.10 dB | 2.14 dB | tt only |
+| model NF against transistors | within 0.5 dB | not built | not built | |
 
-The configuration adds one row of its own, sense_alone, which holds the tester's
-reading to within 0.5 % of RT times the collector current of Q1 (0.27 % worst,
-slow_hot, the base current, in the same sign-off run on the schematic). The rows still open, and the parts not built yet,
-are listed in signoff/pending.
+The configuration adds two rows of its own. sense_alone holds the tester's
+reading to within 0.5 % of RT times the collector current of Q1 (0.24 % worst,
+slow_hot_fast_rc, extracted). below_band_peak holds S21 below 2 GHz to within
+0.1 dB of the greatest in-band S21 (0.009 dB worst, slow_hot, extracted). The
+drawn core passes DRC and LVS in `signoff run signoff/larlna_core.toml`, whose
+own row holds S21 of the core with its coils at code 8 (11.3 dB worst,
+slow_hot, extracted). The rows still open, and the parts not built yet, are
+listed in signoff/pending.
 
 The main curves of the typical schematic at code 8 are shown below (`make
-plots`, schematic, tt, 1.5 V, 27 C). The peak near 1.4 GHz, below the band, is
-the supply bond wires resonating with the on-chip bypass.
+plots`, schematic, tt, 1.5 V, 27 C).
 
 ![S21, S11, Rollett K and NF of the typical schematic](doc/curves_tt.png)
 
@@ -81,33 +99,44 @@ The pins of the macro are listed below.
 | OUT | RF output, 50 ohm, DC-blocked on chip |
 | VCC | buffer, divider and inverter supply, 1.4 to 1.6 V |
 | VCCL | gain-stage supply through the trim ladder |
-| GND | ground and substrate |
+| VSS | ground and substrate |
 | SENSE | bias-sense test pin, left open in use |
 | CODE0 to CODE3 | trim code, CODE0 the least significant bit, 1.2 V or VCC-level logic |
 
 Each macro's VCCL must have its own pad and join VCC off chip, after trim. The
 tester reads the gain stage's current through VCCL alone, so a wire from VCCL to
 VCC on chip would put the buffer and divider into the reading and fail the trim.
-VCC and VCCL each carry 14.7 pF of on-chip bypass, and every bench feeds them
-through 0.5 ohm and 1 nH of pad and wire.
+Every bench feeds VCC and VCCL through 0.5 ohm and 1 nH of pad and wire and
+returns VSS to the supplies' ground through 0.2 nH, with the source, the pads
+and the load on VSS. K stays above 1.5 at fast_cold for any ground return from
+0 to 1 nH (schematic, doc/crossings.rst).
+
+The core's pins E, COL and LT, at its bottom edge beside Q1, take the off-core
+coils Le (E to VSS) and Lch (LT to COL). IN is on the core's left edge, OUT on
+its right edge, and VCC, VCCL and CODE0 to CODE3 on its top edge.
 
 ## 4. Use
 
-The commands below assume the machine's tools (ngspice, xschem, the IHP SG13G2
-kit under PDK_ROOT) and the sign-off command `signoff`, which the project needs
-and does not contain. Only a run whose last line is SIGNOFF PASS is signed off;
-today the run ends SIGNOFF OPEN, with every open item in signoff/pending.
+The commands below assume the machine's tools (ngspice, xschem, Magic, KLayout,
+the IHP SG13G2 kit under PDK_ROOT) and the sign-off command `signoff`, which the
+project needs and does not contain. Only a run whose last line is SIGNOFF PASS
+is signed off; today the run of signoff/larlna.toml ends SIGNOFF OPEN, with
+every open item in signoff/pending.
 
 ```
 make typical      # every bench at the typical corner, with its results
-bash .ci/run      # the tests as CI runs them: pytest, then signoff run
+bash .ci/run      # the tests as CI runs them: pytest, then signoff run of both configurations
 ```
 
-`make hand BENCH=noise CODE=5` runs one plain deck by hand at the typical corner
-with a given code. `make table` rebuilds the committed trim table
+`make layout` builds build/layout/larlna_core.gds from the layout scripts, and
+`make picture` the committed doc/larlna_core.png from it. `make hand BENCH=noise
+CODE=5` runs one plain deck by hand at the typical corner with a given code, on
+the core's schematic. `make table` rebuilds the committed trim table
 larlna/trim_table.csv from the typical schematic, and `make plots` the committed
-curves doc/curves_tt.png, which needs matplotlib. CI installs pytest alone,
-because the tests import nothing else.
+curves doc/curves_tt.png, which needs matplotlib. `make crossings` and `make
+currents` run the records kept outside CI (doc/crossings.rst,
+doc/current_density.rst). CI installs pytest alone, because the tests import
+nothing else.
 
 ## 5. Files
 
@@ -117,9 +146,10 @@ The repository holds the following.
 |---|---|
 | xschem/ | leaf schematics and symbols: lna_stage, lna_buffer, lna_trim, lna_sense |
 | spice/ | coil model, larlna_core and larlna, above the leaves |
-| benches/ | plain ngspice decks and their fixture |
+| layout/ | Magic scripts of the three drawn leaves and the core, the npn13G2 PCell step and the GDS finishing step |
+| benches/ | plain ngspice decks, their fixture and the configuration of the runs outside CI |
 | larlna/ | trim procedure, trimmed bench driver and trim table |
-| scripts/ | generators of the trim table and the curves |
-| signoff/ | sign-off configuration, locked limits and pending list |
+| scripts/ | generators of the trim table, the curves and the layout picture |
+| signoff/ | sign-off configurations of the macro and of the drawn core, locked limits and pending list |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design notes and the curves |
+| doc/ | design review, design notes, crossings, current densities, curves and layout picture |
