@@ -185,11 +185,20 @@ foreach bit {0 1 2 3} {
     pin CODE$bit metal2 $x [expr {$top - 3.81}] [expr {$x + 0.3}] $top
 }
 
+# Inner net that a bench probes, labelled here under its flat name so that
+# it keeps that name whatever the extraction makes of the buffer's own label
+set e2_x [expr {$buffer_x + 56.0}]
+set e2_y [expr {$row_y + 115.6}]
+rect  metal3 $e2_x $e2_y [expr {$e2_x + 1.0}] [expr {$e2_y + 1.4}]
+label XBUFFER_E2 c metal3
+
 # ---------------------------------------------------------------------------
 # Write
 # ---------------------------------------------------------------------------
 
+# Save the core alone: a writeall would rewrite the leaves' .mag files, and a
+# rerun that read them back extracted the trim's NMOS 1 % small
 select top cell
-writeall force
+save larlna_core
 gds write larlna_core.magic.gds
 quit -noprompt
