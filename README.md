@@ -108,8 +108,8 @@ tester reads the gain stage's current through VCCL alone, so a wire from VCCL to
 VCC on chip would put the buffer and divider into the reading and fail the trim.
 Every bench feeds VCC and VCCL through 0.5 ohm and 1 nH of pad and wire and
 returns VSS to the supplies' ground through 0.2 nH, with the source, the pads
-and the load on VSS. K stays above 1.5 at fast_cold for any ground return from
-0 to 1 nH (schematic, doc/crossings.rst).
+and the load on VSS. K stays above 1.85 at fast_cold for any ground return from
+0 to 1 nH (extracted, doc/crossings.rst).
 
 The core's pins E, COL and LT, at its bottom edge beside Q1, take the off-core
 coils Le (E to VSS) and Lch (LT to COL). IN is on the core's left edge, OUT on
