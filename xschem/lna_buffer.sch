@@ -25,7 +25,7 @@ N 320 30 320 50 {lab=E2}
 C {devices/lab_pin.sym} 320 50 0 1 {name=p7 lab=E2}
 N 320 0 400 0 {lab=VSS}
 C {devices/lab_pin.sym} 400 0 0 1 {name=p8 lab=VSS}
-T {4 mA follower} 260 70 0 0 0.2 0.2 {}
+T {Nx 6: 1 mA an emitter at 6 mA} 260 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RTOP
 w=1e-6
 l=3.2e-6

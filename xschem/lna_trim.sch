@@ -506,7 +506,7 @@ C {devices/lab_pin.sym} 1500 2250 0 1 {name=p1037 lab=N3}
 N 1500 2330 1500 2350 {lab=LADB}
 C {devices/lab_pin.sym} 1500 2350 0 1 {name=p1038 lab=LADB}
 T {unit: rsil 1 x 158 um, about 970 ohm, 3 contacts an end (0.9 mA)} 300 1880 0 0 0.25 0.25 {}
-T {fixed 9 units, so 27 contacts carry the 7.5 mA of code 3 at fast_cold} 300 1910 0 0 0.25 0.25 {}
+T {fixed 9 units, so 27 contacts carry the 7.3 mA of code 4 at fast_cold} 300 1910 0 0 0.25 0.25 {}
 C {sg13g2_pr/rsil.sym} 1800 880 0 0 {name=RDAMP
 w=4e-6
 l=4e-6
