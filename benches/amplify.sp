@@ -16,9 +16,9 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 .param signal_dbm = -30
 .param signal_peak = {sqrt(8*50*1e-3*10**(signal_dbm/10))}
-VSIGNAL SIGNAL VSS  dc 0 sin(0 {signal_peak} 4G)
-RSOURCE SIGNAL IN 50
-RLOAD   OUT    VSS  50
+VSIGNAL SIGNAL VSS dc 0 sin(0 {signal_peak} 4G)
+RSOURCE SIGNAL IN  50
+RLOAD   OUT    VSS 50
 
 * ---------------------------------------------------------------------------
 * Analysis

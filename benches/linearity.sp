@@ -16,10 +16,10 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 .param tone_dbm = -30
 .param tone_peak = {sqrt(8*50*1e-3*10**(tone_dbm/10))}
-VTONE1  SIGNAL VSS     dc 0 sin(0 {tone_peak} 4.0G)
+VTONE1  SIGNAL VSS   dc 0 sin(0 {tone_peak} 4.0G)
 VTONE2  SIGNAL TONE2 dc 0 sin(0 {tone_peak} 4.1G)
 RSOURCE TONE2  IN    50
-RLOAD   OUT    VSS     50
+RLOAD   OUT    VSS   50
 
 * ---------------------------------------------------------------------------
 * Analysis

@@ -16,9 +16,9 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 * Keep both resistors noiseless: NF then follows from the input-referred
 * density against the 290 K source noise alone, at every corner temperature.
-VSIGNAL SIGNAL VSS   dc 0 ac 1
+VSIGNAL SIGNAL VSS dc 0 ac 1
 RSOURCE SIGNAL IN  50 noisy=0
-RLOAD   OUT    VSS   50 noisy=0
+RLOAD   OUT    VSS 50 noisy=0
 
 * ---------------------------------------------------------------------------
 * Analysis
