@@ -8,7 +8,7 @@ larlna design notes
 
 Each note records a failure met while sizing, its cause and its fix. Notes 1
 to 8 come from the first cut, notes 9 to 15 from the repairs before the core
-was drawn, and notes 16 to 18 from drawing it. The figures of each failure come from runs of the bench driver
+was drawn, and notes 16 to 19 from drawing it. The figures of each failure come from runs of the bench driver
 (``python3 -m larlna.bench``) on edited copies of the netlist while sizing, at
 the corner named, which are not kept. The figures after each fix come from the
 schematic. In notes 1 to 8 they come from the first cut's sign-off run
@@ -219,3 +219,14 @@ on the extracted core, against seconds on the schematic, because the switch
 PMOS are extracted finger by finger (154 devices). The whole sign-off run of
 the macro took 4 min 45 s on 8 cores, inside the CI budget, so the step was
 kept.
+
+19. A rebuilt core with a smaller NMOS
+======================================
+
+A second run of the core script in the same build/layout, after only the core
+script had changed, failed LVS: the trim's four inverter NMOS came back as w
+0.99 um and l 0.44 um against 1 and 0.45 um, while a build from an empty
+folder passed. The core script ended with writeall, which rewrote the leaves'
+.mag files, and the rerun read those back. The core script now saves the core
+cell alone; two reruns in the same folder and a build from nothing all pass
+LVS.
