@@ -8,15 +8,18 @@ larlna design notes
 
 Each note records a failure met while sizing, its cause and its fix. Notes 1
 to 8 come from the first cut, notes 9 to 15 from the repairs before the core
-was drawn, and notes 16 to 19 from drawing it. The figures of each failure come from runs of the bench driver
-(``python3 -m larlna.bench``) on edited copies of the netlist while sizing, at
-the corner named, which are not kept. The figures after each fix come from the
-schematic. In notes 1 to 8 they come from the first cut's sign-off run
-(``signoff run signoff/larlna.toml``), from ``make plots`` for the band of note
-2, from the first trim table for note 4, from a hand run of the sparam deck for
-note 5 and from ``signoff sim`` of the faulted copy for note 6. In notes 9 to 15
-they come from ``signoff sim signoff/larlna.toml BENCH`` on the schematic with
-its estimated wire loads, before the drawn leaves lost them.
+was drawn, and notes 16 to 19 from drawing it. The figures of each failure
+come from runs of the bench driver (``python3 -m larlna.bench``) on edited
+copies of the netlist while sizing, at the corner named, which are not kept.
+The figures after each fix come from the schematic. In notes 1 to 8 they come
+from the first cut's sign-off run (``signoff run signoff/larlna.toml``), from
+``make plots`` for the band of note 2, from the first trim table for note 4,
+from a hand run of the sparam deck for note 5 and from ``signoff sim`` of the
+faulted copy for note 6. In notes 9 to 15 they come from ``signoff sim
+signoff/larlna.toml BENCH`` on the schematic with its estimated wire loads,
+before the drawn leaves lost them. Notes 16 to 19 come from ``make layout``,
+``signoff run signoff/larlna_core.toml`` and the sign-off run of the macro on
+the extracted core.
 
 1. Input match of the first sizing
 ==================================
