@@ -186,9 +186,13 @@ class Part:
         self.readings = {}
 
     def run(self, bench, code, header_text=None):
+        return self.run_deck(bench, code, FIGURES[bench], header_text)
+
+    def run_deck(self, bench, code, names, header_text=None):
+        """Run benches/BENCH.sp at a code and return the figures it must print."""
         deck = flat_probes((ROOT / "benches" / f"{bench}.sp").read_text(), self.netlist_text)
         text = compose(deck, header_text or self.header_text, self.netlist_path, code)
-        return simulate(text, f"{bench}_code{code}", self.workdir, FIGURES[bench])
+        return simulate(text, f"{bench}_code{code}", self.workdir, names)
 
     def read(self, code):
         """The tester's bias-sense reading at a code, in volts."""

@@ -1,0 +1,453 @@
+# ---------------------------------------------------------------------------
+# model_bench.py  block simulations feeding the larlna model
+# ---------------------------------------------------------------------------
+"""Command bench "model": the hybrid-pi model against the transistors.
+
+Called by signoff as ``python3 -m larlna.model_bench`` at each corner. The
+part is trimmed as in every row bench; then, at the corner and the trimmed
+code, two block simulations of the same netlist give the model its values:
+
+- benches/model_op.sp, the operating point of every npn13G2 and of the
+  ladder's switches;
+- a deck written here with one copy of each passive element of the netlist
+  (kit resistors, MIMs and the coils of spice/larlna.spice), whose
+  admittances at 1 GHz give R, C and L with their end capacitances.
+
+The extracted capacitances are read from the netlist itself. The noise deck
+runs on the same netlist, corner and code, and the bench prints the model's
+NF at 4 GHz, its error against the transistors and the model's S21, S11 and
+S22 over the band. Any failed simulation ends the run with a non-zero exit.
+"""
+
+from __future__ import annotations
+
+import math
+import os
+import pathlib
+import re
+import sys
+from dataclasses import dataclass
+
+from larlna import model, trim
+from larlna.bench import BenchError, Part, ROOT, TABLE, simulate
+
+MACRO_NETLIST = ROOT / "spice" / "larlna.spice"
+COIL_NETLIST  = ROOT / "spice" / "coil.spice"
+
+BLOCK_HZ      = 1e9        # frequency of the passive block
+DEFAULT_GROUND_H = 0.2e-9  # the decks' own lground
+
+TRANSISTORS   = ("q1a", "q1b", "q2")
+OP_DEVICE     = ("ic", "ib", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp")
+OP_MODEL      = ("rbx", "rcx", "rci", "re", "rbp", "cbeo", "cbco", "xrbx", "xrcx", "xre", "tnom")
+OP_CIRCUIT    = ("rsub", "csub", "rise")
+OP_NODES      = ("vccl_v", "ladb_v", "col_v", "n0_v", "n1_v", "n2_v", "n3_v")
+OP_FIGURES    = tuple(f"{q}_{p}" for q in TRANSISTORS for p in OP_DEVICE + OP_MODEL + OP_CIRCUIT) \
+                + OP_NODES
+
+# Nets that the model keeps; a capacitance to any other net goes to VSS
+MODEL_NETS = {"in", "out", "vcc", "vccl", "vss", "e", "col", "lt", "ladb", "sense",
+              "xstage_b", "xbuffer_b2", "xbuffer_e2", "xbuffer_dampv", "xtrim_dampl",
+              "xtrim_n0", "xtrim_n1", "xtrim_n2", "xtrim_n3"}
+
+# Passive elements by kit model and the nets they join
+PASSIVES = {
+    ("rppd", frozenset({"col", "xstage_b"})):          "rb",
+    ("rppd", frozenset({"col", "lt"})):                "rd",
+    ("rsil", frozenset({"ladb", "lt"})):               "rc",
+    ("rppd", frozenset({"vcc", "xbuffer_b2"})):        "rtop",
+    ("rppd", frozenset({"xbuffer_b2", "vss"})):        "rbot",
+    ("rsil", frozenset({"xbuffer_e2", "vss"})):        "re",
+    ("rsil", frozenset({"xbuffer_dampv", "vss"})):     "rdamp_vcc",
+    ("rsil", frozenset({"xtrim_dampl", "vss"})):       "rdamp_vccl",
+    ("rppd", frozenset({"vccl", "sense"})):            "rtap",
+    ("cap_cmim", frozenset({"xstage_b", "in"})):       "cin",
+    ("cap_cmim", frozenset({"xbuffer_b2", "col"})):    "cc",
+    ("cap_cmim", frozenset({"xbuffer_e2", "out"})):    "cout",
+    ("cap_cmim", frozenset({"vcc", "xbuffer_dampv"})): "cbyp_vcc",
+    ("cap_cmim", frozenset({"vccl", "xtrim_dampl"})):  "cbyp_vccl",
+    ("coil", frozenset({"lt", "col"})):                "lch",
+    ("coil", frozenset({"e", "vss"})):                 "le",
+}
+PAIRED   = {"cbyp_vcc": 2, "cbyp_vccl": 2}      # MIMs in parallel
+LADDER_UNIT = ("rsil", "l=0.158m w=1u")         # normalised parameters
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+# ---------------------------------------------------------------------------
+# Netlist reading
+# ---------------------------------------------------------------------------
+def spice_number(text):
+    """A SPICE number with an optional scale suffix (3n, 0.158m, 1.5e-6)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpfa])?\w*",
+                         text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def subcircuits(text):
+    """Each .subckt of a netlist: name -> (pins, element lines)."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    found, current = {}, None
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            pins = [field.lower() for field in fields[2:] if "=" not in field]
+            current = (fields[1].lower(), pins, [])
+        elif keyword == ".ends" and current:
+            found[current[0]] = (current[1], current[2])
+            current = None
+        elif current and not keyword.startswith("."):
+            current[2].append(line)
+    return found
+
+
+def split_instance(line):
+    """Name, nets, model and parameter text of an X line."""
+    fields = line.split()
+    plain = [index for index, field in enumerate(fields) if "=" not in field]
+    model_index = plain[-1]
+    params = " ".join(fields[model_index + 1:])
+    return fields[0].lower(), [net.lower() for net in fields[1:model_index]], \
+        fields[model_index].lower(), params
+
+
+def flat_elements(cells, name, prefix="", nets=None):
+    """Devices and capacitors of a cell, flattened with extracted-style names.
+
+    An inner net n of instance XLEAF becomes xleaf_n, as Magic names it.
+    """
+    pins, lines = cells[name]
+    mapping = dict(zip(pins, nets)) if nets else {pin: pin for pin in pins}
+
+    def outer(net):
+        return mapping.get(net, f"{prefix}{net}")
+
+    devices, capacitors = [], []
+    for line in lines:
+        kind = line[0].lower()
+        if kind == "x":
+            instance, inner, model_name, params = split_instance(line)
+            outer_nets = [outer(net) for net in inner]
+            if model_name in cells:
+                more = flat_elements(cells, model_name, f"{prefix}{instance}_", outer_nets)
+                devices += more[0]
+                capacitors += more[1]
+            else:
+                devices.append((f"{prefix}{instance}", model_name, outer_nets, params))
+        elif kind == "c":
+            fields = line.split()
+            capacitors.append((outer(fields[1].lower()), outer(fields[2].lower()),
+                               spice_number(fields[3])))
+    return devices, capacitors
+
+
+def normalised(params):
+    """Parameter text without the defaults that do not change a device."""
+    kept = [field for field in params.lower().split() if field not in ("m=1", "b=0")]
+    values = {}
+    for field in kept:
+        key, _, value = field.partition("=")
+        values[key] = spice_number(value)
+    return " ".join(f"{key}={values[key]:.6g}" for key in sorted(values))
+
+
+def find_passives(devices):
+    """The named passive elements and the ladder unit, by model and nets."""
+    found, units = {}, []
+    for instance, model_name, nets, params in devices:
+        if model_name in ("rppd", "rsil", "cap_cmim", "coil"):
+            key = (model_name, frozenset(nets[:2]))
+            if model_name == "rsil" and "l=0.000158" in normalised(params):
+                if len(set(nets[:2])) == 2:
+                    units.append((instance, model_name, nets, params))
+                continue
+            name = PASSIVES.get(key)
+            if name:
+                found.setdefault(name, []).append((instance, model_name, nets, params))
+
+    for name in set(PASSIVES.values()):
+        want = PAIRED.get(name, 1)
+        if len(found.get(name, [])) != want:
+            raise BenchError(f"the netlist has {len(found.get(name, []))} of {name}, not {want}")
+        if len({normalised(item[3]) for item in found[name]}) != 1:
+            raise BenchError(f"the parts of {name} differ")
+    expected = model.LADDER_FIXED_UNITS + sum(model.LADDER_BIT_UNITS)
+    if len(units) != expected:
+        raise BenchError(f"the ladder has {len(units)} units, not {expected}")
+    if len({normalised(unit[3]) for unit in units}) != 1:
+        raise BenchError("the ladder units differ")
+    found["unit"] = units[:1]
+    return found
+
+
+def read_netlists(netlist_text, macro_text):
+    """Passive elements, the SENSE wire load and the extracted capacitances."""
+    cells = subcircuits(netlist_text)
+    if "larlna_core" not in cells or "lna_sense" not in cells:
+        raise BenchError("the netlist needs larlna_core and lna_sense")
+    devices, capacitors = flat_elements(cells, "larlna_core")
+
+    sense_pins, sense_lines = cells["lna_sense"]
+    sense_devices, sense_capacitors = flat_elements(cells, "lna_sense")
+    devices += sense_devices
+    loads = [item for item in sense_devices if item[1] == "cparasitic"]
+    if len(loads) != 1:
+        raise BenchError("lna_sense needs one wire load")
+    c_sense = spice_number(re.search(r"(?i)\bc=(\S+)", loads[0][3]).group(1))
+
+    macro_cells = subcircuits(macro_text)
+    if "larlna" not in macro_cells:
+        raise BenchError("spice/larlna.spice holds no larlna")
+    coils = [item for item in flat_elements(macro_cells, "larlna")[0] if item[1] == "coil"]
+    devices += coils
+
+    parasitics = {}
+    for net_a, net_b, farad in capacitors + sense_capacitors:
+        a = net_a if net_a in MODEL_NETS else "vss"
+        b = net_b if net_b in MODEL_NETS else "vss"
+        if a != b:
+            key = tuple(sorted((a, b)))
+            parasitics[key] = parasitics.get(key, 0.0) + farad
+    return find_passives(devices), c_sense, tuple((a, b, c) for (a, b), c in parasitics.items())
+
+
+# ---------------------------------------------------------------------------
+# Passive block
+# ---------------------------------------------------------------------------
+def passive_deck(header_text, elements):
+    """One copy of each passive driven at each end in turn, at BLOCK_HZ."""
+    lines = ["* model_passives  admittances of the passive elements", header_text.rstrip(),
+             f".include {COIL_NETLIST}", ""]
+    names = []
+    for name, items in sorted(elements.items()):
+        _, model_name, _, params = items[0]
+        for end in ("a", "b"):
+            drive, held = (f"{name}_{end}1", f"{name}_{end}2")
+            first, second = (drive, held) if end == "a" else (held, drive)
+            lines += [f"X{name}_{end} {first} {second} 0 {model_name} {params}"
+                      if model_name not in ("cap_cmim", "coil")
+                      else f"X{name}_{end} {first} {second} {model_name} {params}",
+                      f"V{name}_{end}D {drive} 0 dc 0 ac 1",
+                      f"V{name}_{end}H {held} 0 dc 0"]
+        names.append(name)
+
+    lines += ["", ".control", f"ac lin 1 {BLOCK_HZ:g} {BLOCK_HZ:g}"]
+    figures = []
+    for name in names:
+        for label, expression in (("drive_a_re", f"real(-i(V{name}_aD))"),
+                                  ("drive_a_im", f"imag(-i(V{name}_aD))"),
+                                  ("held_b_re", f"real(-i(V{name}_aH))"),
+                                  ("held_b_im", f"imag(-i(V{name}_aH))"),
+                                  ("drive_b_im", f"imag(-i(V{name}_bD))"),
+                                  ("held_a_im", f"imag(-i(V{name}_bH))")):
+            lines += [f"let value = {expression}", f'echo "{name}_{label} = $&value"']
+            figures.append(f"{name}_{label}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), names, figures
+
+
+def passive_values(figures, names):
+    """R or C or L with end capacitances of each element, from its admittances."""
+    omega = 2 * math.pi * BLOCK_HZ
+    values = {}
+    for name in names:
+        series = -complex(figures[f"{name}_held_b_re"], figures[f"{name}_held_b_im"])
+        if series == 0:
+            raise BenchError(f"{name} passes no current")
+        impedance = 1 / series
+        end_a = (figures[f"{name}_drive_a_im"] + figures[f"{name}_held_b_im"]) / omega
+        end_b = (figures[f"{name}_drive_b_im"] + figures[f"{name}_held_a_im"]) / omega
+        values[name] = {"impedance": impedance, "end_a": max(end_a, 0.0),
+                        "end_b": max(end_b, 0.0)}
+    return values
+
+
+# ---------------------------------------------------------------------------
+# The model's parameters
+# ---------------------------------------------------------------------------
+def transistor(op, name, ambient_k):
+    """Hybrid-pi of one npn13G2 from its operating point."""
+    def value(parameter):
+        key = f"{name}_{parameter}"
+        if key not in op:
+            raise model.ModelError(f"operating point lacks {key}")
+        return model._checked(op[key], key, positive=False)
+
+    junction_k = ambient_k + value("rise")
+    ratio = junction_k / (value("tnom") + model.KELVIN)
+    return model.Transistor(
+        gm=value("gm"), rpi=1 / value("gpi"),
+        cbe=value("cbe") + value("cbeo"), cbc=value("cbc"),
+        cbcx=value("cbep") + value("cbco"), ccs=value("cbcp"),
+        rbx=value("rbx") * ratio ** op[f"{name}_xrbx"], rbi=1 / value("gx"),
+        re=value("re") * ratio ** op[f"{name}_xre"],
+        rc=value("rcx") * ratio ** op[f"{name}_xrcx"] + value("rci"),
+        rbp=value("rbp"), rsub=value("rsub"), csub=value("csub"),
+        ic=value("ic"), ib=value("ib"), temp_k=junction_k)
+
+
+def switch_resistances(op, unit_ohm, code):
+    """On-resistance of each switch that is on, from the ladder's node voltages."""
+    switches = []
+    for bit, units in enumerate(model.LADDER_BIT_UNITS):
+        if not (code >> bit) & 1:
+            switches.append(None)
+            continue
+        branch = unit_ohm * units if model.LADDER_BIT_SERIES[bit] else unit_ohm / units
+        current = (op[f"n{bit}_v"] - op["ladb_v"]) / branch
+        if current <= 0:
+            raise model.ModelError(f"switch {bit} is on but carries no current")
+        switches.append((op["vccl_v"] - op[f"n{bit}_v"]) / current)
+    return tuple(switches)
+
+
+def build_macro(op, passives, c_sense, parasitics, code, ambient_k, ground_h):
+    """The Macro from the two block simulations and the netlist."""
+    def resistor(name):
+        item = passives[name]
+        return model.Resistor(item["impedance"].real, item["end_a"], item["end_b"])
+
+    def capacitor(name, count=1):
+        z = passives[name]["impedance"]
+        omega = 2 * math.pi * BLOCK_HZ
+        return model.Capacitor(count * -1 / (omega * z.imag), z.real / count)
+
+    def coil(name):
+        z = passives[name]["impedance"]
+        return model.Coil(z.imag / (2 * math.pi * BLOCK_HZ), z.real)
+
+    unit = resistor("unit")
+    return model.Macro(
+        q1a=transistor(op, "q1a", ambient_k), q1b=transistor(op, "q1b", ambient_k),
+        q2=transistor(op, "q2", ambient_k),
+        rb=resistor("rb"), rc=resistor("rc"), rd=resistor("rd"),
+        rtop=resistor("rtop"), rbot=resistor("rbot"), re=resistor("re"),
+        rdamp_vcc=resistor("rdamp_vcc"), rdamp_vccl=resistor("rdamp_vccl"),
+        rtap=resistor("rtap"),
+        cin=capacitor("cin"), cc=capacitor("cc"), cout=capacitor("cout"),
+        cbyp_vcc=capacitor("cbyp_vcc", 2), cbyp_vccl=capacitor("cbyp_vccl", 2),
+        c_sense=c_sense,
+        ladder=model.Ladder(unit, code, switch_resistances(op, unit.r, code)),
+        lch=coil("lch"), le=coil("le"),
+        temp_k=ambient_k, ground_h=ground_h, parasitics=parasitics)
+
+
+def header_value(header_text, pattern, default=None):
+    match = re.search(pattern, header_text, re.IGNORECASE | re.MULTILINE)
+    if match:
+        return spice_number(match.group(1))
+    if default is None:
+        raise BenchError(f"the header lacks {pattern}")
+    return default
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+@dataclass(frozen=True)
+class Blocks:
+    """What the block simulations and the netlist give at one corner and code."""
+
+    op:         dict
+    passives:   dict
+    c_sense:    float
+    parasitics: tuple
+    code:       int
+    ambient_k:  float
+    ground_h:   float
+
+    def macro(self):
+        return build_macro(self.op, self.passives, self.c_sense, self.parasitics,
+                           self.code, self.ambient_k, self.ground_h)
+
+    def bias_point(self):
+        """DC state of the gain stage, for the trim table."""
+        op = self.op
+        ic = op["q1a_ic"] + op["q1b_ic"]
+        ib = op["q1a_ib"] + op["q1b_ib"]
+        gm = op["q1a_gm"] + op["q1b_gm"]
+        rb = self.passives["rb"]["impedance"].real
+        le = self.passives["le"]["impedance"].real
+        lch = self.passives["lch"]["impedance"].real
+        rd = self.passives["rd"]["impedance"].real
+        return model.BiasPoint(
+            vccl=op["vccl_v"], vcol=op["col_v"], ic=ic, beta=ic / ib,
+            slope=ic / gm + ib * rb + (ic + ib) * le,
+            r_series=self.passives["rc"]["impedance"].real + lch * rd / (lch + rd))
+
+    def ladder_at(self, code):
+        """The ladder at any code, each switch scaled from those on here."""
+        unit = model.Resistor(self.passives["unit"]["impedance"].real,
+                              self.passives["unit"]["end_a"], self.passives["unit"]["end_b"])
+        measured = switch_resistances(self.op, unit.r, self.code)
+        return model.Ladder(unit, code, model.scaled_switches(measured))
+
+
+def simulate_blocks(part, code, header_text=None):
+    """Block simulations at the code, at the part's corner or another header."""
+    header_text = header_text or part.header_text
+    op = part.run_deck("model_op", code, OP_FIGURES, header_text)
+
+    elements, c_sense, parasitics = read_netlists(part.netlist_text, MACRO_NETLIST.read_text())
+    deck, names, figures = passive_deck(header_text, elements)
+    passives = passive_values(simulate(deck, "model_passives", part.workdir, figures), names)
+
+    ambient_k = header_value(header_text, r"^\.temp\s+(\S+)") + model.KELVIN
+    ground_h = header_value(header_text, r"^\.param\s+lground\s*=\s*(\S+)",
+                            DEFAULT_GROUND_H)
+    return Blocks(op, passives, c_sense, parasitics, code, ambient_k, ground_h)
+
+
+def simulate_model(part, code, header_text=None):
+    """The Macro from the block simulations at the code."""
+    return simulate_blocks(part, code, header_text).macro()
+
+
+def nf_error_db(model_db, transistor_db):
+    """Model NF against the transistors, either side."""
+    return abs(model_db - transistor_db)
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m larlna.model_bench", file=sys.stderr)
+        return 2
+    try:
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        print(f"model: {missing} is not set", file=sys.stderr)
+        return 2
+
+    part = Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
+    try:
+        result = trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, trim.load_table(TABLE))
+        macro = simulate_model(part, result.code)
+        transistors = part.run("noise", result.code)["nf_4g_db"]
+        figures = model.band_figures(macro)
+    except (trim.TrimError, trim.TrimFailure, BenchError, model.ModelError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"trim_code = {result.code}")
+    print(f"transistor_nf_4g_db = {transistors:.4f}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"nf_err_db = {nf_error_db(figures['nf_4g_db'], transistors):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
