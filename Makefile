@@ -23,7 +23,8 @@ CODE  ?= 8
 
 DRAWN    := lna_stage lna_buffer lna_trim
 
-.PHONY: all netlists layout picture table plots typical hand crossings currents test clean
+.PHONY: all netlists layout picture table plots typical hand crossings currents views curves \
+        test clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -123,6 +124,26 @@ crossings: all
 # Currents of the high-current paths on the schematic, at every corner.
 currents: all
 	signoff sim $(OUTSIDE) currents --schematic 2>&1 | tee build/currents.txt
+
+# Touchstone and NF views of the extracted core at the trimmed code, one
+# corner after another; the files and build/views/summary.txt go to build/views.
+VIEW_CORNERS := tt slow_hot fast_cold slow_cold slow_hot_fast_rc
+VIEW_RUNS    := build/signoff/larlna_outside.sim.views/spec/views
+
+views: all
+	rm -rf build/views
+	@mkdir -p build/views
+	@for corner in $(VIEW_CORNERS); do \
+	    signoff sim $(OUTSIDE) views --corner $$corner || exit 1; \
+	    cp $(VIEW_RUNS)/$$corner/larlna_$$corner.s2p $(VIEW_RUNS)/$$corner/nf_$$corner.csv \
+	       build/views/ || exit 1; \
+	done
+	$(PYTHON) -m larlna.views summary build/views $(VIEW_CORNERS) > build/views/summary.txt
+	@cat build/views/summary.txt
+
+# Curves of every corner, committed; drawn from build/views, so run make views first.
+curves:
+	$(PYTHON) scripts/plot_corners.py build/views doc/curves_corners.png $(VIEW_CORNERS)
 
 # What CI runs: the unit tests, then the whole sign-off.
 test: all
