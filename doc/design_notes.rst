@@ -19,7 +19,9 @@ faulted copy for note 6. In notes 9 to 15 they come from ``signoff sim
 signoff/larlna.toml BENCH`` on the schematic with its estimated wire loads,
 before the drawn leaves lost them. Notes 16 to 19 come from ``make layout``,
 ``signoff run signoff/larlna_core.toml`` and the sign-off run of the macro on
-the extracted core.
+the extracted core. Notes 20 and 21 come from the model's tests
+(tests/test_model.py), a hand run of the noise deck at tt on the schematic
+that printed each noise source, and the model bench on the extracted core.
 
 1. Input match of the first sizing
 ==================================
@@ -233,3 +235,27 @@ folder passed. The core script ended with writeall, which rewrote the leaves'
 .mag files, and the rerun read those back. The core script now saves the core
 cell alone; two reruns in the same folder and a build from nothing all pass
 LVS.
+
+20. S-parameters of a port that floats
+======================================
+
+The model's first S-parameters came from the open-circuit Z matrix of its
+two ports. The test cases of a bare series resistor and of a common-emitter
+stage with an ideal collector current have no such matrix, and the solution
+stopped on a singular matrix. The model now terminates each port in 50 ohm
+and drives it in turn through a Norton source, with S = 2 V / Es - 1, and
+the noise parameters put a noiseless 50 ohm across the output, which moves
+none of them.
+
+21. ngspice's noise of rbp
+==========================
+
+The noise deck's per-source summary at tt gave each Q1 half an rbp term as
+large as its rb and re terms, though rbp (2.75 ohm at Nx 8) is the base
+resistance of the parasitic substrate transistor. ngspice's VBIC places the
+thermal noise of rbp across the emitter resistance. The model keeps that
+source there, so that it follows the transistor figure; without it the
+model's NF at 4 GHz reads 0.20 dB lower at tt and 0.30 dB lower at
+slow_hot_fast_rc on the extracted core. Every NF figure of the transistors
+includes the term.
+

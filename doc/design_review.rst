@@ -78,7 +78,8 @@ they name another run.
      - The model's noise must include rbx, rbi, re, every resistor and coil
        loss and both shot noises, at each device's junction temperature.
      - model.nf_err_db at every corner
-     - not built yet (no model), listed
+     - met (0.028 dB worst, slow_hot_fast_rc, extracted); the model also
+       keeps ngspice's rbp noise across re, worth 0.20 to 0.30 dB
    * - R7
      - ngspice's default step can stride over the 10 ns ramp or crawl.
      - minor
@@ -141,7 +142,8 @@ a ground-return inductance. The table below gives those findings.
      - minor
      - None in the circuit; the sparam bench prints S22 for the datasheet.
      - sparam.s22_max_db at every corner
-     - printed; the datasheet is not written yet, listed
+     - printed, and given at every corner in the datasheet (-2.78 dB worst,
+       fast_cold, extracted)
    * - G5
      - lna_sense ties its resistor body and wire load to node 0.
      - minor

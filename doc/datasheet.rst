@@ -1,0 +1,325 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst  larlna, trimmed 2 to 6 GHz LNA macro on IHP SG13G2
+.. ---------------------------------------------------------------------------
+
+=======================================
+larlna, a trimmed 2 to 6 GHz LNA macro
+=======================================
+
+1. Design
+=========
+
+larlna is a low-noise amplifier hard macro on IHP SG13G2, the first gain
+stage of each channel of a microwave imaging receiver. It amplifies 2 to
+6 GHz from a 50 ohm source into a 50 ohm load, runs from 1.4 to 1.6 V (1.5 V
+typical) over -20 to 85 C, and holds its noise figure at 4 GHz to at most
+4 dB at the worst corner. Its bias current is trimmed once in production by
+a 4-bit code.
+
+The gain stage Q1 is a common-emitter npn13G2 with collector-feedback
+self-bias, drawn as two halves of Nx 8 in parallel. RB, from collector to
+base, sets the base bias and the wideband input match, and Cin blocks the
+source's DC. The collector is fed from VCCL through the trim ladder, RC and
+the supply choke Lch, with RD across Lch; at DC Lch is a short, so the
+ladder sets the collector current. The emitter returns to VSS through the
+degeneration coil Le. An emitter follower Q2 (Nx 6) on VCC, AC-coupled from
+the collector through Cc and biased by an rppd divider, drives OUT through
+Cout. Both supplies are decoupled on chip by 14.7 pF that returns to VSS
+through about 8 ohm, which damps the bond wires' resonance with the bypass.
+
+The trim ladder is a fixed branch of nine unit rsil segments and four binary
+branches (two units in series, one unit, two and four in parallel), each
+switched at its rail end by an sg13_hv PMOS that four hv inverters on VCC
+drive from the CODE pins. A higher code gives more current. An rppd tap from
+VCCL to SENSE lets the tester hold VCCL while it reads the bias current.
+
+::
+
+     VCCL ──┬──────────────────────────  VCC ──────────┬──────────────┐
+            │ lna_sense: rppd ─► SENSE                 │              │
+       lna_trim (CODE[3:0], hv PMOS, rsil) ◄── VCC     rppd divider   Q2 npn13G2
+            │ LADB                                     │   base ◄─ Cc ┤ COL
+            RC (rsil)                                  │              E2 ── RE ── VSS
+            │ LT ──[Lch ∥ RD]── COL                                   └─ Cout ─► OUT
+     IN ─ Cin ─► B ── RB ── COL
+                 Q1A, Q1B npn13G2, E ──[Le]── VSS
+
+The drawn core (larlna_core) holds the gain stage, the buffer and the trim
+ladder. The coils Lch and Le and the sense tap lie outside it. The macro
+holds no logic: the code is a static pin and the only digital parts are the
+four hv inverters, drawn at transistor level. The logic checks of the
+sign-off (reset test, synthesis flow and a logic fault) therefore do not
+apply.
+
+2. Pins
+=======
+
+The macro's pins are listed below. The core's pins E, COL and LT go to the
+coils; the sense tap and the coils join them in spice/larlna.spice.
+
+=========  =========  ==================================================
+pin        direction  function
+=========  =========  ==================================================
+IN         input      RF input, AC-coupled on chip, from 50 ohm
+OUT        output     RF output, AC-coupled on chip, into 50 ohm
+VCC        supply     1.4 to 1.6 V: buffer, divider and code inverters
+VCCL       supply     1.4 to 1.6 V: gain stage through the trim ladder
+VSS        ground     ground of both supplies, the RF ports and substrate
+SENSE      analog     bias-sense tap of VCCL; held by the tester, open in use
+CODE0..3   input      trim code, CODE0 least significant; static
+E          coil       Q1 emitter, to Le (core pin)
+COL        coil       Q1 collector, to Lch (core pin)
+LT         coil       ladder side of Lch (core pin)
+=========  =========  ==================================================
+
+The CODE pins take 1.2 V core logic (high level 1.08 to 1.32 V at the
+corners) or VCC-level logic.
+
+3. Electrical characteristics
+=============================
+
+The table below gives every row of the specification and every row of the
+project's own, with its limit, its figure at the typical corner, its worst
+figure and where that worst lies. Every row holds at each of the five
+corners of section 4, at the code that the production trim picks for the
+corner's process. The figures come from the last ``signoff run`` of each
+configuration, signoff/larlna.toml for the macro and
+signoff/larlna_core.toml for the drawn core alone, and the tables are
+written from those runs by ``make datasheet``
+(scripts/datasheet_tables.py).
+
+In the source column, "extracted core" is ngspice on the core's extracted
+netlist (Magic, capacitances only) with the coils and lna_sense on its
+schematic; signoff marks such rows "on the schematic", since lna_sense is not
+drawn. "model" is the hybrid-pi model of section 9, whose values come from
+block simulations of that same extracted netlist. The trim rows run 20
+fixed-seed mismatch samples at 1.5 V and 27 C at each process corner;
+trim_spread and the rows marked stretch gate nothing.
+
+.. begin table characteristics
+
+===============  ==========================  ==========  ==========  ============================  =======================  ========================  =================================================================================
+row              limit                       typical     worst       worst at                      source                   run                       about
+===============  ==========================  ==========  ==========  ============================  =======================  ========================  =================================================================================
+amplify_tt       at least 9 dB               13.25 dB    13.25 dB    tt                            extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
+amplify          at least 9 dB               13.25 dB    10.72 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
+s21              at least 9 dB               13.06 dB    10.74 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
+s11              at most -9 dB               -17.86 dB   -14.92 dB   fast_cold                     extracted core           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
+nf               at most 4 dB                2.140 dB    3.154 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
+stability_k      at least 1                  2.493       1.856       fast_cold                     extracted core           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
+stability_delta  at most 1                   0.9551      0.9735      fast_cold                     extracted core           signoff/larlna.toml       greatest |Delta| from 0.1 to 30 GHz
+startup          at most 2 %                 0 %         0 %         tt                            extracted core           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
+vce              at most 1.4 V               1.144 V     1.197 V     fast_cold                     extracted core           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
+trim             at most 5 %                 0.8280 %    1.680 %     fast_cold, 20 samples         extracted core           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
+trim_spread      none (stretch)              0.8280 %    16.56 %     fast_cold, 20 samples         extracted core           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
+power            at most 20 mW               16.87 mW    16.87 mW    tt                            extracted core           signoff/larlna.toml       supply power at the end of the start-up transient
+model_nf         at most 0.5 dB              0.0196 dB   0.0282 dB   slow_hot_fast_rc              model against extracted  signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
+iip3             at least -12 dBm (stretch)  -7.690 dBm  -7.690 dBm  tt                            extracted core           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
+nf_stretch       at most 3.5 dB (stretch)    2.140 dB    2.140 dB    tt                            extracted core           signoff/larlna.toml       noise figure at 4 GHz, typical corner
+sense_alone      at most 0.5 %               0.1366 %    0.2429 %    slow_hot_fast_rc, 20 samples  extracted core           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
+below_band_peak  at most 0.1 dB              0 dB        0.0094 dB   slow_hot                      extracted core           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
+model_nf_4g      at most 4 dB                2.159 dB    3.183 dB    slow_hot_fast_rc              model                    signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
+core_s21         at least 9 dB               13.06 dB    10.95 dB    slow_hot                      extracted core alone     signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
+===============  ==========================  ==========  ==========  ============================  =======================  ========================  =================================================================================
+
+.. end table characteristics
+
+4. Figures at every corner
+==========================
+
+The corners are those of the specification: tt (tt, 1.5 V, 27 C), slow_hot
+(ss and wcs, 1.4 V, 85 C), fast_cold (ff and bcs, 1.6 V, -20 C), slow_cold
+(ss and wcs, 1.4 V, -20 C) and slow_hot_fast_rc (ss, wcs bipolars, bcs
+passives, 1.4 V, 85 C). The table below gives the figures that each bench
+printed at each corner in the same run of signoff/larlna.toml, with the
+model's figures beside the transistors'. The S-parameters are referred to
+the pads, with 50 ohm behind 80 fF at IN and 50 ohm with 100 fF at OUT.
+
+.. begin table corners
+
+=============================  ======  ========  =========  =========  ================
+figure                         tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
+=============================  ======  ========  =========  =========  ================
+trimmed code                   8       13        4          13         5
+S21 min, 2 to 6 GHz (dB)       13.06   11.24     14.06      12.85      10.74
+S21 min, model (dB)            13.01   11.23     13.97      12.85      10.63
+S11 max, 2 to 6 GHz (dB)       -17.86  -16.54    -14.92     -17.46     -16.28
+S11 max, model (dB)            -18.35  -16.27    -14.40     -17.81     -17.34
+S22 max, 2 to 6 GHz (dB)       -4.15   -6.21     -2.78      -4.82      -5.27
+S22 max, model (dB)            -4.13   -6.18     -2.77      -4.80      -5.23
+Rollett K min, 0.1 to 30 GHz   2.49    3.34      1.86       2.75       3.58
+abs(Delta) max, 0.1 to 30 GHz  0.955   0.925     0.973      0.936      0.955
+NF at 4 GHz (dB)               2.14    2.89      1.59       2.02       3.15
+NF at 4 GHz, model (dB)        2.16    2.90      1.62       2.04       3.18
+NFmin at 4 GHz, model (dB)     2.02    2.64      1.55       1.85       2.96
+Rn at 4 GHz, model (ohm)       16.8    26.3      10.7       16.8       27.5
+transient gain at 4 GHz (dB)   13.25   11.85     14.05      13.08      10.72
+VCE max of any npn13G2 (V)     1.144   1.090     1.197      1.182      1.083
+supply power (mW)              16.87   11.97     24.32      13.37      13.10
+=============================  ======  ========  =========  =========  ================
+
+.. end table corners
+
+No limit covers S22. It is poorest at fast_cold, which the stage that
+follows sees as its source. The supply power is a row at tt alone; the other
+corners' figures are printed for the supply's design.
+
+5. Curves
+=========
+
+The curves below are S21, S11, S22 and NF of the extracted core at each
+corner, at its trimmed code. They come from ``make views`` (a Touchstone
+file and an NF sweep of every corner, written to build/views) and
+``make curves``, which draws them.
+
+.. image:: curves_corners.png
+   :alt: S21, S11, S22 and NF of the extracted core at every corner
+
+NF rises below 2 GHz, outside the band; the limit applies at 4 GHz alone.
+
+6. Production trim
+==================
+
+The tester trims each part once, at 1.5 V and 27 C, with the macro biased
+as in use and both RF ports terminated in 50 ohm. It feeds VCCL through its
+reference resistor RT of 10.00 ohm and holds SENSE at 1.5 V with a
+force-sense loop, so that the tap carries no current. The voltage across RT
+is the bias-sense reading, RT times the gain stage's collector and base
+currents; the base current is under 0.3 % of the collector's.
+
+The procedure, larlna/trim.py, runs as follows:
+
+1. Read the bias-sense voltage at code 8.
+2. Predict the current at every code as the reading over RT times the trim
+   table's ratio, and pick the code nearest the target of 7.0 mA.
+3. Read again at that code; the part passes if the current is within 4 % of
+   the target.
+4. Otherwise try the next code toward the target once, and fail the part if
+   it misses again.
+
+A missing, non-numeric or negative reading, or one that implies less than a
+quarter or more than four times the target, raises an error and returns no
+code. The trim table, larlna/trim_table.csv, is Ic(code)/Ic(8),
+simulated on the typical schematic at 1.5 V and 27 C by
+scripts/make_trim_table.py (``make table``); the table below copies it.
+
+====  ========  ====  ========
+code  Ic/Ic(8)  code  Ic/Ic(8)
+====  ========  ====  ========
+0     0.7394    8     1.0000
+1     0.7731    9     1.0312
+2     0.8065    10    1.0621
+3     0.8395    11    1.0927
+4     0.8722    12    1.1230
+5     0.9047    13    1.1530
+6     0.9367    14    1.1828
+7     0.9685    15    1.2123
+====  ========  ====  ========
+
+The largest step is 3.37 % of Ic(8), so the pick lands within half of it,
+1.7 %, of the target where the table holds. The sign-off's trim row holds the trimmed current
+within 5 % across 20 mismatch samples at each process corner (section 3).
+
+7. Integration
+==============
+
+VCCL needs its own pad, and joins VCC off chip only after trim, so that the
+tester's reading is the gain stage's current alone; an on-chip tie of VCCL to
+VCC would move it by tens of percent (row sense_alone). In use SENSE is left
+open.
+
+The coils are the integrator's and sit outside the core, on the pins at its
+bottom edge. Lch is 3 nH from LT to COL and Le is 0.3 nH from E to VSS; the
+benches model each as L with a series loss for a Q of 12 at 2.4 GHz (3.8 ohm
+and 0.38 ohm). The kit has no inductor model, so a drawn coil needs its own
+model before the figures of section 3 apply to it. Both coils are at the top
+of their design budgets, 3 nH for Lch and 0.3 nH for Le.
+
+Every bench returns VSS to the supplies' ground through 0.2 nH, as several
+ground pads in parallel give, and feeds each supply through 0.5 ohm and
+1 nH. Rollett K stays above 1.8 at fast_cold, the corner of least K, for a
+ground return from 0 to 1 nH on the extracted core (the crossings record,
+section 2).
+
+8. Layout
+=========
+
+The drawn core is 251 um wide and 422 um high (0.106 mm2), DRC and LVS clean
+in signoff/larlna_core.toml. The stage sits bottom left, the buffer bottom
+right and the trim ladder on top. The pins and their places are given below,
+with the origin at the lower-left corner.
+
+========  ==========  =================
+pin       layer       place (um)
+========  ==========  =================
+IN        Metal5      left edge, y 33
+OUT       Metal5      right edge, y 90
+VCC       Metal3      top edge, x 231.5
+VCCL      TopMetal1   top edge, x 126
+CODE0..3  Metal2      top edge, x 181 to 193
+VSS       Metal1      bottom edge, x 159
+E         Metal3      bottom edge, x 67
+COL       Metal3      bottom edge, x 80
+LT        Metal2      bottom edge, x 94
+========  ==========  =================
+
+.. image:: larlna_core.png
+   :alt: layout of the drawn core
+
+9. System model
+===============
+
+larlna/model.py is a hybrid-pi model of the whole macro in its bench
+fixture. Each npn13G2 is gm, rpi, Cbe, Cbc, rbx, rbi, re and rc with its
+extrinsic base-collector and substrate capacitances, at its own junction
+temperature. Around them stand RB, RC, RD, the ladder at its code, the MIMs,
+the divider, RE, the damped bypasses, the coils with their loss, the
+extracted capacitances, the pads, the source and the load. Nodal analysis
+gives the S-parameters, and each noise source (the thermal noise of every
+resistance and coil loss, the base and collector shot noise) is carried to
+the output to give the NF and the noise parameters.
+
+The model bench (``python3 -m larlna.model_bench``, bench model) trims the
+part, then runs two block simulations of the same netlist at the corner and
+the trimmed code: the operating point of every npn13G2 and of the ladder,
+and one copy of each passive element, whose admittance gives its R, C or L
+and its end capacitances. It compares the model's NF at 4 GHz with the noise
+deck's on the same netlist (row model_nf) and holds the model's own NF to the
+specification's limit (row model_nf_4g).
+
+ngspice's VBIC places the thermal noise of the parasitic base resistance rbp
+across the emitter resistance. The model keeps that source where ngspice has
+it, so that it follows the transistor figure; it adds 0.20 dB to the model's
+NF at tt and 0.30 dB at slow_hot_fast_rc (extracted core). The model takes
+each npn13G2's thermal noise at its junction temperature, about 5 K over the
+ambient, where ngspice takes the ambient.
+
+The sweeps that are too long for CI (the band at every corner, -20 to 85 C
+in 5 C steps, the trim table predicted against the simulated one and the
+noise parameters per corner) run with ``make sweeps``; their record is
+doc/sweeps.rst.
+
+10. Verification status
+=======================
+
+The sign-off of the macro and of the core each ends SIGNOFF PASS in the run
+that section 3 quotes. Three planted faults, each a patch that the sign-off
+applies to a copy, are caught:
+
+====================  ================================  ==================
+fault                 slip                              caught by
+====================  ================================  ==================
+emitter_coil_decade   Le written as 3n for 0.3n         row s21
+coils_exchanged       Lch and Le values exchanged       row model_nf_4g
+ladb_via_missing      a Via4 dropped from the LADB      LVS of the core
+                      riser of the core script
+====================  ================================  ==================
+
+The crossings of the ranges (fast and hot at 1.4 V, fast transistors with
+slow passives, slow transistors with fast passives at 1.6 V and -20 C) and
+the ground-return sweep were run outside CI with ``make crossings``, on the
+schematic and on the extracted core; every row held (the crossings record).
+The high-current paths were checked against the process specification's
+current densities with ``make currents`` (the current-density record).
+
+signoff/pending lists what is not yet met or built.

@@ -1,0 +1,211 @@
+# ---------------------------------------------------------------------------
+# datasheet_tables.py  datasheet tables from the sign-off runs
+# ---------------------------------------------------------------------------
+"""Write the figure tables of doc/datasheet.rst from the last sign-off runs.
+
+Reads the rows of signoff/larlna.toml (with its locked limits) and
+signoff/larlna_core.toml, the figures of their last runs
+(build/signoff/NAME/spec/values.csv) and the printed figures of each bench
+at each corner (build/signoff/larlna/spec/BENCH/CORNER/command.log). Each
+table replaces the block between its two markers in the datasheet:
+
+    .. begin table NAME
+    .. end table NAME
+
+Run by make datasheet after make test; fails on a missing run, row, corner
+or marker.
+"""
+
+import csv
+import math
+import pathlib
+import re
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+
+CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold", "slow_hot_fast_rc")
+MACRO_RUN = "signoff run signoff/larlna.toml"
+CORE_RUN = "signoff run signoff/larlna_core.toml"
+
+# Rows whose figure is the model's, and the model's agreement row
+MODEL_ROWS = {"model_nf_4g": "model", "model_nf": "model against extracted"}
+
+# Printed figures per corner: (bench, figure, heading, format)
+CORNER_FIGURES = (
+    ("sparam", "trim_code",        "trimmed code",                      "{:.0f}"),
+    ("sparam", "s21_min_db",       "S21 min, 2 to 6 GHz (dB)",          "{:.2f}"),
+    ("model",  "s21_min_db",       "S21 min, model (dB)",               "{:.2f}"),
+    ("sparam", "s11_max_db",       "S11 max, 2 to 6 GHz (dB)",          "{:.2f}"),
+    ("model",  "s11_max_db",       "S11 max, model (dB)",               "{:.2f}"),
+    ("sparam", "s22_max_db",       "S22 max, 2 to 6 GHz (dB)",          "{:.2f}"),
+    ("model",  "s22_max_db",       "S22 max, model (dB)",               "{:.2f}"),
+    ("sparam", "k_min",            "Rollett K min, 0.1 to 30 GHz",      "{:.2f}"),
+    ("sparam", "delta_max",        "abs(Delta) max, 0.1 to 30 GHz",     "{:.3f}"),
+    ("noise",  "nf_4g_db",         "NF at 4 GHz (dB)",                  "{:.2f}"),
+    ("model",  "nf_4g_db",         "NF at 4 GHz, model (dB)",           "{:.2f}"),
+    ("model",  "nfmin_4g_db",      "NFmin at 4 GHz, model (dB)",        "{:.2f}"),
+    ("model",  "rn_4g_ohm",        "Rn at 4 GHz, model (ohm)",          "{:.1f}"),
+    ("amplify", "gain_db",         "transient gain at 4 GHz (dB)",      "{:.2f}"),
+    ("startup", "vce_max_v",       "VCE max of any npn13G2 (V)",        "{:.3f}"),
+    ("startup", "power_mw",        "supply power (mW)",                 "{:.2f}"),
+)
+
+
+class TableError(RuntimeError):
+    """A run, row, corner or marker that the tables need and lack."""
+
+
+# ---------------------------------------------------------------------------
+# Reading
+# ---------------------------------------------------------------------------
+def rows(config):
+    """[[spec]] rows of a configuration and of the files it includes, in order."""
+    data = tomllib.loads((ROOT / config).read_text())
+    found = []
+    if "include" in data:
+        found += rows(data["include"])
+    return found + data.get("spec", [])
+
+
+def values(name):
+    """Figures of the last run: row -> [(where, value, unit)]."""
+    path = RUNS / name / "spec" / "values.csv"
+    if not path.exists():
+        raise TableError(f"no run of {name}: {path} is missing")
+    table = {}
+    with path.open() as handle:
+        for line in csv.DictReader(handle):
+            table.setdefault(line["row"], []).append(
+                (line["where"], float(line["value"]), line["unit"]))
+    return table
+
+
+def printed(bench, corner):
+    """Figures that a bench printed at a corner in the last run of the macro."""
+    path = RUNS / "larlna" / "spec" / bench / corner / "command.log"
+    if not path.exists():
+        raise TableError(f"no log of {bench} at {corner}: {path}")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$", line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+def number(value):
+    if value == 0 or not math.isfinite(value):
+        return f"{value:g}"
+    digits = max(0, 3 - int(math.floor(math.log10(abs(value)))))
+    return f"{value:.{min(digits, 4)}f}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}{unit}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}{unit}")
+    text = ", ".join(parts) or "none"
+    return text + (" (stretch)" if row.get("stretch") else "")
+
+
+def worst_of(row, figures):
+    """Worst and typical figure of a row, with the corner of the worst."""
+    if "min" in row:
+        pick = min
+    elif "max" in row:
+        pick = max
+    else:
+        pick = max
+    worst = pick(figures, key=lambda item: item[1])
+    typical = [value for where, value, _ in figures if where.split()[0] == "tt"]
+    typical_value = pick(typical) if typical else None
+    return worst, typical_value
+
+
+def grid(headings, lines):
+    """An RST simple table."""
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    def text(cells):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    out = [rule, text(headings), rule] + [text(line) for line in lines]
+    return out + [rule]
+
+
+def characteristics():
+    """Every row of both configurations: limit, typical, worst, corner, source, run."""
+    lines = []
+    for config, name, run in (("signoff/larlna.toml", "larlna", MACRO_RUN),
+                              ("signoff/larlna_core.toml", "larlna_core", CORE_RUN)):
+        figures = values(name)
+        for row in rows(config):
+            if row["name"] not in figures:
+                raise TableError(f"row {row['name']} has no figure in the run of {name}")
+            (where, value, unit), typical = worst_of(row, figures[row["name"]])
+            samples = row.get("samples")
+            corner = where.split()[0] + (f", {samples} samples" if samples else "")
+            source = MODEL_ROWS.get(row["name"],
+                                    "extracted core" if name == "larlna" else "extracted core alone")
+            unit_text = f" {unit}" if unit else ""
+            lines.append((row["name"], limit_text(row),
+                          number(typical) + unit_text if typical is not None else "",
+                          number(value) + unit_text, corner, source, run.split()[-1],
+                          row.get("about", "")))
+    return grid(("row", "limit", "typical", "worst", "worst at", "source", "run", "about"),
+                lines)
+
+
+def corners():
+    """Printed figures of every corner, transistors and model side by side."""
+    logs = {(bench, corner): printed(bench, corner)
+            for bench in {item[0] for item in CORNER_FIGURES} for corner in CORNERS}
+    lines = []
+    for bench, figure, heading, form in CORNER_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            if figure not in logs[(bench, corner)]:
+                raise TableError(f"{bench} printed no {figure} at {corner}")
+            cells.append(form.format(logs[(bench, corner)][figure]))
+        lines.append((heading, *cells))
+    return grid(("figure", *CORNERS), lines)
+
+
+TABLES = {"characteristics": characteristics, "corners": corners}
+
+
+def replace(text, name, table):
+    pattern = re.compile(rf"(?ms)^(\.\. begin table {name}\n).*?^(\.\. end table {name}\n)")
+    if not pattern.search(text):
+        raise TableError(f"the datasheet has no markers of table {name}")
+    body = "\n".join(table)
+    return pattern.sub(lambda match: f"{match.group(1)}\n{body}\n\n{match.group(2)}", text)
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: datasheet_tables.py DATASHEET", file=sys.stderr)
+        return 2
+    path = pathlib.Path(argv[1])
+    try:
+        text = path.read_text()
+        for name, build in TABLES.items():
+            text = replace(text, name, build())
+    except (TableError, OSError) as failure:
+        print(f"datasheet_tables: {failure}", file=sys.stderr)
+        return 1
+    path.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

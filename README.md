@@ -73,16 +73,22 @@ wire loads in the drawn leaves.
 | transient gain at 4 GHz | at least 9 dB | 11.17 dB | 10.72 dB | slow_hot_fast_rc |
 | IIP3 (stretch) | at least -12 dBm | -7.9 dBm | -7.7 dBm | tt only |
 | NF at 4 GHz (stretch) | under 3.5 dB | 2.10 dB | 2.14 dB | tt only |
-| model NF against transistors | within 0.5 dB | not built | not built | |
+| model NF against transistors | within 0.5 dB | 0.014 dB | 0.028 dB | slow_cold on the schematic, slow_hot_fast_rc extracted |
+| model NF at 4 GHz (own row) | at most 4.0 dB | 3.09 dB | 3.18 dB | slow_hot_fast_rc |
 
 The configuration adds two rows of its own. sense_alone holds the tester's
 reading to within 0.5 % of RT times the collector current of Q1 (0.24 % worst,
 slow_hot_fast_rc, extracted). below_band_peak holds S21 below 2 GHz to within
 0.1 dB of the greatest in-band S21 (0.009 dB worst, slow_hot, extracted). The
 drawn core passes DRC and LVS in `signoff run signoff/larlna_core.toml`, whose
-own row holds S21 of the core with its coils at code 8 (11.3 dB worst,
-slow_hot, extracted). The rows still open, and the parts not built yet, are
-listed in signoff/pending.
+own row holds S21 of the core with its coils at code 8 (10.95 dB worst,
+slow_hot, extracted). The model rows compare the hybrid-pi model of
+larlna/model.py, fed by block simulations of the same netlist, with the noise
+deck; the schematic column of those rows comes from `signoff sim
+signoff/larlna.toml model --schematic`. The datasheet, doc/datasheet.rst,
+gives every row with its source and run, the figures of every corner and the
+integration and trim details. What is not yet met or built is listed in
+signoff/pending.
 
 The main curves of the typical schematic at code 8 are shown below (`make
 plots`, schematic, tt, 1.5 V, 27 C).
@@ -120,8 +126,7 @@ its right edge, and VCC, VCCL and CODE0 to CODE3 on its top edge.
 The commands below assume the machine's tools (ngspice, xschem, Magic, KLayout,
 the IHP SG13G2 kit under PDK_ROOT) and the sign-off command `signoff`, which the
 project needs and does not contain. Only a run whose last line is SIGNOFF PASS
-is signed off; today the run of signoff/larlna.toml ends SIGNOFF OPEN, with
-every open item in signoff/pending.
+is signed off; both configurations end SIGNOFF PASS on this commit.
 
 ```
 make typical      # every bench at the typical corner, with its results
@@ -135,8 +140,13 @@ the core's schematic. `make table` rebuilds the committed trim table
 larlna/trim_table.csv from the typical schematic, and `make plots` the committed
 curves doc/curves_tt.png, which needs matplotlib. `make crossings` and `make
 currents` run the records kept outside CI (doc/crossings.rst,
-doc/current_density.rst). CI installs pytest alone, because the tests import
-nothing else.
+doc/current_density.rst). `make views` writes a Touchstone file and an NF sweep
+of the extracted core at every corner into build/views, `make curves` draws
+doc/curves_corners.png from them (matplotlib), and `make sweeps` runs the model
+over band, temperature and trim at every corner into doc/sweeps.rst. `make
+datasheet` writes the figure tables of doc/datasheet.rst from the last runs of
+`make test`. CI installs pytest, numpy, scipy and scikit-rf, which the tests
+and the model import.
 
 ## 5. Files
 
@@ -148,8 +158,8 @@ The repository holds the following.
 | spice/ | coil model, larlna_core and larlna, above the leaves |
 | layout/ | Magic scripts of the three drawn leaves and the core, the npn13G2 PCell step and the GDS finishing step |
 | benches/ | plain ngspice decks, their fixture and the configuration of the runs outside CI |
-| larlna/ | trim procedure, trimmed bench driver and trim table |
-| scripts/ | generators of the trim table, the curves and the layout picture |
+| larlna/ | trim procedure, trimmed bench driver, trim table, hybrid-pi model and its bench, views and sweeps benches |
+| scripts/ | generators of the trim table, the curves, the layout picture, the sweeps record and the datasheet tables |
 | signoff/ | sign-off configurations of the macro and of the drawn core, locked limits and pending list |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | design review, design notes, crossings, current densities, curves and layout picture |
+| doc/ | datasheet, design review, design notes, crossings, current densities, sweeps, curves and layout picture |
