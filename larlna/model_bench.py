@@ -198,7 +198,6 @@ def read_netlists(netlist_text, macro_text):
         raise BenchError("the netlist needs larlna_core and lna_sense")
     devices, capacitors = flat_elements(cells, "larlna_core")
 
-    sense_pins, sense_lines = cells["lna_sense"]
     sense_devices, sense_capacitors = flat_elements(cells, "lna_sense")
     devices += sense_devices
     loads = [item for item in sense_devices if item[1] == "cparasitic"]
