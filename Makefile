@@ -24,7 +24,7 @@ CODE  ?= 8
 DRAWN    := lna_stage lna_buffer lna_trim
 
 .PHONY: all netlists layout picture table plots typical hand crossings currents views curves \
-        test clean
+        sweeps datasheet test clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -144,6 +144,29 @@ views: all
 # Curves of every corner, committed; drawn from build/views, so run make views first.
 curves:
 	$(PYTHON) scripts/plot_corners.py build/views doc/curves_corners.png $(VIEW_CORNERS)
+
+# Model sweeps over band, temperature and trim at the trimmed code: each corner
+# on the extracted core, then tt on the schematic, whose trim table is the
+# committed one; the CSVs go to build/sweeps and doc/sweeps.rst is written from them.
+SWEEP_CORNERS := $(VIEW_CORNERS)
+SWEEP_RUNS    := build/signoff/larlna_outside.sim.sweeps/spec/sweeps
+
+sweeps: all
+	rm -rf build/sweeps
+	@mkdir -p build/sweeps/schematic
+	@for corner in $(SWEEP_CORNERS); do \
+	    signoff sim $(OUTSIDE) sweeps --corner $$corner || exit 1; \
+	    cp $(SWEEP_RUNS)/$$corner/band_$$corner.csv $(SWEEP_RUNS)/$$corner/temperature_$$corner.csv \
+	       $(SWEEP_RUNS)/$$corner/trim_$$corner.csv build/sweeps/ || exit 1; \
+	done
+	signoff sim $(OUTSIDE) sweeps --corner tt --schematic
+	cp $(SWEEP_RUNS)/tt/band_tt.csv $(SWEEP_RUNS)/tt/temperature_tt.csv $(SWEEP_RUNS)/tt/trim_tt.csv \
+	   build/sweeps/schematic/
+	$(PYTHON) scripts/record_sweeps.py build/sweeps doc/sweeps.rst $(SWEEP_CORNERS)
+
+# Figure tables of the datasheet, from the last sign-off runs of make test.
+datasheet:
+	$(PYTHON) scripts/datasheet_tables.py doc/datasheet.rst
 
 # What CI runs: the unit tests, then the whole sign-off.
 test: all
