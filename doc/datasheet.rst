@@ -296,8 +296,14 @@ ambient, where ngspice takes the ambient.
 
 The sweeps that are too long for CI (the band at every corner, -20 to 85 C
 in 5 C steps, the trim table predicted against the simulated one and the
-noise parameters per corner) run with ``make sweeps``; their record is
-doc/sweeps.rst.
+noise parameters per corner) run with ``make sweeps`` on the extracted core,
+and the model sweeps record (doc/sweeps.rst) holds their figures. Over
+temperature the worst NF at 4 GHz lies at 85 C at every corner: 3.18 dB from
+the model and 3.15 dB from the transistors at slow_hot_fast_rc, the model
+within 0.028 dB of the transistors at every point. None of the 110 points
+misses the NF, S21 or S11 limit. The model's trim table lies within 0.29 %
+of the simulated one on the typical schematic, and within 0.46 % on the
+extracted core at any process corner.
 
 10. Verification status
 =======================
