@@ -202,6 +202,25 @@ class Part:
 
 
 # ---------------------------------------------------------------------------
+# Command benches
+# ---------------------------------------------------------------------------
+def environment_part():
+    """The part that signoff's environment gives a command bench."""
+    try:
+        header_path = os.environ["SIGNOFF_HEADER"]
+        netlist_path = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+    except KeyError as missing:
+        raise BenchError(f"{missing} is not set") from None
+    return Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
+
+
+def trimmed(part):
+    """Trim the part as production does; a trim.TrimResult."""
+    return trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, trim.load_table(TABLE))
+
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 def main(argv):
@@ -212,17 +231,13 @@ def main(argv):
     bench = argv[1]
 
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"bench: {missing} is not set", file=sys.stderr)
+        part = environment_part()
+    except BenchError as failure:
+        print(f"bench: {failure}", file=sys.stderr)
         return 2
 
-    part = Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
-    table = trim.load_table(TABLE)
     try:
-        result = trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, table)
+        result = trimmed(part)
     except (trim.TrimError, trim.TrimFailure, BenchError) as failure:
         print(f"bench: trim failed: {failure}", file=sys.stderr)
         return 1

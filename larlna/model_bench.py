@@ -22,14 +22,12 @@ S22 over the band. Any failed simulation ends the run with a non-zero exit.
 from __future__ import annotations
 
 import math
-import os
-import pathlib
 import re
 import sys
 from dataclasses import dataclass
 
 from larlna import model, trim
-from larlna.bench import BenchError, Part, ROOT, TABLE, simulate
+from larlna.bench import BenchError, ROOT, environment_part, simulate, trimmed
 
 MACRO_NETLIST = ROOT / "spice" / "larlna.spice"
 COIL_NETLIST  = ROOT / "spice" / "coil.spice"
@@ -423,16 +421,13 @@ def main(argv):
         print("usage: python3 -m larlna.model_bench", file=sys.stderr)
         return 2
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-    except KeyError as missing:
-        print(f"model: {missing} is not set", file=sys.stderr)
+        part = environment_part()
+    except BenchError as failure:
+        print(f"model: {failure}", file=sys.stderr)
         return 2
 
-    part = Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
     try:
-        result = trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, trim.load_table(TABLE))
+        result = trimmed(part)
         macro = simulate_model(part, result.code)
         transistors = part.run("noise", result.code)["nf_4g_db"]
         figures = model.band_figures(macro)

@@ -33,7 +33,7 @@ import sys
 import numpy
 
 from larlna import model, model_bench, trim
-from larlna.bench import TABLE, BenchError, Part
+from larlna.bench import TABLE, BenchError, Part, environment_part, trimmed
 from larlna.views import cell_view, noise_figure
 
 # ---------------------------------------------------------------------------
@@ -163,23 +163,22 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m larlna.sweeps", file=sys.stderr)
         return 2
+    corner = os.environ.get("SIGNOFF_CORNER")
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"sweeps: {missing} is not set", file=sys.stderr)
+        part = environment_part()
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER is not set")
+    except BenchError as failure:
+        print(f"sweeps: {failure}", file=sys.stderr)
         return 2
 
-    part = Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
     cells = {cell: cell_view(part.netlist_text, cell) for cell in CELLS}
     try:
         table = trim.load_table(TABLE)
-        result = trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, table)
+        result = trimmed(part)
         band = band_rows(part, result.code)
         temperature = temperature_rows(part, result.code)
-        trimmed = trim_rows(part, table)
+        trim_table = trim_rows(part, table)
     except (trim.TrimError, trim.TrimFailure, BenchError, model.ModelError) as failure:
         print(f"sweeps: {failure}", file=sys.stderr)
         return 1
@@ -198,7 +197,7 @@ def main(argv):
     write_csv(part.workdir / f"trim_{corner}.csv",
               comments + ["tester's conditions, 1.5 V and 27 C; Ic of Q1 from the tester deck, "
                           "model_ratio from the code-8 blocks, table_ratio committed"],
-              TRIM_COLUMNS, trimmed, ("d", ".6f", ".6f", ".6f", ".6f", ".4f", ".4f"))
+              TRIM_COLUMNS, trim_table, ("d", ".6f", ".6f", ".6f", ".6f", ".4f", ".4f"))
 
     model_nf = [row[3] for row in temperature]
     transistor_nf = [row[4] for row in temperature]
@@ -208,8 +207,8 @@ def main(argv):
         "nf_err_max_db":             max(row[5] for row in temperature),
         "model_s21_min_worst_db":    min(row[1] for row in temperature),
         "model_s11_max_worst_db":    max(row[2] for row in temperature),
-        "trim_model_err_pct":        max(abs(row[5]) for row in trimmed),
-        "trim_table_err_pct":        max(abs(row[6]) for row in trimmed),
+        "trim_model_err_pct":        max(abs(row[5]) for row in trim_table),
+        "trim_table_err_pct":        max(abs(row[6]) for row in trim_table),
     }
     print(f"trim_code = {result.code}")
     for name, value in figures.items():

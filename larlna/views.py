@@ -25,7 +25,8 @@ import numpy
 import skrf
 
 from larlna import trim
-from larlna.bench import ROOT, TABLE, BenchError, Part, compose, flat_probes, simulate
+from larlna.bench import ROOT, BenchError, compose, environment_part, flat_probes, simulate, \
+    trimmed
 
 # ---------------------------------------------------------------------------
 # Sweeps and figures
@@ -259,21 +260,19 @@ def summary(directory, corners):
 # Main
 # ---------------------------------------------------------------------------
 def bench():
+    corner = os.environ.get("SIGNOFF_CORNER")
     try:
-        header_path = os.environ["SIGNOFF_HEADER"]
-        netlist_path = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        corner = os.environ["SIGNOFF_CORNER"]
-    except KeyError as missing:
-        print(f"views: {missing} is not set", file=sys.stderr)
+        part = environment_part()
+        if not corner:
+            raise BenchError("SIGNOFF_CORNER is not set")
+    except BenchError as failure:
+        print(f"views: {failure}", file=sys.stderr)
         return 2
 
-    part = Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
     cells = {cell: cell_view(part.netlist_text, cell) for cell in ("larlna_core", "lna_sense")}
 
-    table = trim.load_table(TABLE)
     try:
-        result = trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, table)
+        result = trimmed(part)
     except (trim.TrimError, trim.TrimFailure, BenchError) as failure:
         print(f"views: trim failed: {failure}", file=sys.stderr)
         return 1
