@@ -328,4 +328,5 @@ schematic and on the extracted core; every row held (the crossings record).
 The high-current paths were checked against the process specification's
 current densities with ``make currents`` (the current-density record).
 
-signoff/pending lists what is not yet met or built.
+signoff/pending lists what is not yet met or built; it is empty, since every
+row is met and every part of the specification is built.

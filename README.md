@@ -87,8 +87,8 @@ larlna/model.py, fed by block simulations of the same netlist, with the noise
 deck; the schematic column of those rows comes from `signoff sim
 signoff/larlna.toml model --schematic`. The datasheet, doc/datasheet.rst,
 gives every row with its source and run, the figures of every corner and the
-integration and trim details. What is not yet met or built is listed in
-signoff/pending.
+integration and trim details. What is not yet met or built would be listed
+in signoff/pending, which is empty.
 
 The main curves of the typical schematic at code 8 are shown below (`make
 plots`, schematic, tt, 1.5 V, 27 C).
