@@ -215,6 +215,14 @@ def environment_part():
     return Part(pathlib.Path(header_path).read_text(), netlist_path, workdir)
 
 
+def environment_corner():
+    """The corner's name that signoff gives a command bench."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise BenchError("SIGNOFF_CORNER is not set")
+    return corner
+
+
 def trimmed(part):
     """Trim the part as production does; a trim.TrimResult."""
     return trim.trim(part.read, trim.RT_OHM, trim.TARGET_A, trim.load_table(TABLE))

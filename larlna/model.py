@@ -59,8 +59,8 @@ class ModelError(ValueError):
     """A parameter of the model that is missing, not a number or out of range."""
 
 
-def _checked(value, name, positive=True):
-    """A finite float, positive unless told otherwise."""
+def _checked(value, name, positive=True, signed=False):
+    """A finite float: positive, or not negative, or of either sign if signed."""
     if isinstance(value, bool):
         raise ModelError(f"{name} {value!r} is not a number")
     try:
@@ -69,6 +69,8 @@ def _checked(value, name, positive=True):
         raise ModelError(f"{name} {value!r} is not a number") from None
     if not math.isfinite(number):
         raise ModelError(f"{name} is {number}")
+    if signed:
+        return number
     if positive and number <= 0.0:
         raise ModelError(f"{name} {number} is not positive")
     if not positive and number < 0.0:
@@ -282,19 +284,17 @@ class Network:
         if farad > 0.0:
             self.admittance(a, b, 1j * self.omega * farad)
 
-    def series_rl(self, a, b, ohm, henry, temp_k):
-        """R in series with L as one branch; its noise is 4kTR / |Z|^2."""
-        impedance = ohm + 1j * self.omega * henry
+    def branch(self, a, b, ohm, impedance, temp_k):
+        """One branch of impedance Z holding a series R; its noise is 4kTR / |Z|^2."""
         self.admittance(a, b, 1.0 / impedance)
         if ohm > 0.0:
             self.noise(a, b, 4 * BOLTZMANN * temp_k * ohm / np.abs(impedance) ** 2)
 
+    def series_rl(self, a, b, ohm, henry, temp_k):
+        self.branch(a, b, ohm, ohm + 1j * self.omega * henry, temp_k)
+
     def series_rc(self, a, b, ohm, farad, temp_k):
-        """R in series with C as one branch."""
-        impedance = ohm + 1.0 / (1j * self.omega * farad)
-        self.admittance(a, b, 1.0 / impedance)
-        if ohm > 0.0:
-            self.noise(a, b, 4 * BOLTZMANN * temp_k * ohm / np.abs(impedance) ** 2)
+        self.branch(a, b, ohm, ohm + 1.0 / (1j * self.omega * farad), temp_k)
 
     # ---- solutions --------------------------------------------------------
     def matrix(self):
@@ -614,16 +614,6 @@ def trim_ratios(bias, ladder_at, codes=range(16), reference=8):
 # ---------------------------------------------------------------------------
 # Band figures
 # ---------------------------------------------------------------------------
-def band(frequency, values, low=BAND_HZ[0], high=BAND_HZ[1]):
-    """Values with their frequency inside the band, both ends included."""
-    frequency = np.asarray(frequency)
-    values = np.asarray(values)
-    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
-    if not inside.any():
-        raise ModelError("no frequency inside the band")
-    return values[inside]
-
-
 def worst(values, sense):
     """The least ('min') or greatest ('max') of a set of figures."""
     values = [float(value) for value in values]

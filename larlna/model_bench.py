@@ -68,7 +68,6 @@ PASSIVES = {
     ("coil", frozenset({"e", "vss"})):                 "le",
 }
 PAIRED   = {"cbyp_vcc": 2, "cbyp_vccl": 2}      # MIMs in parallel
-LADDER_UNIT = ("rsil", "l=0.158m w=1u")         # normalised parameters
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -275,11 +274,11 @@ def passive_values(figures, names):
 # ---------------------------------------------------------------------------
 def transistor(op, name, ambient_k):
     """Hybrid-pi of one npn13G2 from its operating point."""
-    def value(parameter):
+    def value(parameter, signed=False):
         key = f"{name}_{parameter}"
         if key not in op:
             raise model.ModelError(f"operating point lacks {key}")
-        return model._checked(op[key], key, positive=False)
+        return model._checked(op[key], key, positive=False, signed=signed)
 
     junction_k = ambient_k + value("rise")
     ratio = junction_k / (value("tnom") + model.KELVIN)
@@ -287,9 +286,9 @@ def transistor(op, name, ambient_k):
         gm=value("gm"), rpi=1 / value("gpi"),
         cbe=value("cbe") + value("cbeo"), cbc=value("cbc"),
         cbcx=value("cbep") + value("cbco"), ccs=value("cbcp"),
-        rbx=value("rbx") * ratio ** op[f"{name}_xrbx"], rbi=1 / value("gx"),
-        re=value("re") * ratio ** op[f"{name}_xre"],
-        rc=value("rcx") * ratio ** op[f"{name}_xrcx"] + value("rci"),
+        rbx=value("rbx") * ratio ** value("xrbx", signed=True), rbi=1 / value("gx"),
+        re=value("re") * ratio ** value("xre", signed=True),
+        rc=value("rcx") * ratio ** value("xrcx", signed=True) + value("rci"),
         rbp=value("rbp"), rsub=value("rsub"), csub=value("csub"),
         ic=value("ic"), ib=value("ib"), temp_k=junction_k)
 
@@ -309,35 +308,22 @@ def switch_resistances(op, unit_ohm, code):
     return tuple(switches)
 
 
-def build_macro(op, passives, c_sense, parasitics, code, ambient_k, ground_h):
-    """The Macro from the two block simulations and the netlist."""
-    def resistor(name):
-        item = passives[name]
-        return model.Resistor(item["impedance"].real, item["end_a"], item["end_b"])
+def resistor(passives, name):
+    """A kit resistor from the passive block: R and its end capacitances."""
+    item = passives[name]
+    return model.Resistor(item["impedance"].real, item["end_a"], item["end_b"])
 
-    def capacitor(name, count=1):
-        z = passives[name]["impedance"]
-        omega = 2 * math.pi * BLOCK_HZ
-        return model.Capacitor(count * -1 / (omega * z.imag), z.real / count)
 
-    def coil(name):
-        z = passives[name]["impedance"]
-        return model.Coil(z.imag / (2 * math.pi * BLOCK_HZ), z.real)
+def capacitor(passives, name, count=1):
+    """count equal MIMs in parallel from the passive block."""
+    z = passives[name]["impedance"]
+    omega = 2 * math.pi * BLOCK_HZ
+    return model.Capacitor(count * -1 / (omega * z.imag), z.real / count)
 
-    unit = resistor("unit")
-    return model.Macro(
-        q1a=transistor(op, "q1a", ambient_k), q1b=transistor(op, "q1b", ambient_k),
-        q2=transistor(op, "q2", ambient_k),
-        rb=resistor("rb"), rc=resistor("rc"), rd=resistor("rd"),
-        rtop=resistor("rtop"), rbot=resistor("rbot"), re=resistor("re"),
-        rdamp_vcc=resistor("rdamp_vcc"), rdamp_vccl=resistor("rdamp_vccl"),
-        rtap=resistor("rtap"),
-        cin=capacitor("cin"), cc=capacitor("cc"), cout=capacitor("cout"),
-        cbyp_vcc=capacitor("cbyp_vcc", 2), cbyp_vccl=capacitor("cbyp_vccl", 2),
-        c_sense=c_sense,
-        ladder=model.Ladder(unit, code, switch_resistances(op, unit.r, code)),
-        lch=coil("lch"), le=coil("le"),
-        temp_k=ambient_k, ground_h=ground_h, parasitics=parasitics)
+
+def coil(passives, name):
+    z = passives[name]["impedance"]
+    return model.Coil(z.imag / (2 * math.pi * BLOCK_HZ), z.real)
 
 
 def header_value(header_text, pattern, default=None):
@@ -365,28 +351,39 @@ class Blocks:
     ground_h:   float
 
     def macro(self):
-        return build_macro(self.op, self.passives, self.c_sense, self.parasitics,
-                           self.code, self.ambient_k, self.ground_h)
+        """The Macro at the blocks' corner and code."""
+        op, passives = self.op, self.passives
+        unit = resistor(passives, "unit")
+        return model.Macro(
+            q1a=transistor(op, "q1a", self.ambient_k), q1b=transistor(op, "q1b", self.ambient_k),
+            q2=transistor(op, "q2", self.ambient_k),
+            rb=resistor(passives, "rb"), rc=resistor(passives, "rc"),
+            rd=resistor(passives, "rd"), rtop=resistor(passives, "rtop"),
+            rbot=resistor(passives, "rbot"), re=resistor(passives, "re"),
+            rdamp_vcc=resistor(passives, "rdamp_vcc"),
+            rdamp_vccl=resistor(passives, "rdamp_vccl"), rtap=resistor(passives, "rtap"),
+            cin=capacitor(passives, "cin"), cc=capacitor(passives, "cc"),
+            cout=capacitor(passives, "cout"), cbyp_vcc=capacitor(passives, "cbyp_vcc", 2),
+            cbyp_vccl=capacitor(passives, "cbyp_vccl", 2), c_sense=self.c_sense,
+            ladder=model.Ladder(unit, self.code, switch_resistances(op, unit.r, self.code)),
+            lch=coil(passives, "lch"), le=coil(passives, "le"),
+            temp_k=self.ambient_k, ground_h=self.ground_h, parasitics=self.parasitics)
 
     def bias_point(self):
         """DC state of the gain stage, for the trim table."""
-        op = self.op
+        op, passives = self.op, self.passives
         ic = op["q1a_ic"] + op["q1b_ic"]
         ib = op["q1a_ib"] + op["q1b_ib"]
         gm = op["q1a_gm"] + op["q1b_gm"]
-        rb = self.passives["rb"]["impedance"].real
-        le = self.passives["le"]["impedance"].real
-        lch = self.passives["lch"]["impedance"].real
-        rd = self.passives["rd"]["impedance"].real
+        lch, rd = coil(passives, "lch").r, resistor(passives, "rd").r
         return model.BiasPoint(
             vccl=op["vccl_v"], vcol=op["col_v"], ic=ic, beta=ic / ib,
-            slope=ic / gm + ib * rb + (ic + ib) * le,
-            r_series=self.passives["rc"]["impedance"].real + lch * rd / (lch + rd))
+            slope=ic / gm + ib * resistor(passives, "rb").r + (ic + ib) * coil(passives, "le").r,
+            r_series=resistor(passives, "rc").r + lch * rd / (lch + rd))
 
     def ladder_at(self, code):
         """The ladder at any code, each switch scaled from those on here."""
-        unit = model.Resistor(self.passives["unit"]["impedance"].real,
-                              self.passives["unit"]["end_a"], self.passives["unit"]["end_b"])
+        unit = resistor(self.passives, "unit")
         measured = switch_resistances(self.op, unit.r, self.code)
         return model.Ladder(unit, code, model.scaled_switches(measured))
 

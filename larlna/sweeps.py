@@ -25,7 +25,6 @@ worst figures; any failed simulation or missing figure ends it non-zero.
 
 import csv
 import math
-import os
 import pathlib
 import re
 import sys
@@ -33,13 +32,13 @@ import sys
 import numpy
 
 from larlna import model, model_bench, trim
-from larlna.bench import TABLE, BenchError, Part, environment_part, trimmed
+from larlna.bench import TABLE, BenchError, Part, environment_corner, environment_part, trimmed
 from larlna.views import cell_view, noise_figure
 
 # ---------------------------------------------------------------------------
 # Sweeps
 # ---------------------------------------------------------------------------
-BAND_HZ        = numpy.linspace(1e9, 9e9, 81)       # 0.1 GHz steps
+SWEEP_HZ       = numpy.linspace(1e9, 9e9, 81)       # 0.1 GHz steps
 TEMPERATURES_C = tuple(range(-20, 86, 5))          # 22 points
 REFERENCE_CODE = trim.CODE_REFERENCE
 CODES          = range(trim.CODE_LOWEST, trim.CODE_HIGHEST + 1)
@@ -106,18 +105,18 @@ def band_rows(part, code):
     band = sub_part(part, "band")
     macro = model_bench.simulate_blocks(band, code).macro()
 
-    network = model.s_parameters(macro, BAND_HZ)
+    network = model.s_parameters(macro, SWEEP_HZ)
     s_db = 20 * numpy.log10(numpy.abs(network.s))
-    nf = model.noise_figure_db(macro, BAND_HZ)
-    noise = model.noise_parameters(macro, BAND_HZ)
+    nf = model.noise_figure_db(macro, SWEEP_HZ)
+    noise = model.noise_parameters(macro, SWEEP_HZ)
     k, _ = model.stability(network)
     gamma = noise.gamma_opt
 
     frequency, nf_transistors = noise_figure(band, code)
-    if not numpy.allclose(frequency, BAND_HZ, rtol=1e-9, atol=0):
+    if not numpy.allclose(frequency, SWEEP_HZ, rtol=1e-9, atol=0):
         raise BenchError("the noise sweep is not on the model's frequencies")
 
-    rows = list(zip(BAND_HZ / 1e9, s_db[:, 1, 0], s_db[:, 0, 0], s_db[:, 1, 1], nf,
+    rows = list(zip(SWEEP_HZ / 1e9, s_db[:, 1, 0], s_db[:, 0, 0], s_db[:, 1, 1], nf,
                     noise.nfmin_db, noise.rn_ohm, numpy.abs(gamma),
                     numpy.angle(gamma, deg=True), k, nf_transistors))
     return finite_rows([tuple(float(value) for value in row) for row in rows], "band")
@@ -163,11 +162,9 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m larlna.sweeps", file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER")
     try:
         part = environment_part()
-        if not corner:
-            raise BenchError("SIGNOFF_CORNER is not set")
+        corner = environment_corner()
     except BenchError as failure:
         print(f"sweeps: {failure}", file=sys.stderr)
         return 2

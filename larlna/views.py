@@ -15,7 +15,6 @@ the views that make views collects in DIR.
 """
 
 import csv
-import os
 import pathlib
 import re
 import sys
@@ -25,8 +24,9 @@ import numpy
 import skrf
 
 from larlna import trim
-from larlna.bench import ROOT, BenchError, compose, environment_part, flat_probes, simulate, \
-    trimmed
+from larlna.model import BAND_HZ, SPOT_HZ, Z0_OHM
+from larlna.bench import ROOT, BenchError, compose, environment_corner, environment_part, \
+    flat_probes, simulate, trimmed
 
 # ---------------------------------------------------------------------------
 # Sweeps and figures
@@ -40,10 +40,6 @@ NOISE_POINT   = "noise v(OUT,VSS) VSIGNAL lin 1 4G 4G 1"
 NOISE_SWEEP   = "noise v(OUT,VSS) VSIGNAL lin 81 1G 9G 1"
 NOISE_ECHO    = 'echo "nf_4g_db = $&nf_db"'
 NOISE_POINTS  = 81
-
-Z0_OHM        = 50
-SPOT_HZ       = 4e9
-BAND_HZ       = (2e9, 6e9)
 
 # The deck's own band figures and those read back from the written data agree
 # to the printed digits; a larger gap means the columns were misread.
@@ -260,11 +256,9 @@ def summary(directory, corners):
 # Main
 # ---------------------------------------------------------------------------
 def bench():
-    corner = os.environ.get("SIGNOFF_CORNER")
     try:
         part = environment_part()
-        if not corner:
-            raise BenchError("SIGNOFF_CORNER is not set")
+        corner = environment_corner()
     except BenchError as failure:
         print(f"views: {failure}", file=sys.stderr)
         return 2

@@ -119,12 +119,7 @@ def limit_text(row):
 
 def worst_of(row, figures):
     """Worst and typical figure of a row, with the corner of the worst."""
-    if "min" in row:
-        pick = min
-    elif "max" in row:
-        pick = max
-    else:
-        pick = max
+    pick = min if "min" in row else max
     worst = pick(figures, key=lambda item: item[1])
     typical = [value for where, value, _ in figures if where.split()[0] == "tt"]
     typical_value = pick(typical) if typical else None

@@ -165,7 +165,7 @@ def test_a_full_operating_point_gives_a_transistor():
     assert q.rbx == pytest.approx(3.6 * (305.25 / 300.15) ** 0.9)
 
 
-@pytest.mark.parametrize("key", ["q1a_gm", "q1a_gx", "q1a_rise", "q1a_tnom"])
+@pytest.mark.parametrize("key", ["q1a_gm", "q1a_gx", "q1a_rise", "q1a_tnom", "q1a_xre"])
 def test_a_missing_operating_point_value_fails(key):
     op = operating_point()
     del op[key]
