@@ -22,7 +22,7 @@ The currents below come from ``make currents`` (benches/currents.sp through
 the bench driver), on the schematic of the core, at every corner at the code
 that trim picks for it. The worst is fast_cold at code 4 for every path but
 the bit branches. The contacts, vias and widths are those drawn by the layout
-scripts (layout/*.tcl), as counted in their GDS.
+scripts (``layout/*.tcl``), as counted in their GDS.
 
 .. list-table::
    :header-rows: 1

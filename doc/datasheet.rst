@@ -107,7 +107,7 @@ s21              at least 9 dB               13.06 dB    10.74 dB    slow_hot_fa
 s11              at most -9 dB               -17.86 dB   -14.92 dB   fast_cold                     extracted core           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
 nf               at most 4 dB                2.140 dB    3.154 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
 stability_k      at least 1                  2.493       1.856       fast_cold                     extracted core           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
-stability_delta  at most 1                   0.9551      0.9735      fast_cold                     extracted core           signoff/larlna.toml       greatest |Delta| from 0.1 to 30 GHz
+stability_delta  at most 1                   0.9551      0.9735      fast_cold                     extracted core           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
 startup          at most 2 %                 0 %         0 %         tt                            extracted core           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
 vce              at most 1.4 V               1.144 V     1.197 V     fast_cold                     extracted core           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
 trim             at most 5 %                 0.8280 %    1.680 %     fast_cold, 20 samples         extracted core           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
@@ -290,7 +290,9 @@ specification's limit (row model_nf_4g).
 ngspice's VBIC places the thermal noise of the parasitic base resistance rbp
 across the emitter resistance. The model keeps that source where ngspice has
 it, so that it follows the transistor figure; it adds 0.20 dB to the model's
-NF at tt and 0.30 dB at slow_hot_fast_rc (extracted core). The model takes
+NF at tt and 0.30 dB at slow_hot_fast_rc. These two figures come from the
+model on the extracted core's block simulations, evaluated once more with
+that source taken out by hand; that run is not kept. The model takes
 each npn13G2's thermal noise at its junction temperature, about 5 K over the
 ambient, where ngspice takes the ambient.
 

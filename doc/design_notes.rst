@@ -2,9 +2,9 @@
 .. design_notes.rst  design failures of larlna, with cause and fix
 .. ---------------------------------------------------------------------------
 
-==================
+===================
 larlna design notes
-==================
+===================
 
 Each note records a failure met while sizing, its cause and its fix. Notes 1
 to 8 come from the first cut, notes 9 to 15 from the repairs before the core

@@ -127,11 +127,13 @@ def worst_of(row, figures):
 
 
 def grid(headings, lines):
-    """An RST simple table."""
+    """An RST simple table; a bar in a cell is escaped, as RST reads |x| as a substitution."""
+    headings = [str(cell).replace("|", "\\|") for cell in headings]
+    lines = [[str(cell).replace("|", "\\|") for cell in line] for line in lines]
     widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *lines)]
     rule = "  ".join("=" * width for width in widths)
     def text(cells):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
     out = [rule, text(headings), rule] + [text(line) for line in lines]
     return out + [rule]
