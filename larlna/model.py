@@ -217,11 +217,13 @@ class Macro:
     temp_k:     float           # ambient
     ground_h:   float = 0.2e-9  # VSS return of the fixture
     parasitics: tuple = ()      # (net, net, farad) between model nets
+    base_feed:  float = 0.0     # extracted wiring, Cin's plate to Q1's bases
 
     def __post_init__(self):
         _checked(self.temp_k, "temp_k")
         _checked(self.c_sense, "c_sense", positive=False)
         _checked(self.ground_h, "ground_h", positive=False)
+        _checked(self.base_feed, "base_feed", positive=False)
         for net_a, net_b, farad in self.parasitics:
             _checked(farad, f"capacitance {net_a} to {net_b}", positive=False)
 
@@ -410,7 +412,11 @@ def macro_network(macro, frequency):
     # Gain stage
     stamp_transistor(net, "q1a", macro.q1a, "col", "xstage_b", "e")
     stamp_transistor(net, "q1b", macro.q1b, "col", "xstage_b", "e")
-    stamp_capacitor(net, "xstage_b", "in", macro.cin, t)
+    plate = "xstage_b"
+    if macro.base_feed > 0:
+        plate = "xstage_b.plate"
+        net.resistor(plate, "xstage_b", macro.base_feed, t)
+    stamp_capacitor(net, plate, "in", macro.cin, t)
     stamp_resistor(net, "col", "xstage_b", macro.rb, t)
     stamp_resistor(net, "col", "lt", macro.rd, t)
     stamp_resistor(net, "ladb", "lt", macro.rc, t)

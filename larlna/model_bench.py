@@ -26,6 +26,8 @@ import re
 import sys
 from dataclasses import dataclass
 
+import numpy as np
+
 from larlna import model, trim
 from larlna.bench import BenchError, ROOT, environment_part, simulate, trimmed
 
@@ -188,14 +190,91 @@ def find_passives(devices):
     return found
 
 
+def whole_net(net):
+    """The net that a piece of an extraction with resistance belongs to.
+
+    With wire resistance Magic splits a net into pieces named NET__*, joined
+    by its wire resistors; the model keeps the net whole.
+    """
+    return net.split("__")[0]
+
+
+def whole_nets(devices, capacitors):
+    """Devices and capacitors with every net piece put back into its net."""
+    devices = [(instance, model_name, [whole_net(net) for net in nets], params)
+               for instance, model_name, nets, params in devices]
+    capacitors = [(whole_net(a), whole_net(b), farad) for a, b, farad in capacitors]
+    return devices, capacitors
+
+
+def base_feed_ohm(netlist_text):
+    """Wire resistance from Cin's plate to Q1's bases in a flat extraction.
+
+    Zero for a hierarchical core, whose wires carry no resistance. The bases
+    of both halves are taken as one node.
+    """
+    pins, lines = subcircuits(netlist_text)["larlna_core"]
+    wires, plate, bases = [], None, set()
+    for line in lines:
+        kind = line[0].lower()
+        if kind == "r":
+            fields = line.split()
+            wires.append((fields[1].lower(), fields[2].lower(), spice_number(fields[3])))
+        elif kind == "x":
+            _, nets, model_name, _ = split_instance(line)
+            whole = [whole_net(net) for net in nets]
+            if model_name == "lna_stage":
+                return 0.0
+            if model_name == "cap_cmim" and set(whole[:2]) == {"xstage_b", "in"}:
+                plate = nets[whole.index("xstage_b")]
+            if model_name == "npn13g2" and whole[0] == "col" and whole[2] == "e":
+                bases.add(nets[1])
+    if plate is None or not bases:
+        raise BenchError("the core has no Cin plate or no Q1 base")
+    if plate in bases:
+        return 0.0
+
+    # The plate's piece of the net, with the bases as one node
+    node = lambda name: "base" if name in bases else name
+    neighbours = {}
+    for a, b, _ in wires:
+        neighbours.setdefault(node(a), set()).add(node(b))
+        neighbours.setdefault(node(b), set()).add(node(a))
+    reached, frontier = {plate}, [plate]
+    while frontier:
+        for other in neighbours.get(frontier.pop(), ()):
+            if other not in reached:
+                reached.add(other)
+                frontier.append(other)
+    if "base" not in reached:
+        raise BenchError("no wire joins Cin's plate to Q1's bases")
+
+    # Effective resistance: the bases held at 0 V, 1 A into the plate
+    names = sorted(reached - {"base"})
+    index = {name: i for i, name in enumerate(names)}
+    conductance = np.zeros((len(names), len(names)))
+    for a, b, ohm in wires:
+        ends = [index.get(node(a)), index.get(node(b))]
+        g = 1.0 / max(ohm, 1e-6)
+        for i in ends:
+            if i is not None:
+                conductance[i, i] += g
+        if None not in ends:
+            conductance[ends[0], ends[1]] -= g
+            conductance[ends[1], ends[0]] -= g
+    current = np.zeros(len(names))
+    current[index[plate]] = 1.0
+    return float(np.linalg.solve(conductance, current)[index[plate]])
+
+
 def read_netlists(netlist_text, macro_text):
     """Passive elements, the SENSE wire load and the extracted capacitances."""
     cells = subcircuits(netlist_text)
     if "larlna_core" not in cells or "lna_sense" not in cells:
         raise BenchError("the netlist needs larlna_core and lna_sense")
-    devices, capacitors = flat_elements(cells, "larlna_core")
+    devices, capacitors = whole_nets(*flat_elements(cells, "larlna_core"))
 
-    sense_devices, sense_capacitors = flat_elements(cells, "lna_sense")
+    sense_devices, sense_capacitors = whole_nets(*flat_elements(cells, "lna_sense"))
     devices += sense_devices
     loads = [item for item in sense_devices if item[1] == "cparasitic"]
     if len(loads) != 1:
@@ -349,6 +428,7 @@ class Blocks:
     code:       int
     ambient_k:  float
     ground_h:   float
+    base_feed:  float
 
     def macro(self):
         """The Macro at the blocks' corner and code."""
@@ -367,7 +447,8 @@ class Blocks:
             cbyp_vccl=capacitor(passives, "cbyp_vccl", 2), c_sense=self.c_sense,
             ladder=model.Ladder(unit, self.code, switch_resistances(op, unit.r, self.code)),
             lch=coil(passives, "lch"), le=coil(passives, "le"),
-            temp_k=self.ambient_k, ground_h=self.ground_h, parasitics=self.parasitics)
+            temp_k=self.ambient_k, ground_h=self.ground_h, parasitics=self.parasitics,
+            base_feed=self.base_feed)
 
     def bias_point(self):
         """DC state of the gain stage, for the trim table."""
@@ -400,7 +481,8 @@ def simulate_blocks(part, code, header_text=None):
     ambient_k = header_value(header_text, r"^\.temp\s+(\S+)") + model.KELVIN
     ground_h = header_value(header_text, r"^\.param\s+lground\s*=\s*(\S+)",
                             DEFAULT_GROUND_H)
-    return Blocks(op, passives, c_sense, parasitics, code, ambient_k, ground_h)
+    return Blocks(op, passives, c_sense, parasitics, code, ambient_k, ground_h,
+                  base_feed_ohm(part.netlist_text))
 
 
 def simulate_model(part, code, header_text=None):

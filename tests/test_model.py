@@ -226,6 +226,64 @@ def test_a_flat_core_gives_every_element_and_its_capacitances():
     assert all("net_" not in a + b for a, b in capacitances)
 
 
+def in_pieces(text):
+    """A flat core as an extraction with resistance names it: every device
+    terminal and capacitor end on a piece NET__wN of its net, joined to the
+    net by a wire resistor."""
+    lines, wires = [], []
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "XC":
+            last = len(fields) - 1 if fields[0][0] == "C" else \
+                max(i for i, field in enumerate(fields) if "=" not in field)
+            for index in range(1, last):
+                piece = f"{fields[index]}__w{len(wires)}"
+                wires.append(f"Rw{len(wires)} {fields[index]} {piece} 0.1")
+                fields[index] = piece
+            line = " ".join(fields)
+        if line.startswith(".ends"):
+            lines += wires
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def test_a_core_extracted_with_resistance_gives_every_element():
+    flat = (CASES / "model_cells_flat.spice").read_text()
+    elements, c_sense, parasitics = model_bench.read_netlists(in_pieces(flat), MACRO)
+    assert set(elements) == NAMED
+    assert c_sense == pytest.approx(10e-15)
+    capacitances = {(a, b): farad for a, b, farad in parasitics}
+    assert capacitances[("col", "e")] == pytest.approx(1.3e-14)
+    assert all("__" not in a + b for a, b in capacitances)
+    assert elements["rb"][0][2][:2] == ["col", "xstage_b"]
+
+
+FEED = """.subckt larlna_core IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3
+X1 xstage_b__w1 IN cap_cmim l=50u w=50u
+X2 COL xstage_b E VSS npn13g2 nx=8
+X3 COL xstage_b__w3 E VSS npn13g2 nx=8
+Rw0 xstage_b__w1 xstage_b__w2 0.5
+Rw1 xstage_b__w2 xstage_b 3
+Rw2 xstage_b__w2 xstage_b__w3 6
+Rw3 VSS VSS__w4 0.1
+.ends
+"""
+
+
+def test_the_base_feed_is_the_wires_from_the_plate_to_both_bases():
+    assert model_bench.base_feed_ohm(FEED) == pytest.approx(0.5 + 2.0)
+
+
+def test_a_base_feed_with_no_wire_to_the_bases_fails():
+    with pytest.raises(BenchError):
+        model_bench.base_feed_ohm(FEED.replace("Rw0 ", "Rw0 VSS__w5 VSS__w6 0.5\n* "))
+
+
+def test_the_schematic_core_has_no_base_feed():
+    netlist = (ROOT / "build" / "xschem" / "larlna_core.spice").read_text()
+    assert model_bench.base_feed_ohm(netlist) == 0.0
+
+
 def test_the_schematic_core_gives_every_element():
     netlist = "\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
                         for cell in ("larlna_core", "lna_sense"))
