@@ -54,8 +54,10 @@ set rd_y      2.68
 set rc_x      94.0   ;# RC centre, upright
 set rc_y      8.5
 
-set stack_x1  52.6   ;# B stack to TopMetal1
-set stack_x2  54.8
+set feed_x1   52.0   ;# B stack to TopMetal1, 0.8 um from CIN's Metal5
+set feed_x2   59.3   ;# 0.275 um short of Q1's Metal2 and Metal3
+set feed_y1   1.0
+set feed_y2   9.96   ;# RB's lower end
 set bus_x1    77.0   ;# COL bus on Metal3
 set bus_x2    83.0
 set col_y1    13.0   ;# COL to the right edge on Metal5
@@ -126,62 +128,93 @@ rect metal1 $ring_l 0 [expr {$ring_l + 1.5}] [expr {$ring_b + 0.5}]
 # ---------------------------------------------------------------------------
 # Base
 # ---------------------------------------------------------------------------
-# One bar joins both base strips at their left end and is tapped at
-# mid-height, so both halves see the same length.
+# Fill the gap between the two base strips with Metal1, so that both strips
+# are fed along their whole length, and cover the fill with a Metal2 strap on
+# one Via1 array. The strap runs left over the bare middle of the ring into
+# the B stack, which rises to CIN's TopMetal1 on full arrays at every level.
 
-set bar_x  [expr {$q_x - 0.975}]
-set base_y [expr {$qa_y - 2.88}]
-set sy1    [expr {$base_y - 1.1}]
-set sy2    [expr {$base_y + 1.1}]
+set gap_x1 [expr {$q_x - 0.975}]   ;# base strip ends, both halves
+set gap_x2 [expr {$q_x + 13.925}]
+set gap_y1 [expr {$qb_y + 1.02}]   ;# Q1B strip, lower edge
+set gap_y2 [expr {$qa_y - 1.02}]   ;# Q1A strip, upper edge
 
-rect metal1 $bar_x [expr {$qb_y + 1.02}] [expr {$bar_x + 0.5}] [expr {$qa_y - 1.02}]
-rect via1   [expr {$bar_x + 0.15}] [expr {$base_y - 0.1}] \
-            [expr {$bar_x + 0.35}] [expr {$base_y + 0.1}]
-rect metal2 $stack_x1 [expr {$base_y - 0.25}] [expr {$bar_x + 0.5}] [expr {$base_y + 0.25}]
+rect metal1 $gap_x1 $gap_y1 $gap_x2 $gap_y2
+rect via1   [expr {$gap_x1 + 0.1}] [expr {$gap_y1 + 0.1}] \
+            [expr {$gap_x2 - 0.1}] [expr {$gap_y2 - 0.1}]        ;# 217 cuts
 
-# B stack up to the CIN top plate
+# Strap 0.215 um from the emitter Metal2 of both halves (M2.b 0.21)
+rect metal2 $feed_x1 [expr {$gap_y1 - 0.02}] [expr {$gap_x2 + 0.025}] $feed_y2
+
+# B stack up to the CIN top plate, 270 cuts at each level
 foreach layer {metal2 metal3 metal4 metal5} {
-    rect $layer $stack_x1 $sy1 $stack_x2 $sy2
+    rect $layer $feed_x1 $feed_y1 $feed_x2 $feed_y2
 }
 foreach via {via2 via3 via4} {
-    rect $via [expr {$stack_x1 + 0.1}] [expr {$sy1 + 0.1}] \
-              [expr {$stack_x2 - 0.1}] [expr {$sy2 - 0.1}]
+    rect $via [expr {$feed_x1 + 0.1}] [expr {$feed_y1 + 0.1}] \
+              [expr {$feed_x2 - 0.1}] [expr {$feed_y2 - 0.1}]
 }
-rect via5   [expr {$stack_x1 + 0.49}] [expr {$base_y - 0.61}] \
-            [expr {$stack_x2 - 0.49}] [expr {$base_y + 0.61}]
-rect metal6 50.0 $sy1 $stack_x2 $sy2
+
+# TopVia1 0.5 um inside the TopMetal1 edge (TV1.c 0.42), 63 cuts
+rect metal6 50.0 $feed_y1 $feed_x2 $feed_y2
+rect via5   [expr {$feed_x1 + 0.5}] [expr {$feed_y1 + 0.5}] \
+            [expr {$feed_x2 - 0.5}] [expr {$feed_y2 - 0.5}]
 
 # RB ends: B stack below, Q1A collector strap above
 set rb_l [expr {$rb_x - 0.43}]
 set rb_r [expr {$rb_x + 0.43}]
-rect metal2 $rb_l $sy2 $rb_r [expr {$rb_y - 0.8}]
 rect metal2 $rb_l [expr {$rb_y + 0.8}] $rb_r [expr {$qa_y + 1.1}]
+
+# Pad RB's lower head on 24 more Via1 cuts: Magic finds no npn13G2 base and
+# hangs both bases on RB's end, so this head lies in the extracted base path.
+# Its one row of three poly contacts (Rppd.c) stays, 5 ohm of that path.
+set head_y [expr {$rb_y - 1.135}]   ;# top of RB's head Metal1
+rect metal1 [expr {$rb_x - 1.4}] 7.0 [expr {$rb_x + 1.4}] $head_y
+rect via1   [expr {$rb_x - 1.3}] 7.1 [expr {$rb_x + 1.3}] [expr {$head_y - 0.465}]  ;# 0.23 um from RB's own Via1
 
 # ---------------------------------------------------------------------------
 # Collector
 # ---------------------------------------------------------------------------
-# Widen each collector strap to 3 um of Metal2 (4.5 mA each) and join both
-# at the COL bus, which runs down to the bottom edge.
+# Widen each collector strip outward in Metal1 for three rows of Via1. Q1A's
+# strap is 4.9 um of Metal2 under 4.5 um of Metal3; Q1B's lies under the emitter
+# plate, so it is Metal2 alone, widened down to the bottom margin. Both join
+# the COL bus, which runs down to the bottom edge.
 
 set ca1 [expr {$qa_y + 1.02}]
+set ca2 [expr {$ca1 + 4.9}]   ;# under 5 um, so M2.f keeps 0.21 um
+set cb1 0.4
 set cb2 [expr {$qb_y - 1.02}]
 
-rect metal2 $rb_l                   $ca1                 $bus_x2 [expr {$ca1 + 3.0}]
-rect metal2 [expr {$q_x - 0.925}]   [expr {$cb2 - 3.0}]  [expr {$rd_x - 1.055}] $cb2
-rect via1   [expr {$q_x - 0.875}]   [expr {$qa_y + 1.14}] [expr {$q_x + 13.825}] [expr {$qa_y + 1.34}]
-rect via1   [expr {$q_x - 0.875}]   [expr {$qb_y - 1.34}] [expr {$q_x + 13.825}] [expr {$qb_y - 1.14}]
+# Strips grown 1.14 um away from the emitters, 0.48 um short of the ring
+set strip_x1 [expr {$q_x - 0.925}]
+set strip_x2 [expr {$q_x + 13.875}]
+rect metal1 $strip_x1 [expr {$qa_y + 1.46}] $strip_x2 [expr {$qa_y + 2.6}]
+rect metal1 $strip_x1 [expr {$qb_y - 2.6}]  $strip_x2 [expr {$qb_y - 1.46}]
+
+# Via1 arrays 1.38 um tall: under 1.42 um they keep the 0.41 um pitch
+rect via1 [expr {$strip_x1 + 0.1}] [expr {$qa_y + 1.12}] [expr {$strip_x2 - 0.1}] [expr {$qa_y + 2.5}]  ;# 108 cuts
+rect via1 [expr {$strip_x1 + 0.1}] [expr {$qb_y - 2.5}]  [expr {$strip_x2 - 0.1}] [expr {$qb_y - 1.12}]  ;# 108 cuts
+
+rect metal2 $rb_l      $ca1 $bus_x2                $ca2
+rect metal2 $strip_x1  $cb1 [expr {$rd_x - 1.055}] $cb2
+
+# Metal3 over Q1A's strap, 0.6 um clear of the emitter plate (M3.f)
+set ca3 [expr {$qa_y + 1.37}]
+rect metal3 $strip_x1 $ca3 $bus_x1 $ca2
+rect via2   [expr {$strip_x1 + 0.1}] [expr {$ca3 + 0.1}] [expr {$bus_x1 - 0.1}] [expr {$ca2 - 0.1}]  ;# 324 cuts
+rect via2   [expr {$bus_x1 + 0.1}]   [expr {$ca1 + 0.1}] [expr {$bus_x2 - 0.1}] [expr {$ca2 - 0.1}]  ;# 120 cuts
 
 rect metal3 $bus_x1 0 $bus_x2 $col_y2
-rect via2   [expr {$bus_x1 + 0.1}] [expr {$ca1 + 0.1}] [expr {$bus_x2 - 0.1}] [expr {$ca1 + 2.9}]
-rect via2   [expr {$bus_x1 + 0.1}] [expr {$cb2 - 2.9}] [expr {$bus_x2 - 0.1}] [expr {$cb2 - 0.1}]
+rect via2   [expr {$bus_x1 + 0.1}] [expr {$cb1 + 0.1}] [expr {$bus_x2 - 0.1}] [expr {$cb2 - 0.1}]  ;# 96 cuts
+
+# Metal4 beside the bus from the coil pin up, halving its 2.4 squares
+rect metal4 $bus_x1 $cb1 $bus_x2 $col_y2
+rect via3   [expr {$bus_x1 + 0.1}] [expr {$cb1 + 0.1}] \
+            [expr {$bus_x2 - 0.1}] [expr {$col_y2 - 0.1}]
 
 # COL up to Metal5 and out to the right edge
-rect metal4 $bus_x1 $col_y1 $bus_x2 $col_y2
 rect metal5 $bus_x1 $col_y1 $width  $col_y2
-foreach via {via3 via4} {
-    rect $via [expr {$bus_x1 + 0.1}] [expr {$col_y1 + 0.1}] \
-              [expr {$bus_x2 - 0.1}] [expr {$col_y2 - 0.1}]
-}
+rect via4   [expr {$bus_x1 + 0.1}] [expr {$col_y1 + 0.1}] \
+            [expr {$bus_x2 - 0.1}] [expr {$col_y2 - 0.1}]
 
 # ---------------------------------------------------------------------------
 # Emitter
@@ -218,7 +251,7 @@ pin LADB metal2 $ladb_x1            [expr {$height - 0.5}] $ladb_x2           $h
 pin VSS  metal1 $ring_l             0                    [expr {$ring_l + 1.5}] 0.5
 pin COL  metal3 $bus_x1             0                    $bus_x2              0.5
 
-box values 56.0um [expr {$base_y - 0.25}]um 57.0um [expr {$base_y + 0.25}]um
+box values 56.0um 5.0um 57.0um 5.5um
 label B c metal2
 
 # ---------------------------------------------------------------------------
