@@ -110,15 +110,19 @@ hand: netlists build/spice/.spiceinit
 CROSSINGS := fast_hot_low fast_slow_rc slow_fast_rc_cold_high
 OUTSIDE   := benches/outside.toml
 
-# The shortest benches at the crossings of the ranges, and the ground-return
-# sweep at fast_cold; results go to build/crossings.txt.
+# The shortest benches at the crossings of the ranges; then, at fast_cold, the
+# VSS return swept with the source on the board's ground and both ports on
+# the board's ground at 0.1 nH. Results go to build/crossings.txt.
 crossings: all
 	@for corner in $(CROSSINGS); do \
 	    for bench in sparam noise startup; do \
-	        signoff sim $(OUTSIDE) $$bench --corner $$corner || exit 1; \
+	        signoff sim $(OUTSIDE) $$bench --corner $$corner -j 2 || exit 1; \
 	    done; \
 	done 2>&1 | tee build/crossings.txt
-	signoff sim $(OUTSIDE) sparam --corner fast_cold --at lground=0,0.25n,0.5n,0.75n,1n \
+	signoff sim $(OUTSIDE) board --corner fast_cold -j 2 \
+	    --at lground=0,0.05n,0.1n,0.15n,0.2n,0.25n,0.3n,0.35n,0.4n,0.45n,0.5n \
+	    2>&1 | tee -a build/crossings.txt
+	signoff sim $(OUTSIDE) both_ports --corner fast_cold -j 2 --at lground=0.1n \
 	    2>&1 | tee -a build/crossings.txt
 
 # Currents of the high-current paths on the schematic, at every corner.

@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=0
 .param lground=0.2n
+.param le_scale=1
+.param lch_scale=1
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -12,11 +14,11 @@ RVCCL   VCC_SOURCE VCCL_WIRE 0.5
 LVCCL   VCCL_WIRE  VCCL      1n
 
 * ---------------------------------------------------------------------------
-* -30 dBm available from 50 ohm, into 50 ohm
+* -30 dBm available from 50 ohm on the board's ground, into 50 ohm on VSS
 * ---------------------------------------------------------------------------
 .param signal_dbm = -30
 .param signal_peak = {sqrt(8*50*1e-3*10**(signal_dbm/10))}
-VSIGNAL SIGNAL VSS dc 0 sin(0 {signal_peak} 4G)
+VSIGNAL SIGNAL 0   dc 0 sin(0 {signal_peak} 4G)
 RSOURCE SIGNAL IN  50
 RLOAD   OUT    VSS 50
 

@@ -1,14 +1,17 @@
 * core_sparam  S-parameters of the drawn core with its coils, code 8
 
 * ---------------------------------------------------------------------------
-* Supplies through 0.5 ohm and 1 nH, VSS back through 0.2 nH
+* Supplies through 0.5 ohm and 1 nH, ground pins as in the macro's fixture
 * ---------------------------------------------------------------------------
+* Node 0 is the board's ground: VSS returns through 0.2 nH, Le's own ground
+* VSSIN through 0.1 nH, which Le counts.
 VVCC    VCC_SOURCE 0          dc {vdd}
 RVCC    VCC_SOURCE VCC_WIRE   0.5
 LVCC    VCC_WIRE   VCC        1n
 RVCCL   VCC_SOURCE VCCL_WIRE  0.5
 LVCCL   VCCL_WIRE  VCCL       1n
 LGROUND VSS        0          0.2n
+LVSSIN  VSSIN      0          0.1n
 
 * ---------------------------------------------------------------------------
 * Code 8 through 1 kohm
@@ -23,12 +26,13 @@ RCODE0  CODE0 0 1k
 * Core, off-core coils and pads
 * ---------------------------------------------------------------------------
 XCORE   IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3  larlna_core
-XLE     E  VSS                                               coil l=0.3n
+XLE     E  VSSIN                                             coil l=0.2n
 XLCH    LT COL                                               coil l=3n
-CPADIN  IN  VSS 80f
+CPADIN  IN  0   80f
 CLOAD   OUT VSS 100f
 
-VPORT1  IN  VSS dc 0 ac 1 portnum 1 z0 50
+* Source on the board's ground, load on VSS
+VPORT1  IN  0   dc 0 ac 1 portnum 1 z0 50
 VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 
 * ---------------------------------------------------------------------------

@@ -1,8 +1,12 @@
 * ---------------------------------------------------------------------------
 * fixture.inc  supplies, code drivers and pads around larlna
 * ---------------------------------------------------------------------------
-* The deck sets code (0 to 15), power_up (1 for a run from zero, else 0) and
-* lground, the ground return. Its VCCL feed, source and load stay in the deck.
+* The deck sets code (0 to 15), power_up (1 for a run from zero, else 0),
+* lground (VSS's return) and le_scale and lch_scale (the coils' tolerance).
+* Its VCCL feed, source and load stay in the deck.
+*
+* The source and the input pad sit on the board's ground, node 0, as in a
+* receiver; the load sits on VSS, as the next stage on the same chip.
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -36,12 +40,16 @@ RCODE3  CODE3_SOURCE CODE3 1k
 .include spice/coil.spice
 .include spice/larlna.spice
 
-XDUT    IN OUT VCC VCCL VSS SENSE CODE0 CODE1 CODE2 CODE3  larlna
-CPADIN  IN  VSS 80f
+XDUT    IN OUT VCC VCCL VSS VSSIN SENSE CODE0 CODE1 CODE2 CODE3  larlna
+CPADIN  IN  0   80f
 CLOAD   OUT VSS 100f
 
 * ---------------------------------------------------------------------------
-* VSS to the supplies' ground through several ground pads in parallel
+* Ground pins to the board's ground
 * ---------------------------------------------------------------------------
-* Keep a floor of 1 fH so that a sweep may reach a zero return.
-LGROUND VSS 0 {max(lground, 1e-15)}
+* VSS: several ground pads in parallel. Keep a floor of 1 fH so that a sweep
+* may reach a zero return.
+LGROUND VSS   0 {max(lground, 1e-15)}
+
+* VSSIN: Le's return alone, 0.1 nH, counted in Le and scaled with its coil.
+LVSSIN  VSSIN 0 {0.1n*le_scale}

@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=0
 .param lground=0.2n
+.param le_scale=1
+.param lch_scale=1
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -12,11 +14,11 @@ RVCCL   VCC_SOURCE VCCL_WIRE 0.5
 LVCCL   VCCL_WIRE  VCCL      1n
 
 * ---------------------------------------------------------------------------
-* Two tones of -30 dBm each, available from 50 ohm, into 50 ohm
+* Two tones of -30 dBm each from 50 ohm on the board's ground, into 50 ohm on VSS
 * ---------------------------------------------------------------------------
 .param tone_dbm = -30
 .param tone_peak = {sqrt(8*50*1e-3*10**(tone_dbm/10))}
-VTONE1  SIGNAL VSS   dc 0 sin(0 {tone_peak} 4.0G)
+VTONE1  SIGNAL 0     dc 0 sin(0 {tone_peak} 4.0G)
 VTONE2  SIGNAL TONE2 dc 0 sin(0 {tone_peak} 4.1G)
 RSOURCE TONE2  IN    50
 RLOAD   OUT    VSS   50

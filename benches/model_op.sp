@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=0
 .param lground=0.2n
+.param le_scale=1
+.param lch_scale=1
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -12,9 +14,9 @@ RVCCL   VCC_SOURCE VCCL_WIRE 0.5
 LVCCL   VCCL_WIRE  VCCL      1n
 
 * ---------------------------------------------------------------------------
-* 50 ohm source and load, as the noise deck
+* 50 ohm source on the board's ground, load on VSS, as the noise deck
 * ---------------------------------------------------------------------------
-VSIGNAL SIGNAL VSS dc 0 ac 1
+VSIGNAL SIGNAL 0   dc 0 ac 1
 RSOURCE SIGNAL IN  50 noisy=0
 RLOAD   OUT    VSS 50 noisy=0
 

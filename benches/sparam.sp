@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=0
 .param lground=0.2n
+.param le_scale=1
+.param lch_scale=1
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -12,9 +14,9 @@ RVCCL   VCC_SOURCE VCCL_WIRE 0.5
 LVCCL   VCCL_WIRE  VCCL      1n
 
 * ---------------------------------------------------------------------------
-* 50 ohm ports at the pads
+* 50 ohm ports: source on the board's ground, load on VSS
 * ---------------------------------------------------------------------------
-VPORT1  IN  VSS dc 0 ac 1 portnum 1 z0 50
+VPORT1  IN  0   dc 0 ac 1 portnum 1 z0 50
 VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 
 * ---------------------------------------------------------------------------
@@ -46,5 +48,11 @@ let s21_low_excess = s21_low - s21_max
 echo "s21_low_excess_db = $&s21_low_excess"
 echo "k_min = $&k_min"
 echo "delta_max = $&d_max"
+
+* Read the coils back from the simulated inductors: Le counts VSSIN's pin
+let le_nh  = 1e9*(@l.xdut.xle.l1[inductance] + @lvssin[inductance])
+let lch_nh = 1e9*@l.xdut.xlch.l1[inductance]
+echo "le_nh = $&le_nh"
+echo "lch_nh = $&lch_nh"
 .endc
 .end

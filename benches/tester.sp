@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=0
 .param lground=0.2n
+.param le_scale=1
+.param lch_scale=1
 .include benches/fixture.inc
 
 * ---------------------------------------------------------------------------
@@ -19,9 +21,9 @@ RTESTER     FORCE VCCL_WIRE {rt_ohm}
 LVCCL       VCCL_WIRE VCCL 1n
 
 * ---------------------------------------------------------------------------
-* 50 ohm source and load
+* 50 ohm source on the board's ground, load on VSS
 * ---------------------------------------------------------------------------
-RSOURCE IN  VSS 50
+RSOURCE IN  0   50
 RLOAD   OUT VSS 50
 
 * ---------------------------------------------------------------------------

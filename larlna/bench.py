@@ -25,16 +25,22 @@ TABLE = ROOT / "larlna" / "trim_table.csv"
 # ---------------------------------------------------------------------------
 # Benches and the figures each must print
 # ---------------------------------------------------------------------------
+# Le and Lch as simulated, read back from the inductors: a tolerance row
+# shows that its scales reached the coils
+COILS = ("le_nh", "lch_nh")
+
 FIGURES = {
-    "sparam":    ("s21_min_db", "s11_max_db", "s22_max_db", "s21_low_peak_db",
-                  "s21_low_excess_db", "k_min", "delta_max"),
-    "noise":     ("nf_4g_db",),
-    "startup":   ("ic_err_pct", "vce_max_v", "power_mw", "q2_emitter_v"),
-    "amplify":   ("gain_db",),
-    "linearity": ("iip3_dbm",),
-    "tester":    ("bias_sense_v", "ic_a", "sense_v"),
-    "currents":  ("rc_ma", "re_ma", "rfix_unit_ma", "bit0_ma", "bit1_ma", "bit2_ma",
-                  "bit3_ma", "q1_ic_ma", "q1_ie_ma", "q2_ic_ma", "q2_ie_ma"),
+    "sparam":     ("s21_min_db", "s11_max_db", "s22_max_db", "s21_low_peak_db",
+                   "s21_low_excess_db", "k_min", "delta_max") + COILS,
+    "noise":      ("nf_4g_db",) + COILS,
+    "board":      ("s21_min_db", "s11_max_db", "k_min", "delta_max") + COILS,
+    "both_ports": ("s21_min_db", "s11_max_db", "k_min", "delta_max") + COILS,
+    "startup":    ("ic_err_pct", "vce_max_v", "power_mw", "q2_emitter_v"),
+    "amplify":    ("gain_db",),
+    "linearity":  ("iip3_dbm",),
+    "tester":     ("bias_sense_v", "ic_a", "sense_v"),
+    "currents":   ("rc_ma", "re_ma", "rfix_unit_ma", "bit0_ma", "bit1_ma", "bit2_ma",
+                   "bit3_ma", "q1_ic_ma", "q1_ie_ma", "q2_ic_ma", "q2_ie_ma"),
 }
 
 TRIM_VDD  = 1.5

@@ -7,11 +7,20 @@
 * Coils
 * ---------------------------------------------------------------------------
 * Lch 3 nH lifts the load toward 6 GHz, at the top of its budget.
-* Le 0.3 nH adds the real part of the input match at the top of the band.
+* Le adds the real part of the input match at the top of the band. It counts
+* from Q1's emitter to the board's ground: this coil's 0.2 nH and the 0.1 nH
+* of VSSIN's pin make Le's 0.3 nH.
+*
+* Le returns to VSSIN, the input loop's own ground, so that the buffer's and
+* the bypasses' current on VSS stays out of the input loop. VSSIN stays
+* outside the core: two grounds that tap the substrate there are one net.
+*
+* Each deck sets le_scale and lch_scale; keep their defaults out of here, or
+* a default read after the header would undo a tolerance run.
 
-.subckt larlna IN OUT VCC VCCL VSS SENSE CODE0 CODE1 CODE2 CODE3
+.subckt larlna IN OUT VCC VCCL VSS VSSIN SENSE CODE0 CODE1 CODE2 CODE3
 XCORE  IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3   larlna_core
 XSENSE VCCL SENSE VSS                                         lna_sense
-XLE    E VSS                                                  coil l=0.3n
-XLCH   LT COL                                                 coil l=3n
+XLE    E VSSIN                                                coil l={0.2n*le_scale}
+XLCH   LT COL                                                 coil l={3n*lch_scale}
 .ends larlna

@@ -87,7 +87,7 @@ def test_read_figures_known_answer():
     assert figures == {"s21_min_db": 12.5098, "s11_max_db": -19.3929,
                        "s22_max_db": -4.4001, "s21_low_peak_db": 13.73,
                        "s21_low_excess_db": -0.025, "k_min": 2.77851,
-                       "delta_max": 0.945957}
+                       "delta_max": 0.945957, "le_nh": 0.3, "lch_nh": 3.0}
 
 
 def test_read_figures_ignores_measure_lines_with_another_name():
