@@ -18,8 +18,7 @@ LVCCL   VCCL_WIRE  VCCL      1n
 * ---------------------------------------------------------------------------
 * Node 0 is the board's ground, which the supplies and VSSIN share. The load
 * and its 100 fF sit on VSS, which reaches node 0 through lground alone, so
-* the buffer's and the bypasses' current shares the board's ground with the
-* input loop only there.
+* the buffer's and the bypasses' current meets the input loop only at node 0.
 VPORT1  IN  0   dc 0 ac 1 portnum 1 z0 50
 VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 
