@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 # Run by make in build/layout after the leaves; writes larlna_core.mag and
 # larlna_core.magic.gds. The stage sits bottom left, the buffer bottom right
-# and the trim ladder on top, with LADB and COL rising between them and a
-# VSS bar along the bottom edge, where E, COL and LT leave for the coils.
+# and the trim ladder on top, with LADB and COL rising between them, a VSS
+# bar along the bottom edge, where E, COL and LT leave for the coils, and a
+# VSS column up the right edge, where both bypass returns meet their pins.
 # Coordinates in um, origin at the lower-left corner.
 
 snap internal
@@ -68,7 +69,9 @@ set stage_x     0.0
 set buffer_x    103.5    ;# after the COL riser at x 100.5 to 102.5
 set trim_x      81.0     ;# trim LADB (x 10 to 16) over stage LADB (x 91 to 97)
 set trim_y      206.0    ;# 4 um over the buffer's top edge (195)
-set edge_x      251.0    ;# right edge, after the trim VSS return
+set edge_x      259.0    ;# right edge, after the VSS column
+set column_x    249.0    ;# VSS column, x 249 to the edge
+set column_top  287.0    ;# over the trim's VSS strap (trim y 66 to 80.25)
 
 # ---------------------------------------------------------------------------
 # Leaves
@@ -87,9 +90,12 @@ place lna_trim   XTRIM   $trim_x   $trim_y
 # ---------------------------------------------------------------------------
 # VSS
 # ---------------------------------------------------------------------------
-# A Metal1 bar under both rows takes the stage's and the buffer's VSS; the
-# trim's Metal1 rail returns down the right edge. Only the buffer's emitter
-# current (6 mA) enters the bar, beside the VSS pin.
+# A Metal1 bar under both rows takes the stage's and the buffer's VSS. Only
+# the buffer's emitter current (6 mA) enters the bar, beside the VSS pin.
+# Both damping resistors return into a 10 um column up the right edge on
+# every level, each beside a VSS pin of its own; the column, the bar's upper
+# levels and a plate under the buffer join those pins to the bottom one in
+# 0.3 to 0.4 ohm, so that the benches, which see one VSS port, see them as one.
 
 rect metal1 0 0 $edge_x $bar_top
 
@@ -102,11 +108,78 @@ set buffer_vss_x2 [expr {$buffer_x + 70.0}]
 rect metal2 $buffer_vss_x1 1.0 $buffer_vss_x2 $row_y
 via  via1   [expr {$buffer_vss_x1 + 0.3}] 1.3 [expr {$buffer_vss_x2 - 0.3}] 5.4
 
-# Trim rail (Metal1, y 0 to 2 of the trim) out to the right edge and down
+# Bar on every level from the buffer strap to the edge, and a plate under
+# the buffer's empty lower right (buffer x 72.5 up, y to 13)
+set plate_x1 [expr {$buffer_x + 72.5}]
+set plate_y2 20.0
+foreach layer {metal2 metal3 metal4 metal5} {
+    rect $layer $buffer_vss_x1 0 $edge_x $bar_top
+    rect $layer $plate_x1 0 $edge_x $plate_y2
+}
+rect metal1 $plate_x1 0 $edge_x $plate_y2
+rect metal6 $buffer_vss_x1 0 $edge_x [expr {$bar_top - 0.4}]
+rect metal6 $plate_x1 0 $edge_x $plate_y2
+foreach type {via2 via3 via4} {
+    via $type [expr {$buffer_vss_x1 + 0.3}] 0.3 [expr {$edge_x - 0.3}] [expr {$bar_top - 0.3}]
+}
+via  via5   [expr {$buffer_vss_x1 + 0.6}] 0.6 [expr {$edge_x - 0.6}] [expr {$bar_top - 1.0}]
+foreach type {via1 via2 via3 via4} {
+    via $type [expr {$plate_x1 + 0.3}] 0.3 [expr {$edge_x - 0.3}] [expr {$plate_y2 - 0.3}]
+}
+via  via5   [expr {$plate_x1 + 0.6}] 0.6 [expr {$edge_x - 0.6}] [expr {$plate_y2 - 0.6}]
+
+# Column: Metal1 to Metal3 and TopMetal1 all the way, Metal4 and Metal5
+# broken where OUT (Metal5, y 75 to 105) crosses, to keep OUT's load small;
+# narrowed to x 254.6 beside the buffer's DAMPV pad (y 195 to 201.7)
+set out_y1     [expr {$row_y + 68.0}]
+set out_y2     [expr {$row_y + 98.0}]
+set pad_y1     194.5
+set pad_y2     [expr {$row_y + 195.5}]
+set narrow_x   254.6
+foreach {y1 y2 x1} [list 0 $pad_y1 $column_x  $pad_y1 $pad_y2 $narrow_x \
+                         $pad_y2 $column_top $column_x] {
+    foreach layer {metal1 metal2 metal3 metal6} {
+        rect $layer $x1 $y1 $edge_x $y2
+    }
+    foreach layer {metal4 metal5} {
+        if {$y2 <= $out_y1 || $y1 >= $out_y2} {
+            rect $layer $x1 $y1 $edge_x $y2
+        } else {
+            rect $layer $x1 $y1 $edge_x [expr {$out_y1 - 0.5}]
+            rect $layer $x1 [expr {$out_y2 + 0.5}] $edge_x $y2
+        }
+    }
+}
+
+# Via stacks every 30 um up the column, none under OUT
+for {set y 22.0} {$y < $column_top - 4.0} {set y [expr {$y + 30.0}]} {
+    if {$y + 4.0 > $out_y1 - 0.5 && $y < $out_y2 + 0.5} continue
+    if {$y + 4.0 > $pad_y1 && $y < $pad_y2} continue
+    foreach type {via1 via2 via3 via4} {
+        via $type [expr {$column_x + 0.3}] $y [expr {$edge_x - 0.3}] [expr {$y + 4.0}]
+    }
+    via via5 [expr {$column_x + 0.6}] [expr {$y + 0.3}] [expr {$edge_x - 0.6}] [expr {$y + 3.7}]
+}
+
+# Trim rail (Metal1, y 0 to 2 of the trim) out to the column
 set rail_y1 $trim_y
 set rail_y2 [expr {$trim_y + 2.0}]
-rect metal1 [expr {$trim_x + 153.0}] $rail_y1 $edge_x $rail_y2
-rect metal1 [expr {$edge_x - 2.0}] 0 $edge_x $rail_y2
+rect metal1 [expr {$trim_x + 153.0}] $rail_y1 $column_x $rail_y2
+
+# Trim's bypass strap (trim y 66 to 80.25) on to the column; Metal3 clear
+# of the trim's VCC column, which ends at the trim's edge
+set strap_y1 [expr {$trim_y + 66.0}]
+set strap_y2 [expr {$trim_y + 80.25}]
+set strap_x1 [expr {$trim_x + 153.0}]
+foreach layer {metal1 metal2 metal4 metal5} {
+    rect $layer $strap_x1 $strap_y1 $column_x $strap_y2
+}
+rect metal6 $strap_x1 $strap_y1 $column_x [expr {$strap_y2 - 0.4}]
+rect metal3 [expr {$strap_x1 + 0.7}] $strap_y1 $column_x $strap_y2
+foreach type {via1 via2 via3 via4} {
+    via $type [expr {$strap_x1 + 0.8}] [expr {$strap_y1 + 0.3}] [expr {$edge_x - 0.3}] [expr {$strap_y2 - 0.3}]
+}
+via via5 [expr {$strap_x1 + 1.0}] [expr {$strap_y1 + 0.6}] [expr {$edge_x - 0.6}] [expr {$strap_y2 - 1.0}]
 
 # ---------------------------------------------------------------------------
 # LADB, trim to stage
@@ -165,18 +238,24 @@ rect metal3 59.575 0 74.375 $stage_bottom
 rect metal3 77.0   0 83.0   $stage_bottom
 rect metal2 88.07  0 99.93  $stage_bottom
 
-set out_y1 [expr {$row_y + 68.0}]
-set out_y2 [expr {$row_y + 98.0}]
 rect metal5 [expr {$buffer_x + 144.0}] $out_y1 $edge_x $out_y2
 
 set top [expr {$trim_y + 216.0}]
+
+# Bypass VSS pins on the column's edge, each level with its damping
+# resistor's strap, for ground pads of their own. Draw them before the
+# bottom VSS pin and all three on TopMetal1: the extraction takes the last
+# drawn VSS label as the net's one port, so the benches' VSS node stays at
+# the bottom pin, where the stage's and the buffer's returns meet
+pin VSS   metal6 [expr {$edge_x - 1.0}] [expr {$row_y + 170.0}] $edge_x [expr {$row_y + 183.0}]
+pin VSS   metal6 [expr {$edge_x - 1.0}] $strap_y1 $edge_x [expr {$strap_y2 - 0.4}]
 
 # Ports in the schematic's order
 pin IN    metal5 0.0    [expr {$row_y + 20.0}] 1.0     [expr {$row_y + 32.0}]
 pin OUT   metal5 [expr {$edge_x - 1.0}] $out_y1 $edge_x $out_y2
 pin VCC   metal3 $vcc_x1 [expr {$top - 2.0}] $vcc_x2 $top
 pin VCCL  metal6 $trim_x [expr {$top - 6.0}] [expr {$trim_x + 90.0}] $top
-pin VSS   metal1 $buffer_vss_x1 0 $buffer_vss_x2 1.0
+pin VSS   metal6 $buffer_vss_x1 0 $buffer_vss_x2 1.0
 pin E     metal3 59.575 0 74.375 1.0
 pin COL   metal3 77.0   0 83.0   1.0
 pin LT    metal2 88.07  0 99.93  1.0

@@ -4,7 +4,8 @@
 # Run by the Makefile in build/layout; writes lna_buffer.mag and
 # lna_buffer.magic.gds. All coordinates in um, cell origin lower left.
 #
-# Floorplan: bypass caps CBYP1 CBYP2 on top under the VCC strap, COUT at the
+# Floorplan: bypass caps CBYP1 CBYP2 on top under the VCC strap, with RDAMP
+# past the right edge beside CBYP2 on the core's VSS column, COUT at the
 # bottom right with OUT on the right edge, CC at the left with COL on the
 # left edge, Q2 with its ptap ring between them, RE standing right of Q2
 # with its E2 end at the emitter.
@@ -84,7 +85,7 @@ set cmim   {m 1 nx 1 wmax 75 lmax 75}
 device RE     sg13g2::rsil      66.0   60.35   w 8  l 112 {*}$rsil
 device RTOP   sg13g2::rppd      39.5   117.0   w 1  l 3.2 {*}$rppd
 device RBOT   sg13g2::rppd      37.0   105.7   w 1  l 18  {*}$rppd
-device RDAMP  sg13g2::rsil      29.0   118.0   w 4  l 4   {*}$rsil
+device RDAMP  sg13g2::rsil      148.5  186.0   w 4  l 4   {*}$rsil
 device CC     sg13g2::cap_cmim  10.0   106.0   w 16 l 16  {*}$cmim
 device COUT   sg13g2::cap_cmim  108.0  83.9    w 70 l 70  {*}$cmim
 device CBYP1  sg13g2::cap_cmim  35.8   156.6   w 70 l 70  {*}$cmim
@@ -116,23 +117,29 @@ rect m1     41.85  119.38 57.4   119.88
 rect m1     41.85  113.17 42.35  119.88
 rect m1     56.9   113.17 57.4   119.88
 
-# Collector: Via1 along the strip, Metal2 up, stack to TopMetal1
-via  via1   44.3   117.4  55.0   117.68
-rect m2     44.2   117.3  55.1   120.2
+# Collector: Metal1 grown over the strip up to the ring for three Via1 rows
+# (66 cuts), stack to TopMetal1 over the ring, 0.7 um clear of the CBYP1
+# plate (wide Metal5 space 0.6)
+rect m1     44.1   117.32 55.15  119.1
+via  via1   44.3   117.42 54.95  119.0
+rect m2     44.2   117.3  55.1   120.6
 rect m2     38.9   118.3  55.1   120.2
-stack 2 5   44.5   117.9  54.8   119.9
+stack 2 4   44.5   117.9  54.8   120.2
+via  via5   44.6   118.0  54.7   120.2
 
-# Base: Metal1 grown below the strip for a Via1 row
-rect m1     44.3   114.75 55.0   115.28
-via  via1   44.5   114.85 54.8   115.18
+# Base: Metal1 grown below the strip to the ring for three Via1 rows
+rect m1     44.3   113.85 55.0   115.28
+via  via1   44.5   113.95 54.8   115.18
 
-# Emitter: Metal3 over the Metal2 strip, widened right of Q2
+# Emitter: Metal3 over the Metal2 strip, widened right of Q2 into a 16 x 5
+# um stack beside COUT, clear of the collector stack
 via  via2   44.3   115.7  55.0   116.87
 rect m2     55.0   115.515 70.0  117.07
 rect m2     55.6   114.3  70.0   118.3
 rect m3     55.0   114.3  62.0   117.07
-via  via2   56.0   114.5  61.5   118.0
-stack 3 5   58.3   116.6  61.3   118.0
+via  via2   56.0   114.5  69.7   118.1
+stack 3 4   55.8   114.5  71.8   119.8
+via  via5   57.5   115.0  71.3   119.3
 
 # ---------------------------------------------------------------------------
 # Nets
@@ -144,21 +151,41 @@ rect m6     1.0    191.0  70.6   195.0
 rect m6     73.2   191.0  142.8  195.0
 rect m6     1.0    193.0  142.8  195.0
 
-# B2: Metal2 from the base to RTOP, RBOT and the CC stack
-rect m2     20.5   114.4  44.6   115.28
-stack 2 5   20.6   112.6  23.4   115.0
-rect m6     17.0   112.1  23.9   113.8
+# B2: Metal2 and Metal3 from the base to RTOP, RBOT and the CC stack, 2.7
+# um wide (0.34 ohm); a 9.4 x 2.5 um stack, and TopMetal1 lapping 8 um of
+# the CC top plate
+rect m2     20.5   112.6  54.9   115.28
+rect m3     20.5   112.6  54.6   115.3
+via  via2   24.0   112.8  54.4   115.1
+stack 2 4   20.6   112.6  30.0   115.1
+via  via5   20.6   112.6  30.0   115.1
+rect m6     10.0   110.0  30.5   115.6
 
-# E2: TopMetal1 to COUT top plate
-rect m6     57.8   116.8  73.6   118.5
+# E2: TopMetal1 over the stack into COUT top plate
+rect m6     57.0   114.5  80.0   119.8
 
-# DAMPV: RDAMP to the CBYP bottom plates, plates joined
-stack 2 4   27.3   120.1  30.7   120.9
-rect m5     27.2   120.0  30.8   121.5
+# DAMPV: bottom plates joined along their edge; RDAMP's top end on a pad
+# of 200 cuts a level (0.05 ohm each), with no via under the MIM
 rect m5     71.0   121.0  72.8   192.2
+foreach layer {m1 m2 m3 m4} {
+    rect $layer 143.8  188.1  150.5  194.6
+    rect $layer 136.0  192.4  150.5  194.6
+}
+stack 1 4   144.1  188.7  150.2  194.3
+stack 1 4   136.3  192.7  143.8  194.3
+rect m5     136.0  188.0  150.6  194.7
 
-# VSS: ring to RDAMP and RBOT, spine down to the bottom strap and RE
-rect m1     27.0   115.7  42.35  116.2
+# VSS of RDAMP: bottom end on a pad of every level, 400 cuts a level
+# (0.02 ohm each), open here: the core's VSS column at the right edge
+# joins it to the rest of VSS
+rect m1     144.6  170.0  152.5  183.9
+rect m2     146.5  183.6  150.5  183.95
+stack 1 4   144.9  170.3  152.2  183.0
+rect m5     144.6  170.0  152.5  187.0
+via  via5   145.5  171.0  151.6  182.1
+rect m6     144.6  170.0  152.5  183.0
+
+# VSS: ring to RBOT, spine down to the bottom strap and RE
 rect m1     36.52  96.32  42.0   96.62
 rect m1     41.85  0.0    44.85  113.67
 rect m2     41.85  0.0    70.0   3.0

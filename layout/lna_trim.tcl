@@ -3,8 +3,9 @@
 # ---------------------------------------------------------------------------
 # Run by the Makefile in build/layout; writes lna_trim.mag and lna_trim.magic.gds.
 # Floorplan, bottom to top: VSS rail and LADB strap, the rsil ladder array
-# (left) beside the two bypass MIMs (right), the N/VCCL bus, the switch row
-# in its VCCL well, the gate tracks, the inverters in their VCC well.
+# (left) beside the two bypass MIMs (right) with RDAMP and its VSS strap at
+# their junction, the N/VCCL bus, the switch row in its VCCL well, the gate
+# tracks, the inverters in their VCC well.
 # All coordinates in um, origin at the lower-left corner.
 
 snap internal
@@ -109,11 +110,12 @@ set ntap_y        {213.0 214.0}
 set vss_column    {145.0 147.0}     ;# Metal2, inverter ptap to VSS rail
 set vcc_column    {148.0 153.0}     ;# Metal3, top edge to bottom edge
 
-set cap_x         51.0
+set cap_x         63.0              ;# right edge 134.2, nearer the VSS pin
 set cap_y         {12.0 85.2}
 set cap_size      71.2
-set damp_x        60.0              ;# RDAMP lower-left
-set damp_y        3.0
+set damp_x        136.0             ;# RDAMP lower-left, at the plate junction
+set damp_y        80.0
+set strap_y       {66.0 80.25}      ;# VSS strap, RDAMP to the right edge
 
 # ---------------------------------------------------------------------------
 # VSS rail and substrate ties
@@ -401,23 +403,52 @@ pin VSS metal2 0.0 0.0 8.0 2.0
 # Damped VCCL bypass
 # ---------------------------------------------------------------------------
 # Top plates (VCCL) on TopMetal1 up to the port; bottom plates (DAMPL) joined
-# on Metal5 and down to RDAMP.
+# on Metal5 along their whole edge. RDAMP stands right of the junction, so
+# that each plate reaches it within 3 um, and its VSS end leaves right on a
+# 14 um strap of every level for the core's VSS pin on the right edge.
 
 lassign $cap_y y1 y2
 device cap_cmim CBYP1 $cap_x $y1 w 70 l 70 m 1 nx 1 wmax 70 lmax 70
 device cap_cmim CBYP2 $cap_x $y2 w 70 l 70 m 1 nx 1 wmax 70 lmax 70
-rect metal5 $cap_x [expr {$y1 + $cap_size - 0.5}] [expr {$cap_x + $cap_size}] [expr {$y2 + 0.5}]
+set junction_y1 [expr {$y1 + $cap_size - 0.5}]
+set junction_y2 [expr {$y2 + 0.5}]
+rect metal5 $cap_x $junction_y1 [expr {$cap_x + $cap_size}] $junction_y2
 tag DAMPL metal5 $cap_x [expr {$y1 + $cap_size}] [expr {$cap_x + $cap_size}] $y2
 rect metal6 [expr {$cap_x + 4.0}] [expr {$y1 + 2.0}] [expr {$cap_x + 24.0}] [expr {$height - 3.0}]
 
 device rsil RDAMP $damp_x $damp_y w 4 l 4 m 1 nx 1 bar 0 guard 0
-rect metal1 [expr {$damp_x + 0.02}] 1.0 [expr {$damp_x + 3.98}] [expr {$damp_y + 0.255}]
-set top [expr {$damp_y + 4.7}]
-rect metal1 [expr {$damp_x + 0.02}] [expr {$top - 0.255}] [expr {$damp_x + 3.98}] [expr {$top + 1.8}]
+set damp_top [expr {$damp_y + 4.7}]
+
+# DAMPL end: an 8 x 7 um pad, 200 cuts a level (0.04 ohm each), on
+# Metal5 to the junction; clear of the MIM, whose plate ends at 134.2
+set pad_x1 [expr {$damp_x - 0.4}]
+set pad_x2 [expr {$damp_x + 8.0}]
+set pad_y2 [expr {$damp_top + 7.3}]
+rect metal1 $pad_x1 [expr {$damp_top - 0.255}] $pad_x2 $pad_y2
+rect metal2 $damp_x [expr {$damp_top - 0.3}] [expr {$damp_x + 4.0}] [expr {$damp_top + 0.6}]
 foreach type {via1 via2 via3 via4} {
-    via $type [expr {$damp_x + 0.3}] [expr {$top + 0.3}] [expr {$damp_x + 3.7}] [expr {$top + 1.6}]
+    via $type [expr {$pad_x1 + 0.3}] [expr {$damp_top + 0.6}] [expr {$pad_x2 - 0.3}] [expr {$pad_y2 - 0.3}]
 }
-rect metal5 $damp_x [expr {$top + 0.2}] [expr {$damp_x + 4.0}] [expr {$y1 + 1.0}]
+rect metal5 [expr {$cap_x + $cap_size - 0.2}] $junction_y1 $pad_x2 $pad_y2
+
+# VSS end: the strap from x 135.6 to the cell edge on Metal1, 2, 4, 5 and
+# TopMetal1, and on Metal3 0.7 um short of the VCC column (wide Metal3
+# space 0.6); 0.02 ohm a level
+lassign $strap_y s1 s2
+lassign $vcc_column c1 c2
+set strap_x1 $pad_x1
+rect metal2 $damp_x [expr {$damp_y - 0.3}] [expr {$damp_x + 4.0}] [expr {$damp_y + 0.3}]
+foreach layer {metal1 metal2 metal4 metal5} {
+    rect $layer $strap_x1 $s1 $width $s2
+}
+rect metal6 $strap_x1 $s1 $width [expr {$s2 - 0.4}]
+rect metal3 $strap_x1 $s1 [expr {$c1 - 0.7}] $s2
+via via1 [expr {$strap_x1 + 0.3}] [expr {$s1 + 0.3}] [expr {$width - 0.3}] [expr {$damp_y - 0.4}]
+foreach type {via2 via3} {
+    via $type [expr {$strap_x1 + 0.3}] [expr {$s1 + 0.3}] [expr {$c1 - 1.0}] [expr {$damp_y - 0.4}]
+}
+via via4 [expr {$strap_x1 + 0.3}] [expr {$s1 + 0.3}] [expr {$width - 0.3}] [expr {$damp_y - 0.4}]
+via via5 [expr {$strap_x1 + 0.8}] [expr {$s1 + 0.8}] [expr {$width - 0.8}] [expr {$s2 - 1.4}]
 
 # ---------------------------------------------------------------------------
 # Write
