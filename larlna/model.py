@@ -7,10 +7,11 @@ Each npn13G2 is a hybrid-pi (gm, rpi, Cbe, Cbc, rbx, rbi, re, rc) with its
 extrinsic base-collector, collector-substrate and substrate network, at its
 own junction temperature. Around them stand RB, RC, RD, the trim ladder at
 its code, Cin, Cc, Cout, the divider, RE, the damped bypasses, the coils with
-their loss, the extracted capacitances, the pads, the 50 ohm source and the
-50 ohm with 100 fF load. Nodal analysis gives S-parameters; each noise source
-is a current between two nodes, carried to the output by the adjoint
-solution, which gives the noise figure and the noise parameters.
+their loss, the extracted capacitances, the pads, the 50 ohm source on the
+board's ground, the 50 ohm with 100 fF load on VSS, and the returns of VSS
+and of VSSIN, Le's own ground pin. Nodal analysis gives S-parameters; each
+noise source is a current between two nodes, carried to the output by the
+adjoint solution, which gives the noise figure and the noise parameters.
 
 All values come from block simulations and the netlist (larlna.model_bench);
 this module only holds the equations.
@@ -43,6 +44,7 @@ LOAD_F       = 100e-15
 SUPPLY_OHM   = 0.5
 SUPPLY_H     = 1e-9
 GROUND_FLOOR = 1e-15            # fixture.inc floor of the ground return
+VSSIN_H      = 0.1e-9           # VSSIN's pin, counted in Le, at le_scale 1
 
 BAND_HZ      = (2e9, 6e9)
 SPOT_HZ      = 4e9
@@ -216,6 +218,7 @@ class Macro:
     le:         Coil
     temp_k:     float           # ambient
     ground_h:   float = 0.2e-9  # VSS return of the fixture
+    vssin_h:    float = VSSIN_H # VSSIN return of the fixture, Le's own
     parasitics: tuple = ()      # (net, net, farad) between model nets
     base_feed:  float = 0.0     # extracted wiring, Cin's plate to Q1's bases
 
@@ -223,6 +226,7 @@ class Macro:
         _checked(self.temp_k, "temp_k")
         _checked(self.c_sense, "c_sense", positive=False)
         _checked(self.ground_h, "ground_h", positive=False)
+        _checked(self.vssin_h, "vssin_h")
         _checked(self.base_feed, "base_feed", positive=False)
         for net_a, net_b, farad in self.parasitics:
             _checked(farad, f"capacitance {net_a} to {net_b}", positive=False)
@@ -402,11 +406,13 @@ def macro_network(macro, frequency):
     net = Network(frequency)
     t = macro.temp_k
 
-    # Fixture: supply pads and wires to the ideal source, ground return
+    # Fixture: supply pads and wires to the ideal source, both ground returns;
+    # node 0 is the board's ground, which the source and the input pad share
     net.series_rl("vcc", "0", SUPPLY_OHM, SUPPLY_H, t)
     net.series_rl("vccl", "0", SUPPLY_OHM, SUPPLY_H, t)
     net.admittance("vss", "0", 1.0 / (1j * net.omega * max(macro.ground_h, GROUND_FLOOR)))
-    net.capacitor("in", "vss", PAD_IN_F)
+    net.admittance("vssin", "0", 1.0 / (1j * net.omega * macro.vssin_h))
+    net.capacitor("in", "0", PAD_IN_F)
     net.capacitor("out", "vss", LOAD_F)
 
     # Gain stage
@@ -421,7 +427,7 @@ def macro_network(macro, frequency):
     stamp_resistor(net, "col", "lt", macro.rd, t)
     stamp_resistor(net, "ladb", "lt", macro.rc, t)
     net.series_rl("lt", "col", macro.lch.r, macro.lch.l, t)
-    net.series_rl("e", "vss", macro.le.r, macro.le.l, t)
+    net.series_rl("e", "vssin", macro.le.r, macro.le.l, t)
 
     # Trim ladder, VCCL bypass and sense tap
     stamp_ladder(net, macro.ladder, t)
@@ -449,7 +455,7 @@ def macro_network(macro, frequency):
 # ---------------------------------------------------------------------------
 # Figures of a network between two ports
 # ---------------------------------------------------------------------------
-PORTS = (("in", "vss"), ("out", "vss"))
+PORTS = (("in", "0"), ("out", "vss"))
 
 
 def port_impedances(net, ports=PORTS):

@@ -36,6 +36,7 @@ COIL_NETLIST  = ROOT / "spice" / "coil.spice"
 
 BLOCK_HZ      = 1e9        # frequency of the passive block
 DEFAULT_GROUND_H = 0.2e-9  # the decks' own lground
+COIL_SCALES   = {"le_scale": 1, "lch_scale": 1}   # the decks' own coil scales
 
 TRANSISTORS   = ("q1a", "q1b", "q2")
 OP_DEVICE     = ("ic", "ib", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp")
@@ -67,7 +68,7 @@ PASSIVES = {
     ("cap_cmim", frozenset({"vcc", "xbuffer_dampv"})): "cbyp_vcc",
     ("cap_cmim", frozenset({"vccl", "xtrim_dampl"})):  "cbyp_vccl",
     ("coil", frozenset({"lt", "col"})):                "lch",
-    ("coil", frozenset({"e", "vss"})):                 "le",
+    ("coil", frozenset({"e", "vssin"})):               "le",
 }
 PAIRED   = {"cbyp_vcc": 2, "cbyp_vccl": 2}      # MIMs in parallel
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
@@ -152,13 +153,17 @@ def flat_elements(cells, name, prefix="", nets=None):
 
 
 def normalised(params):
-    """Parameter text without the defaults that do not change a device."""
+    """Parameter text without the defaults that do not change a device.
+
+    A value in braces is an expression of the deck's parameters (a coil's
+    tolerance scale) and is kept as written.
+    """
     kept = [field for field in params.lower().split() if field not in ("m=1", "b=0")]
     values = {}
     for field in kept:
         key, _, value = field.partition("=")
-        values[key] = spice_number(value)
-    return " ".join(f"{key}={values[key]:.6g}" for key in sorted(values))
+        values[key] = value if value.startswith("{") else f"{spice_number(value):.6g}"
+    return " ".join(f"{key}={values[key]}" for key in sorted(values))
 
 
 def find_passives(devices):
@@ -302,8 +307,10 @@ def read_netlists(netlist_text, macro_text):
 # ---------------------------------------------------------------------------
 def passive_deck(header_text, elements):
     """One copy of each passive driven at each end in turn, at BLOCK_HZ."""
-    lines = ["* model_passives  admittances of the passive elements", header_text.rstrip(),
-             f".include {COIL_NETLIST}", ""]
+    lines = ["* model_passives  admittances of the passive elements", header_text.rstrip()]
+    lines += [f".param {name}={value}" for name, value in COIL_SCALES.items()
+              if not re.search(rf"(?im)^\.param\s+{name}\s*=", header_text)]
+    lines += [f".include {COIL_NETLIST}", ""]
     names = []
     for name, items in sorted(elements.items()):
         _, model_name, _, params = items[0]
@@ -429,6 +436,7 @@ class Blocks:
     ambient_k:  float
     ground_h:   float
     base_feed:  float
+    vssin_h:    float
 
     def macro(self):
         """The Macro at the blocks' corner and code."""
@@ -447,8 +455,8 @@ class Blocks:
             cbyp_vccl=capacitor(passives, "cbyp_vccl", 2), c_sense=self.c_sense,
             ladder=model.Ladder(unit, self.code, switch_resistances(op, unit.r, self.code)),
             lch=coil(passives, "lch"), le=coil(passives, "le"),
-            temp_k=self.ambient_k, ground_h=self.ground_h, parasitics=self.parasitics,
-            base_feed=self.base_feed)
+            temp_k=self.ambient_k, ground_h=self.ground_h, vssin_h=self.vssin_h,
+            parasitics=self.parasitics, base_feed=self.base_feed)
 
     def bias_point(self):
         """DC state of the gain stage, for the trim table."""
@@ -481,8 +489,10 @@ def simulate_blocks(part, code, header_text=None):
     ambient_k = header_value(header_text, r"^\.temp\s+(\S+)") + model.KELVIN
     ground_h = header_value(header_text, r"^\.param\s+lground\s*=\s*(\S+)",
                             DEFAULT_GROUND_H)
+    le_scale = header_value(header_text, r"^\.param\s+le_scale\s*=\s*(\S+)",
+                            COIL_SCALES["le_scale"])
     return Blocks(op, passives, c_sense, parasitics, code, ambient_k, ground_h,
-                  base_feed_ohm(part.netlist_text))
+                  base_feed_ohm(part.netlist_text), model.VSSIN_H * le_scale)
 
 
 def simulate_model(part, code, header_text=None):

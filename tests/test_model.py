@@ -291,7 +291,7 @@ def test_the_schematic_core_gives_every_element():
     assert set(elements) == NAMED
     assert parasitics == ()
     lch = [item for item in elements["lch"]][0]
-    assert lch[2][:2] == ["lt", "col"] and lch[3] == "l=3n"
+    assert lch[2][:2] == ["lt", "col"] and lch[3] == "l={3n*lch_scale}"
 
 
 def test_a_core_that_lacks_an_element_fails():
