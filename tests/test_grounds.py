@@ -129,7 +129,7 @@ def test_read_figures_fails_without_the_coils():
 def simulated_coils(tmp_path, monkeypatch, header_text):
     missing = [str(path) for path in CELLS + [SPICEINIT / ".spiceinit"] if not path.is_file()]
     if missing or not shutil.which("ngspice"):
-        pytest.skip(f"needs ngspice and make all: {', '.join(missing) or 'ngspice'}")
+        pytest.fail(f"needs ngspice and make all: {', '.join(missing) or 'ngspice'}")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(SPICEINIT))
 
     cells = tmp_path / "cells.spice"
