@@ -47,8 +47,11 @@ set qb_y      5.2    ;# Q1B origin y, mirrored; rings shared at qa_y - 5.76
 
 set cin_x     25.6   ;# CIN centre
 set cin_y     26.1
-set rb_x      53.7   ;# RB centre, upright
-set rb_y      10.76
+set rb_x      53.9   ;# RB centre, upright
+set rb_y1     10.01  ;# RB body's lower end, over the B stack
+set rb_w      5.0
+set rb_len    8.51
+set rb_y      [expr {$rb_y1 + $rb_len / 2}]
 set rd_x      85.6   ;# RD centre, turned 90
 set rd_y      2.68
 set rc_x      94.0   ;# RC centre, upright
@@ -87,7 +90,7 @@ identify q1b
 
 # Raise the generator's 30 um MIM limit; the deck allows 5625 um2 (MIM.g)
 magic::gencell sg13g2::cap_cmim cin w 50 l 50  m 1 wmax 50 lmax 50
-magic::gencell sg13g2::rppd     rb  w 1  l 1.5 m 1 nx 1 bar 0 guard 0
+magic::gencell sg13g2::rppd     rb  w $rb_w l $rb_len m 1 nx 1 bar 0 guard 0
 magic::gencell sg13g2::rppd     rd  w 1  l 2   m 1 nx 1 bar 0 guard 0
 magic::gencell sg13g2::rsil     rc  w 12 l 6   m 1 nx 1 bar 0 guard 0
 
@@ -159,17 +162,23 @@ rect metal6 50.0 $feed_y1 $feed_x2 $feed_y2
 rect via5   [expr {$feed_x1 + 0.5}] [expr {$feed_y1 + 0.5}] \
             [expr {$feed_x2 - 0.5}] [expr {$feed_y2 - 0.5}]
 
-# RB ends: B stack below, Q1A collector strap above
-set rb_l [expr {$rb_x - 0.43}]
-set rb_r [expr {$rb_x + 0.43}]
-rect metal2 $rb_l [expr {$rb_y + 0.8}] $rb_r [expr {$qa_y + 1.1}]
+# RB ends: B stack below; above, a Metal2 tab from the upper head and a
+# riser beside the body down to Q1A's collector strap, so that no COL metal
+# lies over the body
+set rb_l     [expr {$rb_x - $rb_w / 2 + 0.07}]   ;# head Metal2 edges
+set rb_r     [expr {$rb_x + $rb_w / 2 - 0.07}]
+set rb_y2    [expr {$rb_y1 + $rb_len}]           ;# body's upper end
+set riser_x1 [expr {$rb_x + $rb_w / 2 + 0.5}]
+set riser_x2 [expr {$riser_x1 + 2.0}]
+rect metal2 $rb_l     [expr {$rb_y2 + 0.05}] $riser_x2 [expr {$rb_y2 + 1.05}]
+rect metal2 $riser_x1 [expr {$qa_y + 1.02}]  $riser_x2 [expr {$rb_y2 + 1.05}]
 
-# Pad RB's lower head on 24 more Via1 cuts: Magic finds no npn13G2 base and
-# hangs both bases on RB's end, so this head lies in the extracted base path.
-# Its one row of three poly contacts (Rppd.c) stays, 5 ohm of that path.
-set head_y [expr {$rb_y - 1.135}]   ;# top of RB's head Metal1
-rect metal1 [expr {$rb_x - 1.4}] 7.0 [expr {$rb_x + 1.4}] $head_y
-rect via1   [expr {$rb_x - 1.3}] 7.1 [expr {$rb_x + 1.3}] [expr {$head_y - 0.465}]  ;# 0.23 um from RB's own Via1
+# Pad RB's lower head on more Via1 cuts: Magic finds no npn13G2 base and
+# hangs both bases on RB's lower end, so this head lies in the extracted base
+# path. Rppd.c allows one row of poly contacts; w 5 gives it 14, about 1 ohm.
+set head_y [expr {$rb_y1 - 0.385}]   ;# top of the pad, RB's head Metal1 above
+rect metal1 [expr {$rb_x - $rb_w / 2 + 0.02}] 7.0 [expr {$rb_x + $rb_w / 2 - 0.02}] $head_y
+rect via1   [expr {$feed_x1 + 0.1}] 7.1 [expr {$rb_r - 0.1}] [expr {$head_y - 0.465}]  ;# 0.23 um from RB's own Via1
 
 # ---------------------------------------------------------------------------
 # Collector
@@ -194,7 +203,7 @@ rect metal1 $strip_x1 [expr {$qb_y - 2.6}]  $strip_x2 [expr {$qb_y - 1.46}]
 rect via1 [expr {$strip_x1 + 0.1}] [expr {$qa_y + 1.12}] [expr {$strip_x2 - 0.1}] [expr {$qa_y + 2.5}]  ;# 108 cuts
 rect via1 [expr {$strip_x1 + 0.1}] [expr {$qb_y - 2.5}]  [expr {$strip_x2 - 0.1}] [expr {$qb_y - 1.12}]  ;# 108 cuts
 
-rect metal2 $rb_l      $ca1 $bus_x2                $ca2
+rect metal2 $riser_x1  $ca1 $bus_x2                $ca2
 rect metal2 $strip_x1  $cb1 [expr {$rd_x - 1.055}] $cb2
 
 # Metal3 over Q1A's strap, 0.6 um clear of the emitter plate (M3.f)

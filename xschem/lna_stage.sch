@@ -42,8 +42,8 @@ N 320 400 400 400 {lab=VSS}
 C {devices/lab_pin.sym} 400 400 0 1 {name=p1102 lab=VSS}
 T {second half of Q1} 260 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RB
-w=1e-6
-l=1.5e-6
+w=5e-6
+l=8.51e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -55,6 +55,8 @@ N 600 30 600 50 {lab=B}
 C {devices/lab_pin.sym} 600 50 0 1 {name=p12 lab=B}
 T {about 460 ohm: match and self-bias} 560 70 0 0 0.2 0.2 {}
 T {RB Cin under 2.5 ns} 560 86 0 0 0.2 0.2 {}
+T {w 5: 14 contacts a head, about 1 ohm;} 560 102 0 0 0.2 0.2 {}
+T {extraction hangs Q1's bases on its head} 560 118 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 900 0 0 0 {name=RC
 w=12e-6
 l=6e-6
