@@ -90,7 +90,9 @@ identify q1b
 
 # Raise the generator's 30 um MIM limit; the deck allows 5625 um2 (MIM.g)
 magic::gencell sg13g2::cap_cmim cin w 50 l 50  m 1 wmax 50 lmax 50
-magic::gencell sg13g2::rppd     rb  w $rb_w l $rb_len m 1 nx 1 bar 0 guard 0
+# Draw RB's heads without the generator's Via1: the B stack lies over the
+# lower head, which joins the base on Metal1 alone
+magic::gencell sg13g2::rppd     rb  w $rb_w l $rb_len m 1 nx 1 bar 0 guard 0 vias 0
 magic::gencell sg13g2::rppd     rd  w 1  l 2   m 1 nx 1 bar 0 guard 0
 magic::gencell sg13g2::rsil     rc  w 12 l 6   m 1 nx 1 bar 0 guard 0
 
@@ -106,18 +108,29 @@ centre rc  $rc_x  $rc_y
 # ---------------------------------------------------------------------------
 # Substrate ring
 # ---------------------------------------------------------------------------
-# Contact only the outer sides of the two PCell rings; the shared middle
-# side stays bare so that the base bar crosses it on Metal1.
+# Contact only the outer sides of the two PCell rings. The shared middle
+# side stays bare so that the base fill crosses it on Metal1, and so does
+# the left side over the span where RB's lower head joins the fill.
 
 set ring_l [expr {$q_x - 3.15}]
 set ring_r [expr {$q_x + 16.1}]
 set ring_b [expr {$qb_y - 3.58}]
 set ring_t [expr {$qa_y + 3.58}]
 
+set gap_x1  [expr {$q_x - 0.975}]    ;# base strip ends, both halves
+set gap_x2  [expr {$q_x + 13.925}]
+set gap_y1  [expr {$qb_y + 1.02}]    ;# Q1B strip, lower edge
+set gap_y2  [expr {$qa_y - 1.02}]    ;# Q1A strip, upper edge
+set left_y1 [expr {$gap_y1 - 0.3}]   ;# left side bare from here
+set left_y2 [expr {$gap_y2 + 0.3}]   ;# up to here
+
+# Left side's diffusion whole, its contacts in two pieces
+rect ptap $ring_l $ring_b [expr {$ring_l + 0.5}] $ring_t
 foreach {x1 y1 x2 y2} [list \
         $ring_l $ring_b $ring_r [expr {$ring_b + 0.5}] \
         $ring_l [expr {$ring_t - 0.5}] $ring_r $ring_t \
-        $ring_l $ring_b [expr {$ring_l + 0.5}] $ring_t \
+        $ring_l $ring_b [expr {$ring_l + 0.5}] $left_y1 \
+        $ring_l $left_y2 [expr {$ring_l + 0.5}] $ring_t \
         [expr {$ring_r - 0.5}] $ring_b $ring_r $ring_t] {
     rect ptap   $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
@@ -135,11 +148,6 @@ rect metal1 $ring_l 0 [expr {$ring_l + 1.5}] [expr {$ring_b + 0.5}]
 # are fed along their whole length, and cover the fill with a Metal2 strap on
 # one Via1 array. The strap runs left over the bare middle of the ring into
 # the B stack, which rises to CIN's TopMetal1 on full arrays at every level.
-
-set gap_x1 [expr {$q_x - 0.975}]   ;# base strip ends, both halves
-set gap_x2 [expr {$q_x + 13.925}]
-set gap_y1 [expr {$qb_y + 1.02}]   ;# Q1B strip, lower edge
-set gap_y2 [expr {$qa_y - 1.02}]   ;# Q1A strip, upper edge
 
 rect metal1 $gap_x1 $gap_y1 $gap_x2 $gap_y2
 rect via1   [expr {$gap_x1 + 0.1}] [expr {$gap_y1 + 0.1}] \
@@ -162,23 +170,23 @@ rect metal6 50.0 $feed_y1 $feed_x2 $feed_y2
 rect via5   [expr {$feed_x1 + 0.5}] [expr {$feed_y1 + 0.5}] \
             [expr {$feed_x2 - 0.5}] [expr {$feed_y2 - 0.5}]
 
-# RB ends: B stack below; above, a Metal2 tab from the upper head and a
-# riser beside the body down to Q1A's collector strap, so that no COL metal
-# lies over the body
-set rb_l     [expr {$rb_x - $rb_w / 2 + 0.07}]   ;# head Metal2 edges
+# RB ends: below, the lower head on Metal1 over the bare ring into the base
+# fill; above, Via1 on the upper head, a Metal2 tab and a riser beside the
+# body down to Q1A's collector strap, so that no COL metal lies over the body
+set rb_l     [expr {$rb_x - $rb_w / 2 + 0.07}]   ;# head Via1 and Metal2 edges
 set rb_r     [expr {$rb_x + $rb_w / 2 - 0.07}]
 set rb_y2    [expr {$rb_y1 + $rb_len}]           ;# body's upper end
 set riser_x1 [expr {$rb_x + $rb_w / 2 + 0.5}]
 set riser_x2 [expr {$riser_x1 + 2.0}]
+
+# Join the lower head to the fill on Metal1 alone: Magic finds no npn13G2
+# base and hangs both bases on RB's lower end, so the whole feed then lies
+# in the extracted base path, followed by RB's 14 head contacts.
+rect metal1 [expr {$rb_x - $rb_w / 2 + 0.02}] $gap_y1 $gap_x1 $gap_y2
+
+rect via1   $rb_l     [expr {$rb_y2 + 0.1}]  $rb_r     [expr {$rb_y2 + 0.38}]
 rect metal2 $rb_l     [expr {$rb_y2 + 0.05}] $riser_x2 [expr {$rb_y2 + 1.05}]
 rect metal2 $riser_x1 [expr {$qa_y + 1.02}]  $riser_x2 [expr {$rb_y2 + 1.05}]
-
-# Pad RB's lower head on more Via1 cuts: Magic finds no npn13G2 base and
-# hangs both bases on RB's lower end, so this head lies in the extracted base
-# path. Rppd.c allows one row of poly contacts; w 5 gives it 14, about 1 ohm.
-set head_y [expr {$rb_y1 - 0.385}]   ;# top of the pad, RB's head Metal1 above
-rect metal1 [expr {$rb_x - $rb_w / 2 + 0.02}] 7.0 [expr {$rb_x + $rb_w / 2 - 0.02}] $head_y
-rect via1   [expr {$feed_x1 + 0.1}] 7.1 [expr {$rb_r - 0.1}] [expr {$head_y - 0.465}]  ;# 0.23 um from RB's own Via1
 
 # ---------------------------------------------------------------------------
 # Collector
