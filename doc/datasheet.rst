@@ -21,8 +21,9 @@ self-bias, drawn as two halves of Nx 8 in parallel. RB, from collector to
 base, sets the base bias and the wideband input match, and Cin blocks the
 source's DC. The collector is fed from VCCL through the trim ladder, RC and
 the supply choke Lch, with RD across Lch; at DC Lch is a short, so the
-ladder sets the collector current. The emitter returns to VSS through the
-degeneration coil Le. An emitter follower Q2 (Nx 6) on VCC, AC-coupled from
+ladder sets the collector current. The emitter returns through the
+degeneration coil Le to VSSIN, a ground pin of its own, so that the current
+of the buffer and the bypasses on VSS stays out of the input loop. An emitter follower Q2 (Nx 6) on VCC, AC-coupled from
 the collector through Cc and biased by an rppd divider, drives OUT through
 Cout. Both supplies are decoupled on chip by 14.7 pF that returns to VSS
 through about 8 ohm, which damps the bond wires' resonance with the bypass.
@@ -42,7 +43,7 @@ VCCL to SENSE lets the tester hold VCCL while it reads the bias current.
             RC (rsil)                                  │              E2 ── RE ── VSS
             │ LT ──[Lch ∥ RD]── COL                                   └─ Cout ─► OUT
      IN ─ Cin ─► B ── RB ── COL
-                 Q1A, Q1B npn13G2, E ──[Le]── VSS
+                 Q1A, Q1B npn13G2, E ──[Le]── VSSIN
 
 The drawn core (larlna_core) holds the gain stage, the buffer and the trim
 ladder. The coils Lch and Le and the sense tap lie outside it. The macro
@@ -64,7 +65,8 @@ IN         input      RF input, AC-coupled on chip, from 50 ohm
 OUT        output     RF output, AC-coupled on chip, into 50 ohm
 VCC        supply     1.4 to 1.6 V: buffer, divider and code inverters
 VCCL       supply     1.4 to 1.6 V: gain stage through the trim ladder
-VSS        ground     ground of both supplies, the RF ports and substrate
+VSS        ground     ground of both supplies, the output and substrate
+VSSIN      ground     return of Le alone, bonded to the board's ground
 SENSE      analog     bias-sense tap of VCCL; held by the tester, open in use
 CODE0..3   input      trim code, CODE0 least significant; static
 E          coil       Q1 emitter, to Le (core pin)
@@ -89,38 +91,54 @@ written from those runs by ``make datasheet``
 (scripts/datasheet_tables.py).
 
 In the source column, "extracted core" is ngspice on the core's extracted
-netlist (Magic, capacitances only) with the coils and lna_sense on its
-schematic; signoff marks such rows "on the schematic", since lna_sense is not
-drawn. "model" is the hybrid-pi model of section 9, whose values come from
+netlist (Magic, with wire and via resistance and capacitance) with the coils
+and lna_sense on its schematic; signoff marks such rows "on the schematic",
+since lna_sense is not drawn. Magic extracts no resistance in the wires that
+touch an npn13G2, and it ties each transistor's base to the head of RB (Q1)
+or RTOP (Q2), so that the head's contacts stand in the extracted base path
+(1.60 ohm from Cin's plate against 0.28 ohm drawn for Q1). The extracted
+figures are therefore slightly pessimistic. Every NF from .noise reads 0.2
+to 0.3 dB high, because ngspice's VBIC places the thermal noise of rbp
+across re; the model follows it. "model" is the hybrid-pi model of section 9, whose values come from
 block simulations of that same extracted netlist. The trim rows run 20
 fixed-seed mismatch samples at 1.5 V and 27 C at each process corner;
 trim_spread and the rows marked stretch gate nothing.
 
 .. begin table characteristics
 
-===============  ==========================  ==========  ==========  ============================  =======================  ========================  =================================================================================
-row              limit                       typical     worst       worst at                      source                   run                       about
-===============  ==========================  ==========  ==========  ============================  =======================  ========================  =================================================================================
-amplify_tt       at least 9 dB               13.25 dB    13.25 dB    tt                            extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
-amplify          at least 9 dB               13.25 dB    10.72 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
-s21              at least 9 dB               13.06 dB    10.74 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
-s11              at most -9 dB               -17.86 dB   -14.92 dB   fast_cold                     extracted core           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
-nf               at most 4 dB                2.140 dB    3.154 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
-stability_k      at least 1                  2.493       1.856       fast_cold                     extracted core           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
-stability_delta  at most 1                   0.9551      0.9735      fast_cold                     extracted core           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
-startup          at most 2 %                 0 %         0 %         tt                            extracted core           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
-vce              at most 1.4 V               1.144 V     1.197 V     fast_cold                     extracted core           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
-trim             at most 5 %                 0.8280 %    1.680 %     fast_cold, 20 samples         extracted core           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
-trim_spread      none (stretch)              0.8280 %    16.56 %     fast_cold, 20 samples         extracted core           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
-power            at most 20 mW               16.87 mW    16.87 mW    tt                            extracted core           signoff/larlna.toml       supply power at the end of the start-up transient
-model_nf         at most 0.5 dB              0.0196 dB   0.0282 dB   slow_hot_fast_rc              model against extracted  signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
-iip3             at least -12 dBm (stretch)  -7.690 dBm  -7.690 dBm  tt                            extracted core           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
-nf_stretch       at most 3.5 dB (stretch)    2.140 dB    2.140 dB    tt                            extracted core           signoff/larlna.toml       noise figure at 4 GHz, typical corner
-sense_alone      at most 0.5 %               0.1366 %    0.2429 %    slow_hot_fast_rc, 20 samples  extracted core           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
-below_band_peak  at most 0.1 dB              0 dB        0.0094 dB   slow_hot                      extracted core           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
-model_nf_4g      at most 4 dB                2.159 dB    3.183 dB    slow_hot_fast_rc              model                    signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
-core_s21         at least 9 dB               13.06 dB    10.95 dB    slow_hot                      extracted core alone     signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
-===============  ==========================  ==========  ==========  ============================  =======================  ========================  =================================================================================
+========================  =====================================  ==========  ==========  ============================  =======================  ========================  =================================================================================
+row                       limit                                  typical     worst       worst at                      source                   run                       about
+========================  =====================================  ==========  ==========  ============================  =======================  ========================  =================================================================================
+amplify_tt                at least 9 dB                          12.88 dB    12.88 dB    tt                            extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
+amplify                   at least 9 dB                          12.88 dB    10.38 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
+s21                       at least 9 dB                          12.46 dB    10.25 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
+s11                       at most -9 dB                          -16.03 dB   -13.21 dB   fast_cold                     extracted core           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
+nf                        at most 4 dB                           2.336 dB    3.380 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
+stability_k               at least 1                             6.274       6.019       slow_cold                     extracted core           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
+stability_delta           at most 1                              0.9538      0.9727      fast_cold                     extracted core           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
+startup                   at most 2 %                            0 %         0 %         tt                            extracted core           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
+vce                       at most 1.4 V                          1.151 V     1.203 V     fast_cold                     extracted core           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
+trim                      at most 5 %                            1.498 %     2.125 %     fast_cold, 20 samples         extracted core           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
+trim_spread               none (stretch)                         6.968 %     18.36 %     slow_hot, 20 samples          extracted core           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
+power                     at most 20 mW                          16.68 mW    16.68 mW    tt                            extracted core           signoff/larlna.toml       supply power at the end of the start-up transient
+model_nf                  at most 0.5 dB                         0.0407 dB   0.0524 dB   slow_hot                      model against extracted  signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
+iip3                      at least -12 dBm (stretch)             -7.353 dBm  -7.353 dBm  tt                            extracted core           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
+nf_stretch                at most 3.5 dB (stretch)               2.336 dB    2.336 dB    tt                            extracted core           signoff/larlna.toml       noise figure at 4 GHz, typical corner
+sense_alone               at most 0.5 %                          0.1365 %    0.2428 %    slow_hot_fast_rc, 20 samples  extracted core           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
+below_band_peak           at most 0.1 dB                         0.0080 dB   0.0305 dB   slow_hot                      extracted core           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
+board_k                   at least 1                             6.274       6.019       slow_cold                     extracted core           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, source on the board's ground
+board_delta               at most 1                              0.9538      0.9727      fast_cold                     extracted core           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, source on the board's ground
+board_s11                 at most -9 dB                          -16.03 dB   -13.21 dB   fast_cold                     extracted core           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, source on the board's ground
+board_s21                 at least 9 dB                          12.46 dB    10.25 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, source on the board's ground
+coil_tolerance_s21        at least 9 dB                          11.70 dB    9.548 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
+coil_tolerance_nf         at most 4 dB                           2.380 dB    3.443 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
+coil_tolerance_le         at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted core           signoff/larlna.toml       Le simulated in the tolerance run, coil and VSSIN's pin
+coil_tolerance_lch        at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted core           signoff/larlna.toml       Lch simulated in the tolerance run
+coil_tolerance_noise_le   at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted core           signoff/larlna.toml       Le simulated in the noise deck's tolerance run
+coil_tolerance_noise_lch  at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted core           signoff/larlna.toml       Lch simulated in the noise deck's tolerance run
+model_nf_4g               at most 4 dB                           2.295 dB    3.329 dB    slow_hot_fast_rc              model                    signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
+core_s21                  at least 9 dB                          12.37 dB    10.41 dB    slow_hot                      extracted core alone     signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
+========================  =====================================  ==========  ==========  ============================  =======================  ========================  =================================================================================
 
 .. end table characteristics
 
@@ -140,22 +158,22 @@ the pads, with 50 ohm behind 80 fF at IN and 50 ohm with 100 fF at OUT.
 =============================  ======  ========  =========  =========  ================
 figure                         tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 =============================  ======  ========  =========  =========  ================
-trimmed code                   8       13        4          13         5
-S21 min, 2 to 6 GHz (dB)       13.06   11.24     14.06      12.85      10.74
-S21 min, model (dB)            13.01   11.23     13.97      12.85      10.63
-S11 max, 2 to 6 GHz (dB)       -17.86  -16.54    -14.92     -17.46     -16.28
-S11 max, model (dB)            -18.35  -16.27    -14.40     -17.81     -17.34
-S22 max, 2 to 6 GHz (dB)       -4.15   -6.21     -2.78      -4.82      -5.27
-S22 max, model (dB)            -4.13   -6.18     -2.77      -4.80      -5.23
-Rollett K min, 0.1 to 30 GHz   2.49    3.34      1.86       2.75       3.58
-abs(Delta) max, 0.1 to 30 GHz  0.955   0.925     0.973      0.936      0.955
-NF at 4 GHz (dB)               2.14    2.89      1.59       2.02       3.15
-NF at 4 GHz, model (dB)        2.16    2.90      1.62       2.04       3.18
-NFmin at 4 GHz, model (dB)     2.02    2.64      1.55       1.85       2.96
-Rn at 4 GHz, model (ohm)       16.8    26.3      10.7       16.8       27.5
-transient gain at 4 GHz (dB)   13.25   11.85     14.05      13.08      10.72
-VCE max of any npn13G2 (V)     1.144   1.090     1.197      1.182      1.083
-supply power (mW)              16.87   11.97     24.32      13.37      13.10
+trimmed code                   10      15        6          15         7
+S21 min, 2 to 6 GHz (dB)       12.46   10.78     13.39      12.25      10.25
+S21 min, model (dB)            12.67   10.96     13.50      12.51      10.33
+S11 max, 2 to 6 GHz (dB)       -16.03  -16.02    -13.21     -15.80     -14.82
+S11 max, model (dB)            -16.99  -15.37    -14.14     -15.86     -15.71
+S22 max, 2 to 6 GHz (dB)       -4.72   -6.83     -3.32      -5.39      -5.80
+S22 max, model (dB)            -4.26   -6.34     -2.81      -4.91      -5.26
+Rollett K min, 0.1 to 30 GHz   6.27    6.58      6.63       6.02       7.04
+abs(Delta) max, 0.1 to 30 GHz  0.954   0.924     0.973      0.935      0.954
+NF at 4 GHz (dB)               2.34    3.08      1.79       2.19       3.38
+NF at 4 GHz, model (dB)        2.30    3.03      1.76       2.16       3.33
+NFmin at 4 GHz, model (dB)     2.12    2.71      1.67       1.93       3.07
+Rn at 4 GHz, model (ohm)       18.6    28.5      12.2       18.3       29.7
+transient gain at 4 GHz (dB)   12.88   11.61     13.50      12.73      10.38
+VCE max of any npn13G2 (V)     1.151   1.099     1.203      1.190      1.088
+supply power (mW)              16.68   11.88     23.93      13.03      13.10
 =============================  ======  ========  =========  =========  ================
 
 .. end table corners
@@ -206,19 +224,25 @@ scripts/make_trim_table.py (``make table``); the table below copies it.
 ====  ========  ====  ========
 code  Ic/Ic(8)  code  Ic/Ic(8)
 ====  ========  ====  ========
-0     0.7394    8     1.0000
-1     0.7731    9     1.0312
-2     0.8065    10    1.0621
-3     0.8395    11    1.0927
-4     0.8722    12    1.1230
-5     0.9047    13    1.1530
-6     0.9367    14    1.1828
-7     0.9685    15    1.2123
+0     0.7391    8     1.0000
+1     0.7729    9     1.0312
+2     0.8063    10    1.0622
+3     0.8393    11    1.0928
+4     0.8721    12    1.1232
+5     0.9045    13    1.1533
+6     0.9367    14    1.1831
+7     0.9685    15    1.2126
 ====  ========  ====  ========
 
 The largest step is 3.37 % of Ic(8), so the pick lands within half of it,
 1.7 %, of the target where the table holds. The sign-off's trim row holds the trimmed current
 within 5 % across 20 mismatch samples at each process corner (section 3).
+
+On the core extracted with resistance the current at code 8 is about 6 %
+below the schematic's, which the wiring of the ladder's supply path takes.
+Trim picks code 10 at tt, 6 at fast_cold, 7 at slow_hot_fast_rc and 15, the
+end of the range, at the slow_hot process, where the spread before trim
+reaches 18.4 % of the 21 % that code 15 gives.
 
 7. Integration
 ==============
@@ -229,22 +253,40 @@ VCC would move it by tens of percent (row sense_alone). In use SENSE is left
 open.
 
 The coils are the integrator's and sit outside the core, on the pins at its
-bottom edge. Lch is 3 nH from LT to COL and Le is 0.3 nH from E to VSS; the
-benches model each as L with a series loss for a Q of 12 at 2.4 GHz (3.8 ohm
-and 0.38 ohm). The kit has no inductor model, so a drawn coil needs its own
-model before the figures of section 3 apply to it. Both coils are at the top
-of their design budgets, 3 nH for Lch and 0.3 nH for Le.
+bottom edge. Lch is 3 nH from LT to COL. Le counts the emitter's whole path
+from Q1's pin to the board's ground and is 0.3 nH: a coil of 0.2 nH from E to
+VSSIN and 0.1 nH of VSSIN's bond to the board, which needs several
+down-bonds or a bump. The benches model each coil as L with a series loss
+for a Q of 12 at 2.4 GHz (3.8 ohm for Lch, 0.25 ohm for the Le coil), and
+VSSIN's bond as an ideal 0.1 nH. The kit has no inductor model, so a drawn
+coil needs its own model before the figures of section 3 apply to it. Both
+coils are at the top of their design budgets, 3 nH for Lch and 0.3 nH for Le.
+Rows coil_tolerance_s21 and coil_tolerance_nf hold S21 and NF with Le 10 %
+high and Lch 10 % low, the direction that costs gain, and the benches print
+the Le and Lch that they simulated, which rows coil_tolerance_le,
+coil_tolerance_lch, coil_tolerance_noise_le and coil_tolerance_noise_lch
+hold.
 
-Every bench returns VSS to the supplies' ground through 0.2 nH, as several
-ground pads in parallel give, and feeds each supply through 0.5 ohm and
-1 nH. Rollett K stays above 1.8 at fast_cold, the corner of least K, for a
-ground return from 0 to 1 nH on the extracted core (the crossings record,
-section 2).
+The S-parameters and NF are specified with the 50 ohm source and the 80 fF
+input pad on the board's ground, to which VSSIN is bonded, and with the
+load and its 100 fF on VSS, as the next stage on the same chip. Every bench,
+the locked ones included, uses that reference. The fixture returns VSS to
+the board's ground through 0.2 nH, as several ground pads in parallel give,
+VSSIN through 0.1 nH, and feeds each supply through 0.5 ohm and 1 nH. The
+board bench (rows board_k, board_delta, board_s11, board_s21) holds the
+same reference whatever the row decks prescribe. The core has three VSS
+pins on TopMetal1: the bottom one, which the benches take as VSS, and one
+beside each bypass's damping resistor on the right edge. Each bypass return
+holds its budget of 0.05 nH only where the VSS pin beside it has a ground
+pad of its own; through the core's VSS column to the bottom pin it is about
+0.3 nH. The VSS return swept from 0 to 0.5 nH at fast_cold, and both ports
+on the board's ground as on a test chip, are recorded in the crossings
+record.
 
 8. Layout
 =========
 
-The drawn core is 251 um wide and 422 um high (0.106 mm2), DRC and LVS clean
+The drawn core is 259 um wide and 422 um high (0.109 mm2), DRC and LVS clean
 in signoff/larlna_core.toml. The stage sits bottom left, the buffer bottom
 right and the trim ladder on top. The pins and their places are given below,
 with the origin at the lower-left corner.
@@ -257,7 +299,7 @@ OUT       Metal5      right edge, y 90
 VCC       Metal3      top edge, x 231.5
 VCCL      TopMetal1   top edge, x 126
 CODE0..3  Metal2      top edge, x 181 to 193
-VSS       Metal1      bottom edge, x 159
+VSS       TopMetal1   bottom edge, x 159; right edge, y 184 and 279
 E         Metal3      bottom edge, x 67
 COL       Metal3      bottom edge, x 80
 LT        Metal2      bottom edge, x 94
@@ -274,7 +316,8 @@ fixture. Each npn13G2 is gm, rpi, Cbe, Cbc, rbx, rbi, re and rc with its
 extrinsic base-collector and substrate capacitances, at its own junction
 temperature. Around them stand RB, RC, RD, the ladder at its code, the MIMs,
 the divider, RE, the damped bypasses, the coils with their loss, the
-extracted capacitances, the pads, the source and the load. Nodal analysis
+extracted capacitances and base feed, the pads, the source on the board's
+ground, the load on VSS and the returns of VSS and VSSIN. Nodal analysis
 gives the S-parameters, and each noise source (the thermal noise of every
 resistance and coil loss, the base and collector shot noise) is carried to
 the output to give the NF and the noise parameters.
@@ -283,7 +326,9 @@ The model bench (``python3 -m larlna.model_bench``, bench model) trims the
 part, then runs two block simulations of the same netlist at the corner and
 the trimmed code: the operating point of every npn13G2 and of the ladder,
 and one copy of each passive element, whose admittance gives its R, C or L
-and its end capacitances. It compares the model's NF at 4 GHz with the noise
+and its end capacitances. It joins the pieces into which the extraction
+with resistance splits each net, and solves the extracted wires from Cin's
+plate to Q1's bases for the base feed. It compares the model's NF at 4 GHz with the noise
 deck's on the same netlist (row model_nf) and holds the model's own NF to the
 specification's limit (row model_nf_4g).
 
@@ -311,7 +356,7 @@ extracted core at any process corner.
 =======================
 
 The sign-off of the macro and of the core each ends SIGNOFF PASS in the run
-that section 3 quotes. Three planted faults, each a patch that the sign-off
+that section 3 quotes. Four planted faults, each a patch that the sign-off
 applies to a copy, are caught:
 
 ====================  ================================  ==================
@@ -321,6 +366,8 @@ emitter_coil_decade   Le written as 3n for 0.3n         row s21
 coils_exchanged       Lch and Le values exchanged       row model_nf_4g
 ladb_via_missing      a Via4 dropped from the LADB      LVS of the core
                       riser of the core script
+base_feed_single_via  Q1's base fed by one Via1, one    row nf
+                      TopVia1 and a strap from one end
 ====================  ================================  ==================
 
 The crossings of the ranges (fast and hot at 1.4 V, fast transistors with

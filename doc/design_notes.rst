@@ -22,6 +22,12 @@ before the drawn leaves lost them. Notes 16 to 19 come from ``make layout``,
 the extracted core. Notes 20 and 21 come from the model's tests
 (tests/test_model.py), a hand run of the noise deck at tt on the schematic
 that printed each noise source, and the model bench on the extracted core.
+Notes 22 to 27 come from extracting the core with its wire and via
+resistance: ``signoff sim signoff/larlna.toml BENCH --corner CORNER`` on the
+core so extracted, ``signoff extract signoff/larlna_core.toml larlna_core``
+and the effective resistance of the extracted resistor network between the
+two nodes named, solved with numpy. Runs on hand-edited copies of an
+extracted netlist are named as such and are not kept.
 
 1. Input match of the first sizing
 ==================================
@@ -259,3 +265,96 @@ model's NF at 4 GHz reads 0.20 dB lower at tt and 0.30 dB lower at
 slow_hot_fast_rc on the extracted core. Every NF figure of the transistors
 includes the term.
 
+22. Base feed under resistance extraction
+==========================================
+
+With resistance extracted, the first drawn core had 13.5 ohm between Cin's
+top plate and Q1's bases. The base feed was one bar at the left end of the
+two base strips, one Via1 on it, a 0.5 um Metal2 strap fed from one end and
+a stack with one TopVia1. At slow_hot_fast_rc, with the source and pad still
+on VSS, NF at 4 GHz rose to 4.22 dB (limit 4.0) and S21 fell to 9.61 dB.
+The extraction took about 10 s, with Magic's resistance simplification on,
+and did not stall. The gap between the two base strips is now filled with
+Metal1, which feeds each strip along its whole length, under a Metal2 strap
+on 217 Via1 cuts. The stack to Cin's TopMetal1 has 270 cuts at each of Via2
+to Via4 and 63 TopVia1 cuts, 0.28 ohm from the plate to the strips by hand.
+
+23. Q1's base tied to RB's head
+===============================
+
+The redrawn feed still extracted at 5.57 ohm. Magic cannot find the base
+terminal of an npn13G2 ("Missing gate connection" in its extraction log), so
+it ties the base to the first terminal of the net, RB's lower end on its
+poly. RB (rppd, w 1 um, l 1.5 um) had one row of three contacts at each
+head, which the kit's rule Rppd.c does not allow to grow, and those 5.0 ohm
+stood in the extracted base path. RB is now w 5 um and l 8.51 um, with 14
+contacts a head and the same 455.5 ohm at tt (operating point of a single
+rppd in ngspice); it adds 3.1 fF to B and COL. The extracted feed fell to
+1.44 ohm, and at slow_hot_fast_rc NF went from 3.69 to 3.37 dB and S21 from
+9.91 to 10.27 dB. Q2's base is tied to RTOP's head in the same way (10.1 ohm
+extracted from Cc's plate). Moving that base onto Cc's plate in an edited
+copy of the netlist raised S21 at slow_hot_fast_rc by 0.11 dB, so RTOP keeps
+its size.
+
+24. Model blind to the wiring
+=============================
+
+With resistance extracted, each net of the core comes in pieces (NET__*)
+joined by wire resistors, and the model bench found no passive element by
+its nets. Once the pieces were joined, the model read 3.19 dB at
+slow_hot_fast_rc on the first drawn core against 4.22 dB from the noise
+deck, an error of 1.03 dB, because it took the base feed as a short. The
+model bench now solves the extracted wires between Cin's plate and Q1's
+bases and puts that resistance, with its thermal noise, in series with Cin.
+On the same netlist the error fell to 0.004 dB.
+
+25. Input loop on the shared ground return
+==========================================
+
+With the source on the board's ground, the load on VSS and Le returned to
+VSS, the 0.2 nH return of VSS carried the buffer's and the bypasses'
+current inside the input loop. K fell to 0.48 at fast_cold on the
+schematic. Le now returns to VSSIN, a ground pin of the macro outside the
+core, which the fixture bonds to the board's ground through 0.1 nH. The
+coil is 0.2 nH, so that Le counts 0.3 nH from Q1's emitter to the board.
+K at fast_cold rose to 1.69 on the schematic.
+
+26. Bypass returns on thin Metal1
+=================================
+
+The VCCL bypass and its damping resistor reached the core's VSS bar only
+through a 2 um by 208 um Metal1 column, and the VCC bypass's damping
+resistor through 15 um of 0.5 um Metal1. Extracted from each capacitor to
+the bench's VSS port, the returns were 18.3 ohm (trim) and 13.2 ohm
+(buffer), against about 8 ohm of damping resistor. Both damping resistors
+now sit beside their capacitors and return on every metal level to a VSS
+column on the core's right edge, which has a VSS pin beside each of them.
+The same paths extract at 3.3 to 3.4 ohm with the resistors' end contacts.
+
+
+27. A base-feed fault behind the tied base
+==========================================
+
+With RB's lower head on the B stack, Magic's tie of the bases to RB's
+terminal left the base bar, Via1 and strap out of the extracted path. The
+landed base feed, planted as a layout fault, extracted at about 6 ohm and
+gave NF 3.73 dB at slow_hot_fast_rc, under the limit, though it is about
+14 ohm by hand. RB's lower head now joins the Metal1 fill between the base
+strips on Metal1, across a bare span of the ring's left side, so that the
+whole feed lies between Cin's plate and the tie. The clean core extracts at
+1.60 ohm (0.28 ohm of feed and RB's 14 contacts), and the planted landed
+feed at 15.1 ohm, with NF 4.39 dB at slow_hot_fast_rc.
+
+28. Trim range at slow_hot with wiring resistance
+=================================================
+
+On the core extracted with resistance, the collector current at code 8 and
+1.5 V, 27 C is 6.54 mA at tt (mean of the 20 samples of the sign-off's trim
+row), against 6.98 mA on the schematic, from which the trim table comes. The
+wiring of the ladder's supply path takes about 6 % of the current. Trim then
+picks code 10 at tt, and at the slow_hot process every sample trims to code
+15, the end of the range, with the spread before trim at 18.4 % worst against
+the 21 % that code 15 reaches. The trim row holds, 2.13 % worst at fast_cold,
+but the range's margin at slow_hot is about 3 %. The supply path's wiring is
+not yet drawn lower; the trim table's ratios are unchanged, since the
+wiring is common to every code.

@@ -13,9 +13,10 @@ The plan of larlna was reviewed before design by reviewers who had no part in
 it, working cases by hand from the kit's model parameters. A second reading
 of the plan added case S1. The table below gives each failing case, its
 severity, the fix in the design, the test or run that covers it, and its
-status. Statuses come from the sign-off run on the extracted core (``signoff
-run signoff/larlna.toml`` and ``signoff run signoff/larlna_core.toml``) unless
-they name another run.
+status. Statuses come from the sign-off run on the core extracted with its
+wire and via resistance (``signoff run signoff/larlna.toml`` and ``signoff
+run signoff/larlna_core.toml`` in the CI run of this design) unless they name
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +37,7 @@ they name another run.
        0.4 pF (about 0.35 ns), RE near 100 ohm, RB Cin near 1.8 ns.
      - startup.vce_max_v at every corner; the crossing of ss bipolars with
        bcs passives at 1.6 V and -20 C
-     - met (1.197 V worst, fast_cold); 1.226 V at the crossing
+     - met (1.203 V worst, fast_cold); @@VCEX at the crossing
        (``make crossings``, extracted)
    * - R2
      - A drawn core judged under kind models runs no DRC or LVS, so a core
@@ -56,7 +57,9 @@ they name another run.
        that table, a 4 % window and one retry.
      - trim.ic_trim_err_pct over 20 samples at tt, slow_hot, fast_cold and
        slow_hot_fast_rc; tests/test_trim.py
-     - met (1.68 % worst, fast_cold); tests pass
+     - met (2.13 % worst, fast_cold); tests pass. Extracted with
+       resistance, slow_hot trims to code 15, the end of the range
+       (design note 28)
    * - R4
      - Rows at a fixed code 8: at fast_cold the collector resonates near
        20 GHz and K falls below 1.
@@ -64,13 +67,13 @@ they name another run.
      - Every row runs at the code that trim picks for its process; Lch
        3 nH, Le 0.3 nH and RD of about 590 ohm across Lch.
      - sparam.k_min and sparam.s11_max_db at every corner
-     - met (K 1.86 worst, S11 -14.9 dB worst)
+     - met (K 6.02 worst, S11 -13.2 dB worst)
    * - R5
      - NF at slow_hot with Q1 of Nx 4 reaches 4.6 to 4.8 dB.
      - moderate
      - Q1 is two halves of Nx 8.
      - noise.nf_4g_db at every corner
-     - met (3.15 dB worst, slow_hot_fast_rc)
+     - met (3.38 dB worst, slow_hot_fast_rc)
    * - R6
      - A model without the thermal noise of re uses most of the 0.5 dB
        agreement allowance.
@@ -78,15 +81,15 @@ they name another run.
      - The model's noise must include rbx, rbi, re, every resistor and coil
        loss and both shot noises, at each device's junction temperature.
      - model.nf_err_db at every corner
-     - met (0.028 dB worst, slow_hot_fast_rc, extracted); the model also
-       keeps ngspice's rbp noise across re, worth 0.20 to 0.30 dB
+     - met (0.052 dB worst, slow_hot, extracted); the model also keeps
+       ngspice's rbp noise across re, worth 0.20 to 0.30 dB
    * - R7
      - ngspice's default step can stride over the 10 ns ramp or crawl.
      - minor
      - The start-up deck caps the step at 50 ps.
      - CI time
-     - the sign-off run of the macro took 4 min 45 s on 8 cores with the
-       extracted core
+     - the whole CI run took 19 min 52 s on 8 cores with the core
+       extracted with resistance
    * - S1
      - VCCL tied to VCC on chip puts Q2 and the divider into the tester's
        reading, and trim fails every part.
@@ -119,8 +122,7 @@ a ground-return inductance. The table below gives those findings.
      - Each bypass returns through an rsil of about 8 ohm; the ground pin is
        VSS; the benches return VSS through 0.2 nH, with ports and loads on VSS.
      - sparam.k_min at every corner; the sweep of 0 to 1 nH at fast_cold
-     - met (K 1.86 worst); the sweep holds K at 1.85 or more from 0 to
-       1 nH (``make crossings``, extracted)
+     - met (K 6.02 worst); @@SWEEPK
    * - G2
      - Slow transistors with fast passives at 1.4 V and 85 C: NF 3.85 dB on
        the schematic.
@@ -128,21 +130,21 @@ a ground-return inductance. The table below gives those findings.
      - slow_hot_fast_rc is a locked corner; Q1 is two halves of Nx 8, with
        three attempts recorded in the design notes.
      - noise.nf_4g_db at every corner, schematic and extracted
-     - met: 3.09 dB on the schematic, 3.15 dB extracted, at
-       slow_hot_fast_rc
+     - met: 3.10 dB on the schematic, 3.38 dB extracted with
+       resistance, at slow_hot_fast_rc
    * - G3
      - S21 peaks 1.7 to 1.9 dB above the in-band S21 near 1.4 GHz.
      - moderate
      - The damped bypasses of G1.
      - the project's row below_band_peak at every corner
-     - met (0.009 dB worst, slow_hot)
+     - met (0.031 dB worst, slow_hot)
    * - G4
      - S22 is -4.4 dB at tt and -2.7 dB at fast_cold in band; no limit
        covers it.
      - minor
      - None in the circuit; the sparam bench prints S22 for the datasheet.
      - sparam.s22_max_db at every corner
-     - printed, and given at every corner in the datasheet (-2.78 dB worst,
+     - printed, and given at every corner in the datasheet (-3.32 dB worst,
        fast_cold, extracted)
    * - G5
      - lna_sense ties its resistor body and wire load to node 0.
@@ -212,4 +214,171 @@ below gives those findings.
      - minor
      - None; the difference is measured at slow_hot_fast_rc.
      - noise bench at slow_hot_fast_rc, schematic and extracted
-     - 0.07 dB (3.09 dB schematic without wire loads, 3.15 dB extracted)
+     - 0.28 dB with wire and via resistance (3.10 dB schematic, 3.38 dB
+       extracted); 0.06 dB with capacitance alone before it
+
+4. Findings of the drawn core
+=============================
+
+The landed macro was run again from a clean clone with one change at a time,
+and its netlists, layout scripts and extracted netlist were read, by a
+reviewer who had no part in the design. The table below gives those
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - J1
+     - Extracted with resistance, the core has 13.5 ohm between Cin's plate
+       and Q1's bases; NF at slow_hot_fast_rc rises above 4 dB.
+     - serious
+     - Both configurations extract the core with resistance. The base feed
+       runs along both strips of both halves on full via arrays, and RB's
+       head, where Magic attaches the base, joins the base side.
+     - every row of signoff/larlna.toml on the core extracted with
+       resistance; the hand table of the current-density record
+     - met: NF 3.38 dB and S21 10.25 dB at slow_hot_fast_rc; base feed
+       1.60 ohm extracted, 0.28 ohm of it drawn (the rest RB's contacts,
+       where Magic ties the bases)
+   * - J2
+     - With the source on the board's ground, the 0.2 nH VSS return sits in
+       the input loop: K 0.57 at fast_cold.
+     - serious
+     - Le returns to VSSIN, a pin outside the core with 0.1 nH of its own;
+       every bench puts the source and the input pad on the board's ground.
+     - rows board_k, board_delta, board_s11 and board_s21 at every corner;
+       ``make crossings`` records the sweep and both ports on the board
+     - met: board_k 6.02 (slow_cold), S11 -13.2 dB and S21 10.25 dB
+       worst; the sweep and the test-chip case are in the crossings
+       record
+   * - J3
+     - The bypass returns run through long thin Metal1; with their estimated
+       resistance and inductance K falls to 1.00 at fast_cold.
+     - serious
+     - Each damping resistor sits beside its capacitors and returns on
+       every level to a VSS column with a VSS pin beside it.
+     - stability_k and board_k at every corner; the table of returns
+     - met: K 6.02 worst; returns 0.7 ohm of wiring and 0.012 to 0.05 nH,
+       except CBYP1's 0.084 nH by the 1 nH/mm rule across a 71 um plate
+   * - J4
+     - With Le 10 % high and Lch 10 % low, S21 at slow_hot_fast_rc is
+       8.91 dB and NF 4.31 dB.
+     - moderate
+     - Le counts the emitter's path to the board; rows hold S21 and NF at
+       that tolerance, and the benches print the coils they simulated.
+     - rows coil_tolerance_s21 and coil_tolerance_nf at every corner
+     - met: S21 9.55 dB and NF 3.44 dB at slow_hot_fast_rc, Le 0.33 nH
+       and Lch 2.7 nH read back
+   * - J5
+     - IN, OUT and SENSE reach pads with no ESD protection.
+     - serious
+     - The kit's ESD diodes as a drawn leaf of their own.
+     - NF, S11 and S21 at every corner with the diodes in place
+     - open: later work
+   * - J6
+     - With VCCL up and VCC off the ladder runs at code 15; the CODE pins
+       float until a code is loaded.
+     - minor
+     - Defined states for unpowered and floating control inputs, and a
+       power-up order.
+     - a start-up run with VCCL before VCC and with CODE open
+     - open: later work
+   * - J7
+     - An open or shorted part raises TrimError, which the procedure keeps
+       for bad input.
+     - minor
+     - A reading that a real part can give out of range is a failing part.
+     - the procedure's tests
+     - open: later work
+   * - J8
+     - signoff labels every row "on the schematic" because lna_sense is not
+       drawn.
+     - minor
+     - lna_sense drawn, with its own configuration and row.
+     - the labels of the sign-off report
+     - open: later work
+
+5. Findings of the plan for the drawn core
+==========================================
+
+The plan of the work after the drawn core was read against the findings
+above, the landed design and the sign-off command's documentation. The table
+below gives those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - K1
+     - Magic cannot extract the kit's ESD diodes; a cell that holds them
+       needs the project's own netlist, which would replace the core's
+       resistance extraction.
+     - serious
+     - The diodes form a leaf of their own with its own configuration.
+     - signoff run of each configuration
+     - open: later work
+   * - K2
+     - An input ground inside the core is one net with VSS, and a new pin
+       left out of the locked benches would put the shared return in their
+       input loop.
+     - serious
+     - VSSIN is a pin of larlna outside the core; every bench, the locked
+       ones included, puts the source and the input pad on the board's
+       ground, and the fixture gives VSS 0.2 nH and VSSIN 0.1 nH to it,
+       counted in Le.
+     - the sparam and board benches at every corner; tests/test_grounds.py
+     - met: every bench on the board's ground; tests pass
+   * - K3
+     - A coil scale given in the header could be undone by a default read
+       later, and signoff does not check that a command bench took it.
+     - serious
+     - Each deck holds the scales' defaults, the macro none; the benches
+       print the simulated Le and Lch, which rows hold.
+     - rows coil_tolerance_le, _lch, _noise_le and _noise_lch; a test that
+       simulates a composed deck at the tolerance
+     - met: the rows read 0.33 and 2.7 nH at every corner; tests pass
+   * - K4
+     - A layout fault of a single Via1 in the redrawn feed may stay under
+       the NF limit.
+     - moderate
+     - The fault restores the landed base feed whole.
+     - the faults check of signoff/larlna.toml (base_feed_single_via)
+     - met: the landed feed extracts at 15.1 ohm and fails row nf (4.39
+       dB at slow_hot_fast_rc by hand); the clean copy passes
+   * - K5
+     - The model bench needs one wire load in lna_sense and finds passives
+       by net names, which resistance extraction splits.
+     - moderate
+     - The model bench joins each net's pieces and models the extracted
+       base feed; the sense tap's wire load follows when it is drawn.
+     - row model_nf at every corner
+     - met: 0.052 dB worst (slow_hot); the sense tap's wire load is still
+       read from its schematic
+   * - K6
+     - ngspice's S-parameter noise takes the source at the circuit's
+       temperature.
+     - moderate
+     - Noise parameters for Touchstone converted to 290 K.
+     - the views bench, when the noise block is built
+     - open: later work
+   * - K7
+     - A LEF of the core alone says nothing of the wires to the coils,
+       though 0.1 nH more on E costs 0.7 dB of S21.
+     - moderate
+     - The datasheet gives the largest inductance on each connection
+       outside the drawn cells.
+     - the coil-tolerance rows; the datasheet's integration section
+     - open: later work
