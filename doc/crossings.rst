@@ -12,10 +12,10 @@ larlna crossings of the ranges
 The crossings are the combinations of process, supply and temperature that
 the ranges allow beyond the five locked corners. Each runs the sparam, noise
 and startup benches once, at the code that trim picks for its process at
-1.5 V and 27 C, with ``make crossings`` (benches/outside.toml). The command
-was run twice: on the schematic of the core without wire loads, before the
-core was drawn, and on the extracted core once it was. The table below lists
-the crossings.
+1.5 V and 27 C, with ``make crossings`` (benches/outside.toml). The figures
+below come from that run on the core extracted with its wire and via
+resistance, with the source and the input pad on the board's ground. The
+table below lists the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -27,18 +27,18 @@ the crossings.
    * - fast_hot_low
      - ff, bcs, bcs
      - 1.4 V, 85 C
-     - 4
+     - 6
    * - fast_slow_rc
      - ff, bcs, wcs
      - 1.4 V, 85 C
-     - 11
+     - 14
    * - slow_fast_rc_cold_high
      - ss, wcs, bcs
      - 1.6 V, -20 C
-     - 5
+     - 7
 
-The figures of each run are given below, schematic first and extracted
-second in each cell.
+The figures of each run are given below, with nominal coils first and with
+Le 10 % high and Lch 10 % low second where the bench runs both.
 
 .. list-table::
    :header-rows: 1
@@ -51,80 +51,94 @@ second in each cell.
      - VCE max
      - power
    * - fast_hot_low
-     - 12.21, 12.01 dB
-     - -16.9, -17.8 dB
-     - 2.07, 2.92
-     - 2.49, 2.54 dB
-     - 1.054, 1.055 V
-     - 13.6, 13.6 mW
+     - 11.51, 10.79 dB
+     - -15.8, -17.8 dB
+     - 7.72, 7.45
+     - 2.76, 2.82 dB
+     - 1.061 V
+     - 13.6 mW
    * - fast_slow_rc
-     - 12.78, 12.44 dB
-     - -19.2, -17.6 dB
-     - 1.90, 2.81
-     - 2.26, 2.32 dB
-     - 1.061, 1.061 V
-     - 12.2, 12.2 mW
+     - 12.08, 11.31 dB
+     - -17.9, -15.5 dB
+     - 7.41, 7.05
+     - 2.49, 2.53 dB
+     - 1.070 V
+     - 12.4 mW
    * - slow_fast_rc_cold_high
-     - 12.86, 12.72 dB
-     - -14.6, -15.8 dB
-     - 1.90, 2.54
-     - 2.09, 2.13 dB
-     - 1.225, 1.226 V
-     - 23.6, 23.6 mW
+     - 12.11, 11.38 dB
+     - -13.8, -15.6 dB
+     - 6.00, 5.88
+     - 2.33, 2.38 dB
+     - 1.231 V
+     - 23.2 mW
 
-Every row of the specification holds at each crossing in both runs. The power
-row is the specification's at the typical corner alone; the 23.6 mW of the
-cold, high supply crossing is printed as missed by ``signoff sim``, which
-applies every row at the corners it is given, and it is no limit there. The
-start-up current settled within 0.00 % at each crossing.
+Every row of the specification holds at each crossing. The power row is the
+specification's at the typical corner alone; the 23.2 mW of the cold, high
+supply crossing is printed as missed by ``signoff sim``, which applies every
+row at the corners it is given, and it is no limit there. The start-up
+current settled within 0.00 % at each crossing.
 
 2. Ground-return sweep
 ======================
 
-The return of VSS to the supplies' ground was swept from 0 to 1 nH at
-fast_cold, the corner of least K, by the last step of ``make crossings``
-(``signoff sim benches/outside.toml sparam --corner fast_cold --at
-lground=...``). The figures are again schematic first and extracted second.
+The return of VSS to the board's ground was swept from 0 to 0.5 nH at
+fast_cold, the corner of least K on the schematic, on the board bench, with
+the source and the input pad on the board's ground, the load on VSS and
+VSSIN's 0.1 nH unchanged (``signoff sim benches/outside.toml board --corner
+fast_cold --at lground=...``, the last steps of ``make crossings``). The
+figures come from the extracted core.
 
 .. list-table::
    :header-rows: 1
 
-   * - ground return
+   * - VSS return
      - K min
      - delta max
      - S21 min
      - S11 max
-     - S22 max
    * - 0 nH
-     - 1.507, 1.855
-     - 0.974, 0.974
-     - 14.09, 14.05 dB
-     - -13.3, -14.7 dB
-     - -2.83, -2.80 dB
-   * - 0.25 nH
-     - 1.509, 1.856
-     - 0.974, 0.973
-     - 14.09, 14.06 dB
-     - -13.5, -14.9 dB
-     - -2.81, -2.77 dB
+     - 2.12
+     - 0.973
+     - 13.76 dB
+     - -12.9 dB
+   * - 0.1 nH
+     - 3.70
+     - 0.973
+     - 13.56 dB
+     - -13.2 dB
+   * - 0.2 nH
+     - 6.63
+     - 0.973
+     - 13.39 dB
+     - -13.2 dB
+   * - 0.3 nH
+     - 10.20
+     - 0.973
+     - 13.26 dB
+     - -13.0 dB
+   * - 0.4 nH
+     - 10.54
+     - 0.973
+     - 13.15 dB
+     - -12.8 dB
    * - 0.5 nH
-     - 1.510, 1.856
-     - 0.974, 0.973
-     - 14.10, 14.06 dB
-     - -13.6, -15.0 dB
-     - -2.80, -2.75 dB
-   * - 0.75 nH
-     - 1.510, 1.857
-     - 0.973, 0.973
-     - 14.10, 14.07 dB
-     - -13.5, -14.9 dB
-     - -2.79, -2.73 dB
-   * - 1 nH
-     - 1.510, 1.857
-     - 0.973, 0.973
-     - 14.10, 14.07 dB
-     - -13.5, -14.9 dB
-     - -2.77, -2.72 dB
+     - 9.89
+     - 0.973
+     - 13.06 dB
+     - -12.6 dB
 
-K stays above 1 throughout, so the damped bypasses leave the output port
-passive with any ground return up to 1 nH.
+The run also took the steps of 0.05 nH between these, which lie between
+their neighbours. K stays above 2.1 across the sweep and is least with no
+VSS return at all; the input loop returns through VSSIN alone.
+
+3. Both ports on the board's ground
+===================================
+
+On a test chip the load too returns to the board's ground, so the output
+current flows back to VSS through the VSS return, in the loop of every
+current on VSS. With both ports on the board's ground and 0.1 nH of VSS
+return (``signoff sim benches/outside.toml both_ports --corner fast_cold
+--at lground=0.1n``), the extracted core gives K of -0.60, so the macro is
+not unconditionally stable there, with a greatest Delta magnitude of
+0.973, S21 13.96 dB and S11 -13.0 dB in band. The macro is specified with the load on VSS, as the next
+stage on the same chip; a test chip needs its own output return.

@@ -345,12 +345,14 @@ The sweeps that are too long for CI (the band at every corner, -20 to 85 C
 in 5 C steps, the trim table predicted against the simulated one and the
 noise parameters per corner) run with ``make sweeps`` on the extracted core,
 and the model sweeps record (doc/sweeps.rst) holds their figures. Over
-temperature the worst NF at 4 GHz lies at 85 C at every corner: 3.18 dB from
-the model and 3.15 dB from the transistors at slow_hot_fast_rc, the model
-within 0.028 dB of the transistors at every point. None of the 110 points
-misses the NF, S21 or S11 limit. The model's trim table lies within 0.29 %
-of the simulated one on the typical schematic, and within 0.46 % on the
-extracted core at any process corner.
+temperature the worst NF at 4 GHz lies at 85 C at every corner: 3.33 dB from
+the model and 3.38 dB from the transistors at slow_hot_fast_rc, the model
+within 0.052 dB of the transistors at every point. None of the 110 points
+misses the NF, S21 or S11 limit. The model takes the extracted wiring as
+shorts but for the base feed, so its trim table lies within 2.35 % of the
+one simulated on the extracted core; the simulated ratios themselves fall
+up to 3.1 % short of the committed table at code 15, which the procedure's
+verify reading absorbs.
 
 10. Verification status
 =======================
@@ -372,8 +374,11 @@ base_feed_single_via  Q1's base fed by one Via1, one    row nf
 
 The crossings of the ranges (fast and hot at 1.4 V, fast transistors with
 slow passives, slow transistors with fast passives at 1.6 V and -20 C) and
-the ground-return sweep were run outside CI with ``make crossings``, on the
-schematic and on the extracted core; every row held (the crossings record).
+the VSS-return sweep were run outside CI with ``make crossings`` on the core
+extracted with resistance; every row held (the crossings record). With both
+ports on the board's ground, as on a test chip, K falls to -0.60 at 0.1 nH
+of VSS return; the macro is specified with the load on VSS.
+
 The high-current paths were checked against the process specification's
 current densities with ``make currents`` (the current-density record).
 

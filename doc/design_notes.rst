@@ -356,5 +356,7 @@ picks code 10 at tt, and at the slow_hot process every sample trims to code
 15, the end of the range, with the spread before trim at 18.4 % worst against
 the 21 % that code 15 reaches. The trim row holds, 2.13 % worst at fast_cold,
 but the range's margin at slow_hot is about 3 %. The supply path's wiring is
-not yet drawn lower; the trim table's ratios are unchanged, since the
-wiring is common to every code.
+not yet drawn lower. The wiring also compresses the upper codes: on the
+extracted core the simulated ratio at code 15 falls up to 3.1 % short of
+the committed table (``make sweeps``, slow_hot_fast_rc), which the verify
+reading absorbs.

@@ -37,7 +37,7 @@ another run.
        0.4 pF (about 0.35 ns), RE near 100 ohm, RB Cin near 1.8 ns.
      - startup.vce_max_v at every corner; the crossing of ss bipolars with
        bcs passives at 1.6 V and -20 C
-     - met (1.203 V worst, fast_cold); @@VCEX at the crossing
+     - met (1.203 V worst, fast_cold); 1.231 V at the crossing
        (``make crossings``, extracted)
    * - R2
      - A drawn core judged under kind models runs no DRC or LVS, so a core
@@ -122,7 +122,9 @@ a ground-return inductance. The table below gives those findings.
      - Each bypass returns through an rsil of about 8 ohm; the ground pin is
        VSS; the benches return VSS through 0.2 nH, with ports and loads on VSS.
      - sparam.k_min at every corner; the sweep of 0 to 1 nH at fast_cold
-     - met (K 6.02 worst); @@SWEEPK
+     - met (K 6.02 worst); with the source on the board's ground the
+       sweep holds K at 2.1 or more from 0 to 0.5 nH (``make crossings``,
+       extracted)
    * - G2
      - Slow transistors with fast passives at 1.4 V and 85 C: NF 3.85 dB on
        the schematic.
