@@ -276,10 +276,10 @@ VSSIN through 0.1 nH, and feeds each supply through 0.5 ohm and 1 nH. The
 board bench (rows board_k, board_delta, board_s11, board_s21) holds the
 same reference whatever the row decks prescribe. The core has three VSS
 pins on TopMetal1: the bottom one, which the benches take as VSS, and one
-beside each bypass's damping resistor on the right edge. Each bypass return
-holds its budget of 0.05 nH only where the VSS pin beside it has a ground
-pad of its own; through the core's VSS column to the bottom pin it is about
-0.3 nH. The VSS return swept from 0 to 0.5 nH at fast_cold, and both ports
+beside each bypass's damping resistor on the right edge. The bypass returns
+are 0.012 to 0.084 nH by the 1 nH/mm rule only where the VSS pin beside
+each has a ground pad of its own; through the core's VSS column to the
+bottom pin they are about 0.3 nH. The VSS return swept from 0 to 0.5 nH at fast_cold, and both ports
 on the board's ground as on a test chip, are recorded in the crossings
 record.
 

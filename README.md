@@ -147,8 +147,8 @@ The core's pins E, COL and LT, at its bottom edge beside Q1, take the off-core
 coils Le (E to VSSIN) and Lch (LT to COL). IN is on the core's left edge, OUT
 on its right edge, and VCC, VCCL and CODE0 to CODE3 on its top edge. VSS has
 three pins on TopMetal1, one at the bottom edge and one beside each bypass on
-the right edge; each wants a ground pad of its own, which keeps each bypass
-return within 0.05 nH.
+the right edge; each wants a ground pad of its own, which keeps the bypass
+returns near 0.05 nH (doc/current_density.rst).
 
 ## 4. Use
 
