@@ -29,7 +29,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from larlna import model, trim
-from larlna.bench import BenchError, ROOT, environment_part, simulate, trimmed
+from larlna.bench import (BenchError, PARAMETER_LINE, ROOT, environment_part, simulate,
+                          trimmed)
 
 MACRO_NETLIST = ROOT / "spice" / "larlna.spice"
 COIL_NETLIST  = ROOT / "spice" / "coil.spice"
@@ -218,7 +219,7 @@ def base_feed_ohm(netlist_text):
     Zero for a hierarchical core, whose wires carry no resistance. The bases
     of both halves are taken as one node.
     """
-    pins, lines = subcircuits(netlist_text)["larlna_core"]
+    _, lines = subcircuits(netlist_text)["larlna_core"]
     wires, plate, bases = [], None, set()
     for line in lines:
         kind = line[0].lower()
@@ -308,8 +309,9 @@ def read_netlists(netlist_text, macro_text):
 def passive_deck(header_text, elements):
     """One copy of each passive driven at each end in turn, at BLOCK_HZ."""
     lines = ["* model_passives  admittances of the passive elements", header_text.rstrip()]
+    set_by_header = set(PARAMETER_LINE.findall(header_text))
     lines += [f".param {name}={value}" for name, value in COIL_SCALES.items()
-              if not re.search(rf"(?im)^\.param\s+{name}\s*=", header_text)]
+              if name not in set_by_header]
     lines += [f".include {COIL_NETLIST}", ""]
     names = []
     for name, items in sorted(elements.items()):
