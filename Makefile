@@ -100,6 +100,10 @@ typical: all
 
 # One plain deck by hand at the typical corner: make hand BENCH=noise CODE=5
 hand: netlists build/spice/.spiceinit
+	@case "$(CODE)" in \
+	    [0-9]|1[0-5]) ;; \
+	    *) echo "CODE=$(CODE) is not a code from 0 to 15"; exit 1 ;; \
+	esac
 	@mkdir -p build/hand
 	sed 's/^\.param code=.*/.param code=$(CODE)/' benches/$(BENCH).sp > build/hand/$(BENCH).sp
 	SPICE_USERINIT_DIR=$(CURDIR)/build/spice ngspice -b build/hand/$(BENCH).sp

@@ -6,6 +6,12 @@
 The tester holds VCCL at 1.5 V through RT with a force-sense loop and reads
 the voltage across RT, which is RT (Ic + Ib) of the gain stage. Ib is under
 0.3 % of Ic and is not corrected.
+
+A reading that a part can give but that lies outside the range (an open part
+reads near 0 V, a shorted one far above) fails the part with TrimFailure,
+which carries the readings taken. Only malformed input raises TrimError: a
+missing, non-numeric, non-finite or negative reading (no part drives current
+back into the tester's supply), or a bad RT, target, window or table.
 """
 
 from __future__ import annotations
@@ -42,7 +48,7 @@ ROUNDING_SLACK      = 1e-9
 # ---- errors and result -----------------------------------------------------
 
 class TrimError(ValueError):
-    """Bad input: reading, RT, target or table."""
+    """Malformed input: reading, RT, target, window or table."""
 
 
 class TrimFailure(RuntimeError):
@@ -150,14 +156,11 @@ def load_table(path) -> tuple[float, ...]:
 
 # ---- procedure -------------------------------------------------------------
 
-def parse_reading(value, rt_ohm, target_a) -> float:
-    """Validate one bias-sense reading; return it in volts.
+def reading_volts(value) -> float:
+    """A reading as volts, or TrimError unless a finite number of 0 V or more.
 
     Accepts a real number or a numeric string.
     """
-    rt = _positive_finite(rt_ohm, "RT")
-    target = _positive_finite(target_a, "target")
-
     # type
     if value is None:
         raise TrimError("reading missing")
@@ -179,13 +182,33 @@ def parse_reading(value, rt_ohm, target_a) -> float:
         raise TrimError(f"reading {value!r} is not finite")
     if volts < 0.0:
         raise TrimError(f"reading {value!r} is negative")
+    return volts
 
-    # range
+
+def range_fault(volts: float, rt: float, target: float):
+    """Why a reading lies outside the range of a working part, or None."""
     current = volts / rt
-    if not _within(current / target, RANGE_LOW_FACTOR, RANGE_HIGH_FACTOR):
-        raise TrimError(f"reading {volts:.6g} V implies {current * 1e3:.4g} mA, "
-                        f"outside {RANGE_LOW_FACTOR * target * 1e3:.4g} to "
-                        f"{RANGE_HIGH_FACTOR * target * 1e3:.4g} mA")
+    if _within(current / target, RANGE_LOW_FACTOR, RANGE_HIGH_FACTOR):
+        return None
+
+    part = "open" if current < RANGE_LOW_FACTOR * target else "shorted"
+    return (f"reading {volts:.6g} V implies {current * 1e3:.4g} mA, outside "
+            f"{RANGE_LOW_FACTOR * target * 1e3:.4g} to "
+            f"{RANGE_HIGH_FACTOR * target * 1e3:.4g} mA: {part} part")
+
+
+def parse_reading(value, rt_ohm, target_a, code=CODE_REFERENCE) -> float:
+    """Validate one bias-sense reading at a code; return it in volts.
+
+    Malformed input raises TrimError, a reading out of range TrimFailure.
+    """
+    rt = _positive_finite(rt_ohm, "RT")
+    target = _positive_finite(target_a, "target")
+    volts = reading_volts(value)
+
+    fault = range_fault(volts, rt, target)
+    if fault:
+        raise TrimFailure(f"code {code}: {fault}", ((code, volts),))
     return volts
 
 
@@ -214,7 +237,8 @@ def trim(read: Callable, rt_ohm, target_a, table,
          window=VERIFY_WINDOW) -> TrimResult:
     """Trim one part; read(code) returns the bias-sense reading at that code.
 
-    Raises TrimError on a bad input or reading, TrimFailure on a failing part.
+    Raises TrimError on malformed input, TrimFailure on a failing part,
+    a reading out of range included.
     """
     rt = _positive_finite(rt_ohm, "RT")
     target = _positive_finite(target_a, "target")
@@ -227,10 +251,14 @@ def trim(read: Callable, rt_ohm, target_a, table,
 
     def take(code: int) -> float:
         try:
-            volts = parse_reading(read(code), rt, target)
+            volts = reading_volts(read(code))
         except TrimError as error:
             raise TrimError(f"code {code}: {error}") from error
         readings.append((code, volts))
+
+        fault = range_fault(volts, rt, target)
+        if fault:
+            raise TrimFailure(f"code {code}: {fault}", readings)
         return volts
 
     def verified(current: float) -> bool:

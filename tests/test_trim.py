@@ -103,7 +103,7 @@ def test_window_edge(verify_v, code):
 
 # ---- bad readings ----------------------------------------------------------
 
-BAD_READINGS = {
+MALFORMED = {
     "none":       None,
     "empty":      "",
     "text":       "abc",
@@ -114,6 +114,10 @@ BAD_READINGS = {
     "inf":        float("inf"),
     "minus_inf":  float("-inf"),
     "negative":   -0.0600,
+}
+
+# Readings that a part can give: open (near 0 V) or shorted (far above)
+OUT_OF_RANGE = {
     "zero":       0.0,
     "too_low":    0.0170,   # 1.70 mA, under 1.75 mA
     "too_high":   0.2900,   # 29.0 mA, over 28.0 mA
@@ -128,13 +132,59 @@ STEPS = {
 
 
 @pytest.mark.parametrize("step", STEPS)
-@pytest.mark.parametrize("name", BAD_READINGS)
-def test_bad_reading_raises(step, name):
-    readings = STEPS[step](BAD_READINGS[name])
+@pytest.mark.parametrize("name", MALFORMED)
+def test_malformed_reading_raises_error(step, name):
+    readings = STEPS[step](MALFORMED[name])
     tester = ScriptedTester(readings)
     with pytest.raises(TrimError):
         trim(tester, RT_OHM, TARGET_A, LINEAR)
     assert tester.codes == list(readings)
+
+
+@pytest.mark.parametrize("step", STEPS)
+@pytest.mark.parametrize("name", OUT_OF_RANGE)
+def test_out_of_range_reading_fails_part(step, name):
+    readings = STEPS[step](OUT_OF_RANGE[name])
+    tester = ScriptedTester(readings)
+    with pytest.raises(TrimFailure) as failure:
+        trim(tester, RT_OHM, TARGET_A, LINEAR)
+    assert not isinstance(failure.value, TrimError)
+    assert tester.codes == list(readings)
+    assert failure.value.readings == tuple((code, float(volts))
+                                           for code, volts in readings.items())
+
+
+@pytest.mark.parametrize("first, second, raised, taken", [
+    (0.0,   "abc",  TrimFailure, 1),    # open part, then garbled: stops at the open part
+    ("abc", 0.0,    TrimError,   1),    # garbled, then open: stops at the garbled one
+    (0.0600, 0.0,   TrimFailure, 2),    # good, then open at verify
+    (0.0600, "abc", TrimError,   2),    # good, then garbled at verify
+    (0.2900, 0.0,   TrimFailure, 1),    # shorted first
+    (0.0170, 0.2900, TrimFailure, 1),   # open first
+])
+def test_first_bad_reading_decides(first, second, raised, taken):
+    tester = ScriptedTester({8: first, 13: second})
+    with pytest.raises(raised) as failure:
+        trim(tester, RT_OHM, TARGET_A, LINEAR)
+    assert len(tester.codes) == taken
+    if raised is TrimFailure:
+        assert len(failure.value.readings) == taken
+
+
+@pytest.mark.parametrize("value, part", [(0.0170, "open"), (0.2900, "shorted")])
+def test_parse_reading_out_of_range(value, part):
+    with pytest.raises(TrimFailure) as failure:
+        parse_reading(value, RT_OHM, TARGET_A)
+    assert part in str(failure.value)
+    assert failure.value.readings == ((8, value),)
+    with pytest.raises(TrimFailure):
+        pick_code(value, RT_OHM, TARGET_A, LINEAR)
+
+
+@pytest.mark.parametrize("name", MALFORMED)
+def test_parse_reading_malformed(name):
+    with pytest.raises(TrimError):
+        parse_reading(MALFORMED[name], RT_OHM, TARGET_A)
 
 
 @pytest.mark.parametrize("value", [0.0180, 0.2750])
