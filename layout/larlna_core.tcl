@@ -1,11 +1,12 @@
 # ---------------------------------------------------------------------------
 # larlna_core.tcl  places and joins the three drawn leaves
 # ---------------------------------------------------------------------------
-# Run by make in build/layout after the leaves; writes larlna_core.mag and
-# larlna_core.magic.gds. The stage sits bottom left, the buffer bottom right
-# and the trim ladder on top, with LADB and COL rising between them, a VSS
-# bar along the bottom edge, where E, COL and LT leave for the coils, and a
-# VSS column up the right edge, where both bypass returns meet their pins.
+# Run by make in build/layout after the leaves; writes larlna_core.mag,
+# larlna_core.magic.gds and larlna_core.lef. The stage sits bottom left, the
+# buffer bottom right and the trim ladder on top, with LADB and COL rising
+# between them, a VSS bar along the bottom edge, where E, COL and LT leave
+# for the coils, and a VSS column up the right edge, where both bypass
+# returns meet their pins.
 # Coordinates in um, origin at the lower-left corner.
 
 snap internal
@@ -280,4 +281,7 @@ label XBUFFER_E2 c metal3
 select top cell
 save larlna_core
 gds write larlna_core.magic.gds
+
+# Abstract for the chip's floorplan: pins as labelled, all else obstruction
+lef write larlna_core.lef -hide
 quit -noprompt
