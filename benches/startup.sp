@@ -25,7 +25,7 @@ RLOAD   OUT VSS 50
 * Cap the step at 50 ps, so the 10 ns ramp is resolved and the 2 us run
 * still takes seconds. Both supplies start at zero (uic from a dead part).
 .control
-save v(VCC_SOURCE) i(VVCC) v(VCC) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.E2)
+save v(VCC_SOURCE) i(VVCC) i(LVCC) i(LVCCL) v(VCC) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.E2)
 save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 tran 50p 2.01u 0 50p uic
 
@@ -40,6 +40,8 @@ meas tran ic_1us     FIND ic_q1        AT=1.01u
 meas tran ic_final   FIND ic_q1        AT=2.01u
 meas tran power_end  FIND supply_power AT=2.01u
 meas tran ve2_end    FIND v(XDUT.XCORE.XBUFFER.E2) AT=2.01u
+meas tran vcc_end    FIND i(LVCC)       AT=2.01u
+meas tran vccl_end   FIND i(LVCCL)      AT=2.01u
 
 let vce_max = vce_q1_max
 if vce_q2_max > vce_max
@@ -51,5 +53,9 @@ echo "ic_err_pct = $&ic_err"
 echo "vce_max_v = $&vce_max"
 echo "power_mw = $&power"
 echo "q2_emitter_v = $&ve2_end"
+let vcc_current  = 1e3*vcc_end
+let vccl_current = 1e3*vccl_end
+echo "vcc_ma = $&vcc_current"
+echo "vccl_ma = $&vccl_current"
 .endc
 .end
