@@ -48,7 +48,7 @@ build/xschem/larlna_core.spice: build/xschem/lna_stage.spice build/xschem/lna_bu
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: build/layout/larlna_core.gds
+layout: build/layout/larlna_core.gds build/layout/lna_sense.lef
 
 # The kit's npn13G2 PCell, one Nx at a time, flattened under its own name.
 build/layout/npn13G2_nx%.gds: layout/npn13g2.py
@@ -58,6 +58,10 @@ build/layout/npn13G2_nx%.gds: layout/npn13g2.py
 build/layout/lna_stage.gds:  build/layout/npn13G2_nx8.gds
 build/layout/lna_buffer.gds: build/layout/npn13G2_nx6.gds
 build/layout/larlna_core.gds: $(DRAWN:%=build/layout/%.gds)
+
+# The sense tap stands outside the core; its script writes the LEF beside the GDS.
+build/layout/lna_sense.lef: build/layout/lna_sense.gds
+	@test -s $@ || { echo "no LEF of lna_sense, see build/layout/lna_sense.log"; exit 1; }
 
 # Each script runs in build/layout and writes CELL.mag and CELL.magic.gds there;
 # finish_gds.py then adds the EXTBlock that Magic leaves off its rppd.
@@ -176,6 +180,7 @@ datasheet:
 test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/larlna_core.toml
+	signoff run signoff/lna_sense.toml
 	signoff run signoff/larlna.toml
 
 clean:
