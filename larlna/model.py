@@ -212,7 +212,6 @@ class Macro:
     cout:       Capacitor
     cbyp_vcc:   Capacitor       # both VCC bypass MIMs
     cbyp_vccl:  Capacitor       # both VCCL bypass MIMs
-    c_sense:    float           # SENSE wire load
     ladder:     Ladder
     lch:        Coil
     le:         Coil
@@ -224,7 +223,6 @@ class Macro:
 
     def __post_init__(self):
         _checked(self.temp_k, "temp_k")
-        _checked(self.c_sense, "c_sense", positive=False)
         _checked(self.ground_h, "ground_h", positive=False)
         _checked(self.vssin_h, "vssin_h")
         _checked(self.base_feed, "base_feed", positive=False)
@@ -434,7 +432,6 @@ def macro_network(macro, frequency):
     stamp_capacitor(net, "vccl", "xtrim_dampl", macro.cbyp_vccl, t)
     stamp_resistor(net, "xtrim_dampl", "vss", macro.rdamp_vccl, t)
     stamp_resistor(net, "vccl", "sense", macro.rtap, t)
-    net.capacitor("sense", "vss", macro.c_sense)
 
     # Follower buffer and VCC bypass
     stamp_transistor(net, "q2", macro.q2, "vcc", "xbuffer_b2", "xbuffer_e2")

@@ -274,18 +274,26 @@ def base_feed_ohm(netlist_text):
 
 
 def read_netlists(netlist_text, macro_text):
-    """Passive elements, the SENSE wire load and the extracted capacitances."""
+    """Passive elements and the capacitances between the model's nets.
+
+    The capacitances are the extracted ones and any estimated wire load
+    (cparasitic) that a schematic leaf still holds.
+    """
     cells = subcircuits(netlist_text)
     if "larlna_core" not in cells or "lna_sense" not in cells:
         raise BenchError("the netlist needs larlna_core and lna_sense")
-    devices, capacitors = whole_nets(*flat_elements(cells, "larlna_core"))
+    devices, capacitors = [], []
+    for cell in ("larlna_core", "lna_sense"):
+        more = whole_nets(*flat_elements(cells, cell))
+        devices += more[0]
+        capacitors += more[1]
 
-    sense_devices, sense_capacitors = whole_nets(*flat_elements(cells, "lna_sense"))
-    devices += sense_devices
-    loads = [item for item in sense_devices if item[1] == "cparasitic"]
-    if len(loads) != 1:
-        raise BenchError("lna_sense needs one wire load")
-    c_sense = spice_number(re.search(r"(?i)\bc=(\S+)", loads[0][3]).group(1))
+    loads = [item for item in devices if item[1] == "cparasitic"]
+    for _, _, nets, params in loads:
+        farad = re.search(r"(?i)\bc=(\S+)", params)
+        if not farad:
+            raise BenchError(f"a wire load has no C: {params!r}")
+        capacitors.append((nets[0], nets[1], spice_number(farad.group(1))))
 
     macro_cells = subcircuits(macro_text)
     if "larlna" not in macro_cells:
@@ -294,13 +302,13 @@ def read_netlists(netlist_text, macro_text):
     devices += coils
 
     parasitics = {}
-    for net_a, net_b, farad in capacitors + sense_capacitors:
+    for net_a, net_b, farad in capacitors:
         a = net_a if net_a in MODEL_NETS else "vss"
         b = net_b if net_b in MODEL_NETS else "vss"
         if a != b:
             key = tuple(sorted((a, b)))
             parasitics[key] = parasitics.get(key, 0.0) + farad
-    return find_passives(devices), c_sense, tuple((a, b, c) for (a, b), c in parasitics.items())
+    return find_passives(devices), tuple((a, b, c) for (a, b), c in parasitics.items())
 
 
 # ---------------------------------------------------------------------------
@@ -432,7 +440,6 @@ class Blocks:
 
     op:         dict
     passives:   dict
-    c_sense:    float
     parasitics: tuple
     code:       int
     ambient_k:  float
@@ -454,7 +461,7 @@ class Blocks:
             rdamp_vccl=resistor(passives, "rdamp_vccl"), rtap=resistor(passives, "rtap"),
             cin=capacitor(passives, "cin"), cc=capacitor(passives, "cc"),
             cout=capacitor(passives, "cout"), cbyp_vcc=capacitor(passives, "cbyp_vcc", 2),
-            cbyp_vccl=capacitor(passives, "cbyp_vccl", 2), c_sense=self.c_sense,
+            cbyp_vccl=capacitor(passives, "cbyp_vccl", 2),
             ladder=model.Ladder(unit, self.code, switch_resistances(op, unit.r, self.code)),
             lch=coil(passives, "lch"), le=coil(passives, "le"),
             temp_k=self.ambient_k, ground_h=self.ground_h, vssin_h=self.vssin_h,
@@ -484,7 +491,7 @@ def simulate_blocks(part, code, header_text=None):
     header_text = header_text or part.header_text
     op = part.run_deck("model_op", code, OP_FIGURES, header_text)
 
-    elements, c_sense, parasitics = read_netlists(part.netlist_text, MACRO_NETLIST.read_text())
+    elements, parasitics = read_netlists(part.netlist_text, MACRO_NETLIST.read_text())
     deck, names, figures = passive_deck(header_text, elements)
     passives = passive_values(simulate(deck, "model_passives", part.workdir, figures), names)
 
@@ -493,7 +500,7 @@ def simulate_blocks(part, code, header_text=None):
                             DEFAULT_GROUND_H)
     le_scale = header_value(header_text, r"^\.param\s+le_scale\s*=\s*(\S+)",
                             COIL_SCALES["le_scale"])
-    return Blocks(op, passives, c_sense, parasitics, code, ambient_k, ground_h,
+    return Blocks(op, passives, parasitics, code, ambient_k, ground_h,
                   base_feed_ohm(part.netlist_text), model.VSSIN_H * le_scale)
 
 

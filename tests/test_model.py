@@ -216,11 +216,11 @@ MACRO = (ROOT / "spice" / "larlna.spice").read_text()
 
 
 def test_a_flat_core_gives_every_element_and_its_capacitances():
-    elements, c_sense, parasitics = model_bench.read_netlists(
+    elements, parasitics = model_bench.read_netlists(
         (CASES / "model_cells_flat.spice").read_text(), MACRO)
     assert set(elements) == NAMED
-    assert c_sense == pytest.approx(10e-15)
     capacitances = {(a, b): farad for a, b, farad in parasitics}
+    assert capacitances[("sense", "vss")] == pytest.approx(10e-15)
     assert capacitances[("col", "e")] == pytest.approx(1.3e-14)
     assert capacitances[("in", "vss")] == pytest.approx(6e-18)
     assert all("net_" not in a + b for a, b in capacitances)
@@ -249,10 +249,10 @@ def in_pieces(text):
 
 def test_a_core_extracted_with_resistance_gives_every_element():
     flat = (CASES / "model_cells_flat.spice").read_text()
-    elements, c_sense, parasitics = model_bench.read_netlists(in_pieces(flat), MACRO)
+    elements, parasitics = model_bench.read_netlists(in_pieces(flat), MACRO)
     assert set(elements) == NAMED
-    assert c_sense == pytest.approx(10e-15)
     capacitances = {(a, b): farad for a, b, farad in parasitics}
+    assert capacitances[("sense", "vss")] == pytest.approx(10e-15)
     assert capacitances[("col", "e")] == pytest.approx(1.3e-14)
     assert all("__" not in a + b for a, b in capacitances)
     assert elements["rb"][0][2][:2] == ["col", "xstage_b"]
@@ -268,6 +268,21 @@ Rw2 xstage_b__w2 xstage_b__w3 6
 Rw3 VSS VSS__w4 0.1
 .ends
 """
+
+
+def test_a_drawn_sense_tap_gives_its_extracted_capacitance():
+    flat = (CASES / "model_cells_flat.spice").read_text().replace(
+        "XWSENSE SENSE VSS cparasitic C=10f", "C0 SENSE VSS 5.41f\nC1 VCCL SENSE 0.3f")
+    _, parasitics = model_bench.read_netlists(flat, MACRO)
+    capacitances = {(a, b): farad for a, b, farad in parasitics}
+    assert capacitances[("sense", "vss")] == pytest.approx(5.41e-15)
+    assert capacitances[("sense", "vccl")] == pytest.approx(0.3e-15)
+
+
+def test_a_wire_load_without_its_value_fails():
+    flat = (CASES / "model_cells_flat.spice").read_text().replace("C=10f", "W=10f")
+    with pytest.raises(BenchError):
+        model_bench.read_netlists(flat, MACRO)
 
 
 def test_the_base_feed_is_the_wires_from_the_plate_to_both_bases():
@@ -287,7 +302,7 @@ def test_the_schematic_core_has_no_base_feed():
 def test_the_schematic_core_gives_every_element():
     netlist = "\n".join((ROOT / "build" / "xschem" / f"{cell}.spice").read_text()
                         for cell in ("larlna_core", "lna_sense"))
-    elements, _, parasitics = model_bench.read_netlists(netlist, MACRO)
+    elements, parasitics = model_bench.read_netlists(netlist, MACRO)
     assert set(elements) == NAMED
     assert parasitics == ()
     lch = [item for item in elements["lch"]][0]
