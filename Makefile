@@ -13,7 +13,7 @@ OSDI     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LEAVES   := lna_stage lna_buffer lna_trim lna_sense
+LEAVES   := lna_stage lna_buffer lna_trim lna_sense lna_esd
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/larlna_core.spice
 BENCHES  := sparam noise startup amplify linearity trim
 SPICE    := spice/coil.spice spice/larlna.spice
@@ -48,7 +48,7 @@ build/xschem/larlna_core.spice: build/xschem/lna_stage.spice build/xschem/lna_bu
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: build/layout/larlna_core.gds
+layout: build/layout/larlna_core.gds build/layout/lna_esd.gds
 
 # The kit's npn13G2 PCell, one Nx at a time, flattened under its own name.
 build/layout/npn13G2_nx%.gds: layout/npn13g2.py
