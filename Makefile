@@ -13,7 +13,7 @@ OSDI     := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-LEAVES   := lna_stage lna_buffer lna_trim lna_sense
+LEAVES   := lna_stage lna_buffer lna_trim lna_sense lna_esd
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/larlna_core.spice
 BENCHES  := sparam noise startup amplify linearity trim
 SPICE    := spice/coil.spice spice/larlna.spice
@@ -22,6 +22,7 @@ BENCH ?= sparam
 CODE  ?= 8
 
 DRAWN    := lna_stage lna_buffer lna_trim
+PLACED   := larlna_core lna_sense lna_esd      # drawn cells that the chip places
 
 .PHONY: all netlists layout picture table plots typical hand crossings currents views curves \
         sweeps datasheet test clean
@@ -48,7 +49,7 @@ build/xschem/larlna_core.spice: build/xschem/lna_stage.spice build/xschem/lna_bu
 # ---------------------------------------------------------------------------
 # Layout
 # ---------------------------------------------------------------------------
-layout: build/layout/larlna_core.gds build/layout/lna_sense.lef
+layout: $(PLACED:%=build/layout/%.gds) $(PLACED:%=build/layout/%.lef)
 
 # The kit's npn13G2 PCell, one Nx at a time, flattened under its own name.
 build/layout/npn13G2_nx%.gds: layout/npn13g2.py
@@ -59,9 +60,9 @@ build/layout/lna_stage.gds:  build/layout/npn13G2_nx8.gds
 build/layout/lna_buffer.gds: build/layout/npn13G2_nx6.gds
 build/layout/larlna_core.gds: $(DRAWN:%=build/layout/%.gds)
 
-# The sense tap stands outside the core; its script writes the LEF beside the GDS.
-build/layout/lna_sense.lef: build/layout/lna_sense.gds
-	@test -s $@ || { echo "no LEF of lna_sense, see build/layout/lna_sense.log"; exit 1; }
+# The script of each placed cell writes its LEF beside its GDS.
+build/layout/%.lef: build/layout/%.gds
+	@test -s $@ || { echo "no LEF of $*, see build/layout/$*.log"; exit 1; }
 
 # Each script runs in build/layout and writes CELL.mag and CELL.magic.gds there;
 # finish_gds.py then adds the EXTBlock that Magic leaves off its rppd.
@@ -185,6 +186,7 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/larlna_core.toml
 	signoff run signoff/lna_sense.toml
+	signoff run signoff/lna_esd.toml
 	signoff run signoff/larlna.toml
 
 clean:
