@@ -21,8 +21,9 @@ SPICE    := spice/coil.spice spice/larlna.spice
 BENCH ?= sparam
 CODE  ?= 8
 
+# Drawn leaves of the core, and the drawn cells that the chip places
 DRAWN    := lna_stage lna_buffer lna_trim
-PLACED   := larlna_core lna_sense lna_esd      # drawn cells that the chip places
+PLACED   := larlna_core lna_sense lna_esd
 
 .PHONY: all netlists layout picture table plots typical hand crossings currents views curves \
         sweeps datasheet test clean
