@@ -8,9 +8,11 @@
 .lib cornerHBT.lib   hbt_typ
 .lib cornerRES.lib   res_typ
 .lib cornerCAP.lib   cap_typ
+.lib cornerDIO.lib   dio_tt
 .option reltol=1e-4 method=gear rshunt=1e12
 .temp 27
 .param vdd=1.5 vlogic=1.2
 
 .include build/xschem/larlna_core.spice
 .include build/xschem/lna_sense.spice
+.include build/xschem/lna_esd.spice

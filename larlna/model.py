@@ -220,13 +220,14 @@ class Macro:
     vssin_h:    float = VSSIN_H # VSSIN return of the fixture, Le's own
     parasitics: tuple = ()      # (net, net, farad) between model nets
     base_feed:  float = 0.0     # extracted wiring, Cin's plate to Q1's bases
+    protection: tuple = ()      # (net, net, farad) of the ESD pairs at their bias
 
     def __post_init__(self):
         _checked(self.temp_k, "temp_k")
         _checked(self.ground_h, "ground_h", positive=False)
         _checked(self.vssin_h, "vssin_h")
         _checked(self.base_feed, "base_feed", positive=False)
-        for net_a, net_b, farad in self.parasitics:
+        for net_a, net_b, farad in self.parasitics + self.protection:
             _checked(farad, f"capacitance {net_a} to {net_b}", positive=False)
 
 
@@ -445,6 +446,12 @@ def macro_network(macro, frequency):
 
     # Extracted capacitances
     for net_a, net_b, farad in macro.parasitics:
+        net.capacitor(net_a, net_b, farad)
+
+    # ESD pairs as their junction and wiring capacitance: reverse-biased or
+    # unbiased, they conduct fA. Each diode's 6 to 8 ohm of series resistance
+    # is left out, omega R C being under 0.05 at 30 GHz.
+    for net_a, net_b, farad in macro.protection:
         net.capacitor(net_a, net_b, farad)
     return net
 

@@ -11,7 +11,9 @@ code, two block simulations of the same netlist give the model its values:
   ladder's switches;
 - a deck written here with one copy of each passive element of the netlist
   (kit resistors, MIMs and the coils of spice/larlna.spice), whose
-  admittances at 1 GHz give R, C and L with their end capacitances.
+  admittances at 1 GHz give R, C and L with their end capacitances;
+- a deck written here with two copies of each ESD pair of spice/larlna.spice
+  at its bias, whose admittances at 1 GHz give its capacitances.
 
 The extracted capacitances are read from the netlist itself. The noise deck
 runs on the same netlist, corner and code, and the bench prints the model's
@@ -72,6 +74,10 @@ PASSIVES = {
     ("coil", frozenset({"e", "vssin"})):               "le",
 }
 PAIRED   = {"cbyp_vcc": 2, "cbyp_vccl": 2}      # MIMs in parallel
+
+# DC of each pin that an ESD pair guards: IN and OUT sit behind Cin and Cout
+# at the board's and VSS's 0 V, SENSE at VCCL, which it taps
+PAD_BIAS = {"in": "0", "out": "0", "sense": "{vdd}"}
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -366,6 +372,62 @@ def passive_values(figures, names):
 
 
 # ---------------------------------------------------------------------------
+# Protection block
+# ---------------------------------------------------------------------------
+def protected_pins(macro_text):
+    """(pad, rail, ground) nets of each ESD pair that larlna places."""
+    macro_cells = subcircuits(macro_text)
+    if "larlna" not in macro_cells:
+        raise BenchError("spice/larlna.spice holds no larlna")
+    pairs = [tuple(nets) for _, model_name, nets, _ in flat_elements(macro_cells, "larlna")[0]
+             if model_name == "lna_esd"]
+    for pad, _, _ in pairs:
+        if pad not in PAD_BIAS:
+            raise BenchError(f"no bias known for the ESD pair at {pad}")
+    return tuple(pairs)
+
+
+def protection_deck(header_text, netlist_path, pairs):
+    """Each pair twice at its bias: pad driven, then rail driven, at BLOCK_HZ."""
+    lines = ["* model_protection  admittances of the ESD pairs", header_text.rstrip(),
+             f".include {netlist_path}", ""]
+    for index, (pad, _, _) in enumerate(pairs):
+        bias = PAD_BIAS[pad]
+        for copy, (pad_ac, rail_ac) in (("p", (" ac 1", "")), ("r", ("", " ac 1"))):
+            name = f"{copy}{index}"
+            lines += [f"X{name} {name}_pad {name}_rail {name}_ground lna_esd",
+                      f"V{name}PAD {name}_pad 0 dc {bias}{pad_ac}",
+                      f"V{name}RAIL {name}_rail 0 dc {{vdd}}{rail_ac}",
+                      f"V{name}GROUND {name}_ground 0 dc 0"]
+
+    lines += ["", ".control", f"ac lin 1 {BLOCK_HZ:g} {BLOCK_HZ:g}"]
+    figures = []
+    for index in range(len(pairs)):
+        for label, source in (("pad_rail_im", f"Vp{index}RAIL"),
+                              ("pad_ground_im", f"Vp{index}GROUND"),
+                              ("rail_ground_im", f"Vr{index}GROUND")):
+            lines += [f"let value = imag(i({source}))", f'echo "esd{index}_{label} = $&value"']
+            figures.append(f"esd{index}_{label}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), figures
+
+
+def protection_values(figures, pairs):
+    """(net, net, farad) of each pair: pad to rail, pad to ground, rail to ground."""
+    omega = 2 * math.pi * BLOCK_HZ
+    found = []
+    for index, (pad, rail, ground) in enumerate(pairs):
+        for (net_a, net_b), label in (((pad, rail), "pad_rail_im"),
+                                      ((pad, ground), "pad_ground_im"),
+                                      ((rail, ground), "rail_ground_im")):
+            farad = figures[f"esd{index}_{label}"] / omega
+            if farad < 0:
+                raise BenchError(f"the ESD pair at {pad} has {farad:.3g} F from {net_a} to {net_b}")
+            found.append((net_a, net_b, farad))
+    return tuple(found)
+
+
+# ---------------------------------------------------------------------------
 # The model's parameters
 # ---------------------------------------------------------------------------
 def transistor(op, name, ambient_k):
@@ -446,6 +508,7 @@ class Blocks:
     ground_h:   float
     base_feed:  float
     vssin_h:    float
+    protection: tuple
 
     def macro(self):
         """The Macro at the blocks' corner and code."""
@@ -465,7 +528,8 @@ class Blocks:
             ladder=model.Ladder(unit, self.code, switch_resistances(op, unit.r, self.code)),
             lch=coil(passives, "lch"), le=coil(passives, "le"),
             temp_k=self.ambient_k, ground_h=self.ground_h, vssin_h=self.vssin_h,
-            parasitics=self.parasitics, base_feed=self.base_feed)
+            parasitics=self.parasitics, base_feed=self.base_feed,
+            protection=self.protection)
 
     def bias_point(self):
         """DC state of the gain stage, for the trim table."""
@@ -495,13 +559,18 @@ def simulate_blocks(part, code, header_text=None):
     deck, names, figures = passive_deck(header_text, elements)
     passives = passive_values(simulate(deck, "model_passives", part.workdir, figures), names)
 
+    pairs = protected_pins(MACRO_NETLIST.read_text())
+    deck, figures = protection_deck(header_text, part.netlist_path, pairs)
+    protection = protection_values(simulate(deck, "model_protection", part.workdir, figures),
+                                   pairs)
+
     ambient_k = header_value(header_text, r"^\.temp\s+(\S+)") + model.KELVIN
     ground_h = header_value(header_text, r"^\.param\s+lground\s*=\s*(\S+)",
                             DEFAULT_GROUND_H)
     le_scale = header_value(header_text, r"^\.param\s+le_scale\s*=\s*(\S+)",
                             COIL_SCALES["le_scale"])
     return Blocks(op, passives, parasitics, code, ambient_k, ground_h,
-                  base_feed_ohm(part.netlist_text), model.VSSIN_H * le_scale)
+                  base_feed_ohm(part.netlist_text), model.VSSIN_H * le_scale, protection)
 
 
 def simulate_model(part, code, header_text=None):

@@ -33,7 +33,7 @@ import numpy
 
 from larlna import model, model_bench, trim
 from larlna.bench import TABLE, BenchError, Part, environment_corner, environment_part, trimmed
-from larlna.views import cell_view, noise_figure
+from larlna.views import CELLS, cell_line, cell_view, noise_figure
 
 # ---------------------------------------------------------------------------
 # Sweeps
@@ -44,7 +44,6 @@ REFERENCE_CODE = trim.CODE_REFERENCE
 CODES          = range(trim.CODE_LOWEST, trim.CODE_HIGHEST + 1)
 
 TEMP_LINE      = re.compile(r"^\.temp\s+\S+\s*$", re.IGNORECASE | re.MULTILINE)
-CELLS          = ("larlna_core", "lna_sense")
 
 BAND_COLUMNS   = ("frequency_ghz", "s21_db", "s11_db", "s22_db", "nf_db", "nfmin_db",
                   "rn_ohm", "gamma_opt_mag", "gamma_opt_deg", "k", "nf_transistors_db")
@@ -182,7 +181,7 @@ def main(argv):
 
     # Provenance, read back by scripts/record_sweeps.py
     comments = [f"larlna sweeps, corner {corner}, trim code {result.code}",
-                f"core: {cells['larlna_core']}; lna_sense: {cells['lna_sense']}",
+                cell_line(cells),
                 "written by python3 -m larlna.sweeps"]
     write_csv(part.workdir / f"band_{corner}.csv",
               comments + ["model, except nf_transistors_db from the noise deck"],

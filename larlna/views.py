@@ -45,6 +45,7 @@ NOISE_POINTS  = 81
 # to the printed digits; a larger gap means the columns were misread.
 READBACK_DB   = 1e-3
 
+CELLS          = ("larlna_core", "lna_sense", "lna_esd")
 CODE_COMMENT   = re.compile(r"\btrim code (\d+)\b")
 CORE_COMMENT   = re.compile(r"\bcore: (extracted|schematic)\b")
 
@@ -92,8 +93,14 @@ def read_data(path, count, points):
 
 def cell_view(netlist_text, cell):
     """How the run's netlist gives a cell, from signoff's line above it."""
-    extracted = re.search(rf"(?im)^\*\s*{cell}, extracted by (\S+)\s*$", netlist_text)
+    extracted = re.search(rf"(?im)^\*\s*{cell}, extracted by (.+?)\s*$", netlist_text)
     return f"extracted layout ({extracted.group(1)})" if extracted else "schematic"
+
+
+def cell_line(cells):
+    """Provenance of the leaves, as scripts/record_sweeps.py reads it back."""
+    return (f"core: {cells['larlna_core']}; lna_sense: {cells['lna_sense']}; "
+            f"lna_esd: {cells['lna_esd']}")
 
 
 def run_deck(part, bench, code, text, figures):
@@ -170,7 +177,7 @@ def noise_figure(part, code):
 def write_views(workdir, corner, code, cells, frequency, s, noise_frequency, nf):
     """Write larlna_CORNER.s2p and nf_CORNER.csv into the run's folder."""
     comments = (f"larlna, corner {corner}, trim code {code}\n"
-                f"core: {cells['larlna_core']}; lna_sense: {cells['lna_sense']}\n"
+                f"{cell_line(cells)}\n"
                 f"50 ohm ports at the pads of the sparam fixture, 80 fF on IN, 100 fF on OUT\n"
                 f"written by python3 -m larlna.views")
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency/1e9, unit="ghz"),
@@ -263,7 +270,7 @@ def bench():
         print(f"views: {failure}", file=sys.stderr)
         return 2
 
-    cells = {cell: cell_view(part.netlist_text, cell) for cell in ("larlna_core", "lna_sense")}
+    cells = {cell: cell_view(part.netlist_text, cell) for cell in CELLS}
 
     try:
         result = trimmed(part)

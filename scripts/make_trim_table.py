@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from larlna.bench import Part  # noqa: E402
 
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
-CELLS  = ("larlna_core", "lna_sense")
+CELLS  = ("larlna_core", "lna_sense", "lna_esd")
 
 # ---------------------------------------------------------------------------
 # Typical corner, as the sign-off configuration sets it
@@ -29,6 +29,7 @@ HEADER = f"""* typical corner for the trim table
 .lib {MODELS}/cornerHBT.lib hbt_typ
 .lib {MODELS}/cornerRES.lib res_typ
 .lib {MODELS}/cornerCAP.lib cap_typ
+.lib {MODELS}/cornerDIO.lib dio_tt
 .option reltol=1e-4 method=gear rshunt=1e12
 .temp 27
 .param vdd=1.5

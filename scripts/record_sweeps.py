@@ -37,7 +37,7 @@ SCHEMATIC_CORNER = "tt"
 LIMIT_ROWS      = {"nf": "max", "s21": "min", "s11": "max"}
 
 PROVENANCE      = re.compile(r"^larlna sweeps, corner (\w+), trim code (\d+)$")
-CORE            = re.compile(r"^core: (.+); lna_sense: (.+)$")
+CORE            = re.compile(r"^core: (.+); lna_sense: (.+); lna_esd: (.+)$")
 
 
 class RecordError(RuntimeError):
@@ -55,6 +55,7 @@ class Sweep:
     code:    int
     core:    str
     sense:   str
+    esd:     str
     columns: dict       # name -> list of floats
 
     def at(self, key, value, column):
@@ -96,16 +97,19 @@ def read_sweep(path, corner):
         raise RecordError(f"{path}: a value is not finite")
 
     columns = {name: [row[index] for row in values] for index, name in enumerate(header)}
-    return Sweep(corner, int(provenance.group(2)), core.group(1), core.group(2), columns)
+    return Sweep(corner, int(provenance.group(2)), core.group(1), core.group(2), core.group(3),
+                 columns)
 
 
-def read_run(directory, corner, core):
-    """The three CSVs of one run, all on the expected core."""
+def read_run(directory, corner, view):
+    """The three CSVs of one run, every leaf in the expected view."""
     run = {kind: read_sweep(pathlib.Path(directory) / f"{kind}_{corner}.csv", corner)
            for kind in ("band", "temperature", "trim")}
     for kind, sweep in run.items():
-        if not sweep.core.startswith(core):
-            raise RecordError(f"{kind}_{corner}.csv: core is {sweep.core}, not {core}")
+        for cell, found in (("core", sweep.core), ("lna_sense", sweep.sense),
+                            ("lna_esd", sweep.esd)):
+            if not found.startswith(view):
+                raise RecordError(f"{kind}_{corner}.csv: {cell} is {found}, not {view}")
         if sweep.code != run["band"].code:
             raise RecordError(f"{corner}: the files disagree on the trim code")
     return run
@@ -228,9 +232,6 @@ def record(directory, corners, limits_path=LIMITS):
             raise RecordError(f"corner {corner} is not in {limits_path.name}")
     runs = {corner: read_run(directory, corner, "extracted") for corner in corners}
     schematic = read_run(directory / SCHEMATIC, SCHEMATIC_CORNER, SCHEMATIC)
-    sense = {sweep.sense for run in runs.values() for sweep in run.values()}
-    if sense != {"schematic"}:
-        raise RecordError(f"lna_sense is {', '.join(sorted(sense))}, not its schematic")
     temperatures = runs[corners[0]]["temperature"].columns["temp_c"]
     for corner, run in runs.items():
         if run["temperature"].columns["temp_c"] != temperatures:
@@ -246,8 +247,9 @@ def record(directory, corners, limits_path=LIMITS):
     out += paragraph(
         "scripts/record_sweeps.py wrote this record from the runs of make sweeps "
         "(bench sweeps of benches/outside.toml, outside CI). The netlist is the extracted "
-        "core with the schematic of lna_sense; section 3 also uses one run on the schematic "
-        "of the core at the typical corner, since the committed trim table comes from it. "
+        "layout of every leaf: the core, the sense tap and the ESD pairs; section 3 also uses "
+        "one run on the schematics at the typical corner, since the committed trim table "
+        "comes from it. "
         "All figures come from the hybrid-pi system model unless a column says transistors; "
         "those come from the noise deck on the same netlist, corner, temperature and code.")
     out += paragraph(

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
-* larlna.spice  macro top: core, sense tap and coils
+* larlna.spice  macro top: core, sense tap, protection and coils
 * ---------------------------------------------------------------------------
-* Needs coil.spice, larlna_core.spice and the lna_sense leaf.
+* Needs coil.spice, larlna_core.spice and the lna_sense and lna_esd leaves.
 
 * ---------------------------------------------------------------------------
 * Coils
@@ -18,9 +18,24 @@
 * Each deck sets le_scale and lch_scale; keep their defaults out of here, or
 * a default read after the header would undo a tolerance run.
 
+* ---------------------------------------------------------------------------
+* Protection
+* ---------------------------------------------------------------------------
+* One ESD pair at each pin that reaches a pad, between a supply and VSS. IN
+* and OUT sit at 0 V DC behind Cin and Cout, so their diodes stay off in any
+* supply order; SENSE's go to VCCL, the supply that it taps.
+*
+* Keep IN's pair off VCC: the buffer's collector current flows in VCC's
+* damped bypass, and the pair's 15 fF to 30 fF carried it back into IN (K
+* 0.74 at 15 GHz at fast_cold). On VCCL the gain stage's load current reaches
+* the bypass only through Lch, and K stays at 6.5.
+
 .subckt larlna IN OUT VCC VCCL VSS VSSIN SENSE CODE0 CODE1 CODE2 CODE3
-XCORE  IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3   larlna_core
-XSENSE VCCL SENSE VSS                                         lna_sense
-XLE    E VSSIN                                                coil l={0.2n*le_scale}
-XLCH   LT COL                                                 coil l={3n*lch_scale}
+XCORE     IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3   larlna_core
+XSENSE    VCCL SENSE VSS                                         lna_sense
+XESDIN    IN    VCCL VSS                                         lna_esd
+XESDOUT   OUT   VCC  VSS                                         lna_esd
+XESDSENSE SENSE VCCL VSS                                         lna_esd
+XLE       E VSSIN                                                coil l={0.2n*le_scale}
+XLCH      LT COL                                                 coil l={3n*lch_scale}
 .ends larlna

@@ -22,7 +22,8 @@ SCALES = ("le_scale", "lch_scale")
 # The elements that drive IN in each deck, with the node they return to
 SOURCE_LINE = re.compile(r"(?im)^(VPORT1|VSIGNAL|VTONE1|RSOURCE\s+IN)\s+(\S+)\s+(\S+)")
 
-CELLS = [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in ("larlna_core", "lna_sense")]
+CELLS = [ROOT / "build" / "xschem" / f"{cell}.spice"
+         for cell in ("larlna_core", "lna_sense", "lna_esd")]
 SPICEINIT = ROOT / "build" / "spice"
 
 

@@ -285,6 +285,55 @@ def test_a_wire_load_without_its_value_fails():
         model_bench.read_netlists(flat, MACRO)
 
 
+# ---------------------------------------------------------------------------
+# ESD pairs
+# ---------------------------------------------------------------------------
+PAIRS = (("in", "vccl", "vss"), ("sense", "vccl", "vss"))
+OMEGA = 2 * math.pi * model_bench.BLOCK_HZ
+
+
+def test_the_macro_places_a_pair_at_each_pad():
+    assert model_bench.protected_pins(MACRO) == (
+        ("in", "vccl", "vss"), ("out", "vcc", "vss"), ("sense", "vccl", "vss"))
+
+
+def test_a_pair_at_a_pin_of_unknown_bias_fails():
+    with pytest.raises(BenchError):
+        model_bench.protected_pins(MACRO.replace("XESDOUT   OUT ", "XESDOUT   E   "))
+
+
+def test_the_protection_deck_drives_each_pair_at_its_bias():
+    deck, figures = model_bench.protection_deck("* header\n", "cells.spice", PAIRS)
+    lines = deck.splitlines()
+    assert "Vp0PAD p0_pad 0 dc 0 ac 1" in lines
+    assert "Vr0RAIL r0_rail 0 dc {vdd} ac 1" in lines
+    assert "Vp1PAD p1_pad 0 dc {vdd} ac 1" in lines
+    assert "Vr1PAD r1_pad 0 dc {vdd}" in lines
+    assert len(figures) == 6 and len(set(figures)) == 6
+
+
+def protection_figures(*farads):
+    names = ("pad_rail_im", "pad_ground_im", "rail_ground_im")
+    return {f"esd{index // 3}_{names[index % 3]}": OMEGA * farad
+            for index, farad in enumerate(farads)}
+
+
+def test_the_pairs_capacitances_are_their_admittances_over_omega():
+    figures = protection_figures(20e-15, 30e-15, 40e-15, 25e-15, 35e-15, 45e-15)
+    values = model_bench.protection_values(figures, PAIRS)
+    assert [(a, b) for a, b, _ in values] == [
+        ("in", "vccl"), ("in", "vss"), ("vccl", "vss"),
+        ("sense", "vccl"), ("sense", "vss"), ("vccl", "vss")]
+    assert [c for _, _, c in values] == pytest.approx(
+        [20e-15, 30e-15, 40e-15, 25e-15, 35e-15, 45e-15], rel=1e-12)
+
+
+def test_a_negative_pair_capacitance_fails():
+    figures = protection_figures(20e-15, 30e-15, 40e-15, 25e-15, -35e-15, 45e-15)
+    with pytest.raises(BenchError):
+        model_bench.protection_values(figures, PAIRS)
+
+
 def test_the_base_feed_is_the_wires_from_the_plate_to_both_bases():
     assert model_bench.base_feed_ohm(FEED) == pytest.approx(0.5 + 2.0)
 

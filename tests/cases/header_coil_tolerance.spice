@@ -3,6 +3,7 @@
 .lib cornerHBT.lib   hbt_typ
 .lib cornerRES.lib   res_typ
 .lib cornerCAP.lib   cap_typ
+.lib cornerDIO.lib   dio_tt
 .option seed=1 reltol=1e-4 method=gear rshunt=1e12
 .temp 27
 .param vdd=1.5
