@@ -25,8 +25,8 @@ CODE  ?= 8
 DRAWN    := lna_stage lna_buffer lna_trim
 PLACED   := larlna_core lna_sense lna_esd
 
-.PHONY: all netlists layout picture table plots typical hand crossings currents views curves \
-        sweeps datasheet test clean
+.PHONY: all netlists layout picture table plots typical hand crossings supplies currents views \
+        curves sweeps datasheet test clean
 
 # ---------------------------------------------------------------------------
 # Build
@@ -135,6 +135,14 @@ crossings: all
 	signoff sim $(OUTSIDE) both_ports --corner fast_cold -j 2 --at lground=0.1n \
 	    2>&1 | tee -a build/crossings.txt
 
+# Each supply's current after trim at tt, at -20, 27 and 85 C and at 1.4, 1.5
+# and 1.6 V, on the extracted leaves; make datasheet tabulates the run.
+SUPPLY_RUN := build/supplies
+
+supplies: all
+	signoff sim $(OUTSIDE) startup --corner tt --at temp=-20,27,85 --at vdd=1.4,1.5,1.6 \
+	    -j 4 --out $(SUPPLY_RUN) 2>&1 | tee build/supplies.txt
+
 # Currents of the high-current paths on the schematic, at every corner.
 currents: all
 	signoff sim $(OUTSIDE) currents --schematic 2>&1 | tee build/currents.txt
@@ -178,7 +186,8 @@ sweeps: all
 	   build/sweeps/schematic/
 	$(PYTHON) scripts/record_sweeps.py build/sweeps doc/sweeps.rst $(SWEEP_CORNERS)
 
-# Figure tables of the datasheet, from the last sign-off runs of make test.
+# Figure tables of the datasheet, from the last sign-off runs of make test and
+# the run of make supplies.
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py doc/datasheet.rst
 

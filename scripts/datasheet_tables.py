@@ -3,17 +3,19 @@
 # ---------------------------------------------------------------------------
 """Write the figure tables of doc/datasheet.rst from the last sign-off runs.
 
-Reads the rows of signoff/larlna.toml (with its locked limits) and
-signoff/larlna_core.toml, the figures of their last runs
-(build/signoff/NAME/spec/values.csv) and the printed figures of each bench
-at each corner (build/signoff/larlna/spec/BENCH/CORNER/command.log). Each
-table replaces the block between its two markers in the datasheet:
+Reads the rows of every configuration in signoff/ (signoff/larlna.toml with
+its locked limits), the figures of their last runs
+(build/signoff/NAME/spec/values.csv), the printed figures of each bench at
+each corner (build/signoff/larlna/spec/BENCH/CORNER/command.log) and those
+of the supply-current run of make supplies
+(build/supplies/spec/startup/tt_temp_T_vdd_V/command.log). Each table
+replaces the block between its two markers in the datasheet:
 
     .. begin table NAME
     .. end table NAME
 
-Run by make datasheet after make test; fails on a missing run, row, corner
-or marker.
+Run by make datasheet after make test and make supplies; fails on a missing
+run, row, corner or marker.
 """
 
 import csv
@@ -27,8 +29,19 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "signoff"
 
 CORNERS = ("tt", "slow_hot", "fast_cold", "slow_cold", "slow_hot_fast_rc")
-MACRO_RUN = "signoff run signoff/larlna.toml"
-CORE_RUN = "signoff run signoff/larlna_core.toml"
+
+# Configurations, the source of their rows and the run that made them
+CONFIGS = (
+    ("larlna",      "extracted layout",          "signoff/larlna.toml"),
+    ("larlna_core", "extracted core alone",      "signoff/larlna_core.toml"),
+    ("lna_sense",   "extracted tap alone",       "signoff/lna_sense.toml"),
+    ("lna_esd",     "ESD pair alone, estimated", "signoff/lna_esd.toml"),
+)
+
+# Supply currents after trim at tt
+SUPPLY_RUNS   = ROOT / "build" / "supplies" / "spec" / "startup"
+SUPPLY_TEMPS  = (-20, 27, 85)
+SUPPLY_VOLTS  = (1.4, 1.5, 1.6)
 
 # Rows whose figure is the model's, and the model's agreement row
 MODEL_ROWS = {"model_nf_4g": "model", "model_nf": "model against extracted"}
@@ -83,9 +96,9 @@ def values(name):
     return table
 
 
-def printed(bench, corner):
+def printed(bench, corner, runs=None):
     """Figures that a bench printed at a corner in the last run of the macro."""
-    path = RUNS / "larlna" / "spec" / bench / corner / "command.log"
+    path = (runs or RUNS / "larlna" / "spec" / bench) / corner / "command.log"
     if not path.exists():
         raise TableError(f"no log of {bench} at {corner}: {path}")
     figures = {}
@@ -140,10 +153,9 @@ def grid(headings, lines):
 
 
 def characteristics():
-    """Every row of both configurations: limit, typical, worst, corner, source, run."""
+    """Every row of every configuration: limit, typical, worst, corner, source, run."""
     lines = []
-    for config, name, run in (("signoff/larlna.toml", "larlna", MACRO_RUN),
-                              ("signoff/larlna_core.toml", "larlna_core", CORE_RUN)):
+    for name, layout_source, config in CONFIGS:
         figures = values(name)
         for row in rows(config):
             if row["name"] not in figures:
@@ -151,12 +163,12 @@ def characteristics():
             (where, value, unit), typical = worst_of(row, figures[row["name"]])
             samples = row.get("samples")
             corner = where.split()[0] + (f", {samples} samples" if samples else "")
-            source = MODEL_ROWS.get(row["name"],
-                                    "extracted core" if name == "larlna" else "extracted core alone")
+            source = MODEL_ROWS.get(row["name"], layout_source) if name == "larlna" \
+                else layout_source
             unit_text = f" {unit}" if unit else ""
             lines.append((row["name"], limit_text(row),
                           number(typical) + unit_text if typical is not None else "",
-                          number(value) + unit_text, corner, source, run.split()[-1],
+                          number(value) + unit_text, corner, source, config,
                           row.get("about", "")))
     return grid(("row", "limit", "typical", "worst", "worst at", "source", "run", "about"),
                 lines)
@@ -177,7 +189,25 @@ def corners():
     return grid(("figure", *CORNERS), lines)
 
 
-TABLES = {"characteristics": characteristics, "corners": corners}
+def supplies():
+    """Each supply's current after trim at tt, against temperature and supply."""
+    lines = []
+    for temp in SUPPLY_TEMPS:
+        cells = {}
+        for volts in SUPPLY_VOLTS:
+            figures = printed("startup", f"tt_temp_{temp:.1f}_vdd_{volts:.1f}", SUPPLY_RUNS)
+            for supply in ("vcc_ma", "vccl_ma"):
+                if supply not in figures:
+                    raise TableError(f"the supply run printed no {supply} at {temp} C, {volts} V")
+                cells[(supply, volts)] = f"{figures[supply]:.2f}"
+        lines.append((f"{temp}", *(cells[("vcc_ma", v)] for v in SUPPLY_VOLTS),
+                      *(cells[("vccl_ma", v)] for v in SUPPLY_VOLTS)))
+    headings = ("temp (C)", *(f"VCC at {v} V (mA)" for v in SUPPLY_VOLTS),
+                *(f"VCCL at {v} V (mA)" for v in SUPPLY_VOLTS))
+    return grid(headings, lines)
+
+
+TABLES = {"characteristics": characteristics, "corners": corners, "supplies": supplies}
 
 
 def replace(text, name, table):
