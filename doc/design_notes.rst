@@ -360,3 +360,42 @@ not yet drawn lower. The wiring also compresses the upper codes: on the
 extracted core the simulated ratio at code 15 falls up to 3.1 % short of
 the committed table (``make sweeps``, slow_hot_fast_rc), which the verify
 reading absorbs.
+
+29. The input's ESD pair on VCC
+===============================
+
+With the ESD pairs placed at IN and OUT on VCC and VSS, and SENSE's on VCCL,
+K at fast_cold fell from 6.63 to 0.82 at 15.2 GHz; IN's pair alone gave
+0.74 at 15.4 GHz, OUT's alone 6.34 and SENSE's alone 6.60. The buffer's
+collector current flows in VCC's damped bypass, whose 8 ohm turns it into a
+voltage on VCC, and IN's pair (15 fF of wiring and a reverse-biased
+junction from IN to VCC) carried that voltage back into IN. With IN's pair
+on an ideal quiet rail K was 14.6. IN's pair now sits on VCCL, where the
+gain stage's load current reaches the bypass only through Lch: K is 6.49
+at fast_cold, and S21 at slow_hot_fast_rc 9.96 dB against 10.02 dB on the
+quiet rail and 10.16 dB with no pair at IN. These figures come from the
+composed sparam deck of ``signoff sim signoff/larlna.toml sparam``, run by
+hand with the pairs' placement edited; those runs are not kept.
+
+30. A sense tap whose body floated
+==================================
+
+The first drawing of lna_sense joined its VSS pin to the substrate tie
+through a via stack 0.6 um wide, in which Magic cut no TopVia1. VSS was
+then joined to nothing and RTAP's body sat on an untied substrate, yet LVS
+passed, since the sign-off does not compare resistor bodies. The stack is
+now 0.9 um wide, and the extracted netlist puts the body on VSS (``signoff
+extract``, read by hand).
+
+31. Magic's capacitance of the kit's ESD cells
+==============================================
+
+Magic extracts no ESD diode, so lna_esd signs off on a netlist of the
+project's own, the kit's two subcircuits with the wiring's capacitance
+estimated from the drawing (spice/lna_esd_extracted.spice). Extracting the
+kit's cells as read from sg13g2_pr.gds, or as drawn by Magic's own
+generator, Magic gave 0.4 to 6.4 pF between PAD, VDD and VSS, from its
+fringe term, about a hundred times what their metal can hold. On the layout
+flattened by KLayout, as the sign-off extracts it, Magic gives 15.5, 14.3
+and 30.9 fF, against 14.6, 13.8 and 30 fF estimated; the sign-off's pex
+check holds the netlist to at least half of Magic's capacitance.
