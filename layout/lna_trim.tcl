@@ -5,7 +5,7 @@
 # Floorplan, bottom to top: VSS rail and LADB strap, the rsil ladder array
 # (left) beside the two bypass MIMs (right) with RDAMP and its VSS strap at
 # their junction, the N/VCCL bus, the switch row in its VCCL well, the gate
-# tracks, the inverters in their VCC well.
+# tracks, the CODE pull-downs (left) and the inverters in their VCCL well.
 # All coordinates in um, origin at the lower-left corner.
 
 snap internal
@@ -107,8 +107,21 @@ set pmos_y        211.5
 set ptap_y        {205.0 206.0}
 set ntap_y        {213.0 214.0}
 
+# CODE pull-downs left of the inverters, under the VCCL port
+set pulldown_x     38.0     ;# lower-left of pull-down 0
+set pulldown_pitch 12.0
+set pulldown_y     206.72   ;# Activ 0.9 um over the ptap, as the inverter NMOS
+set vccl_bus_y     {208.3 208.9}    ;# Metal1, pull-down gates and inverter well
+set vccl_drop_x    {88.5 90.0}      ;# Metal1 riser to the via stack under the port
+array set code_track {
+    0 {212.5 212.8}
+    1 {213.2 213.5}
+    2 {213.9 214.2}
+    3 {214.6 214.9}
+}
+
 set vss_column    {145.0 147.0}     ;# Metal2, inverter ptap to VSS rail
-set vcc_column    {148.0 153.0}     ;# Metal3, top edge to bottom edge
+set vcc_column    {148.0 153.0}     ;# Metal3 feed-through, top edge to bottom edge
 
 set cap_x         63.0              ;# right edge 134.2, nearer the VSS pin
 set cap_y         {12.0 85.2}
@@ -344,7 +357,8 @@ foreach net [array names track] {
 # Inverters
 # ---------------------------------------------------------------------------
 # PMOS over NMOS, drains aligned; gate joined on Metal1, output on Metal2
-# down to the gate track.
+# down to the gate track. The well and the PMOS sources are on VCCL, so the
+# switch gates follow the code whenever the ladder has a supply.
 
 set i1 [expr {$inverter_x - 2.0}]
 set i2 [expr {$inverter_x + 3 * $inverter_pitch + 2.0}]
@@ -353,10 +367,13 @@ lassign $ptap_y p1 p2
 rect nwell  $i1 [expr {$pmos_y - 1.2}] $i2 [expr {$n2 + 0.8}]
 rect hvnsd  [expr {$i1 + 0.8}] $n1 [expr {$i2 - 0.8}] $n2
 rect hvnsc  [expr {$i1 + 1.0}] [expr {$n1 + 0.2}] [expr {$i2 - 1.0}] [expr {$n2 - 0.2}]
-rect metal1 [expr {$i1 + 0.5}] [expr {$n1 - 0.05}] $width [expr {$n2 + 0.05}]
-rect hvpsd  [expr {$i1 + 0.5}] $p1 [expr {$i2 - 0.5}] $p2
-rect hvpsc  [expr {$i1 + 0.7}] [expr {$p1 + 0.2}] [expr {$i2 - 0.7}] [expr {$p2 - 0.2}]
-rect metal1 [expr {$i1 + 0.5}] [expr {$p1 - 0.05}] [lindex $vss_column 1] [expr {$p2 + 0.05}]
+rect metal1 [lindex $vccl_drop_x 0] [expr {$n1 - 0.05}] [expr {$i2 - 0.5}] [expr {$n2 + 0.05}]
+
+# Ptap strip under the pull-downs and the inverters
+set tap_x1 [expr {$pulldown_x - 0.5}]
+rect hvpsd  $tap_x1 $p1 [expr {$i2 - 0.5}] $p2
+rect hvpsc  [expr {$tap_x1 + 0.2}] [expr {$p1 + 0.2}] [expr {$i2 - 0.7}] [expr {$p2 - 0.2}]
+rect metal1 $tap_x1 [expr {$p1 - 0.05}] [lindex $vss_column 1] [expr {$p2 + 0.05}]
 
 foreach bit {0 1 2 3} {
     set gx [expr {$inverter_x + $bit * $inverter_pitch}]
@@ -387,14 +404,51 @@ foreach bit {0 1 2 3} {
     tag G$bit metal3 $x1 $t1 [expr {$x1 + 0.6}] $t2
 }
 
-# VSS column to the rail, VCC column top to bottom
+# ---------------------------------------------------------------------------
+# CODE pull-downs
+# ---------------------------------------------------------------------------
+# Source on the left to the ptap strip, gate strap up to the VCCL bus, drain
+# on Metal2 up to its Metal3 track and across to its CODE column.
+
+lassign $vccl_bus_y b1 b2
+foreach bit {0 1 2 3} {
+    set x [expr {$pulldown_x + $bit * $pulldown_pitch}]
+    set y $pulldown_y
+    device sg13_hv_nmos PD$bit $x $y w 0.3 l 10 nf 1 m 1 botc 0 viagate 0
+
+    rect metal1 $x [expr {$p2 - 0.2}] [expr {$x + 0.3}] [expr {$y + 0.435}]
+    rect metal1 [expr {$x + 4.9}] [expr {$y + 0.62}] [expr {$x + 5.5}] $b2
+
+    # Grow the generator's drain Metal1 and source Metal2 to the minimum area
+    rect metal1 [expr {$x + 10.38}] [expr {$y - 0.2}] [expr {$x + 10.68}] [expr {$y + 0.435}]
+    rect metal2 [expr {$x + 0.05}] [expr {$y + 0.185}] [expr {$x + 0.25}] [expr {$y + 1.0}]
+
+    lassign $code_track($bit) t1 t2
+    set dx [expr {$x + 10.53}]
+    set cx [expr {$inverter_x + $bit * $inverter_pitch}]
+    rect metal2 [expr {$dx - 0.1}] [expr {$y + 0.185}] [expr {$dx + 0.1}] $t2
+    via via2 [expr {$dx - 0.12}] [expr {$t1 + 0.03}] [expr {$dx + 0.12}] [expr {$t2 - 0.03}]
+    rect metal3 [expr {$dx - 0.18}] $t1 [expr {$cx + 0.18}] $t2
+    via via2 [expr {$cx - 0.12}] [expr {$t1 + 0.03}] [expr {$cx + 0.12}] [expr {$t2 - 0.03}]
+}
+
+# VCCL bus from the pull-down gates to the inverter well's ntap strip, and a
+# stack up to the TopMetal1 port over it
+lassign $vccl_drop_x d1 d2
+rect metal1 $tap_x1 $b1 $d2 $b2
+rect metal1 $d1 $b1 $d2 [expr {$n2 + 0.05}]
+foreach type {via1 via2 via3 via4} {
+    via $type [expr {$d1 + 0.2}] 210.6 [expr {$d2 - 0.3}] 211.6
+}
+via via5 [expr {$d1 + 0.2}] 210.6 [expr {$d1 + 1.2}] 211.6
+
+# VSS column to the rail; the VCC column only passes through, for the core's
+# top-edge VCC pin
 lassign $vss_column v1 v2
 rect metal2 $v1 0.0 $v2 [expr {$p2 + 0.05}]
 via via1 [expr {$v1 + 0.3}] [expr {$p1 + 0.1}] [expr {$v2 - 0.3}] [expr {$p2 - 0.1}]
 lassign $vcc_column c1 c2
 rect metal3 $c1 0.0 $c2 $height
-via via1 [expr {$c1 + 0.3}] [expr {$n1 + 0.1}] [expr {$c2 - 0.3}] [expr {$n2 - 0.1}]
-via via2 [expr {$c1 + 0.3}] [expr {$n1 + 0.1}] [expr {$c2 - 0.3}] [expr {$n2 - 0.1}]
 pin VCC metal3 $c1 [expr {$height - 2.0}] $c2 $height
 pin VCC metal3 $c1 0.0 $c2 2.0
 pin VSS metal2 0.0 0.0 8.0 2.0

@@ -6,5 +6,5 @@
 .subckt larlna_core IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3
 XSTAGE  IN COL LT E LADB VSS                              lna_stage
 XBUFFER COL OUT VCC VSS                                   lna_buffer
-XTRIM   VCCL LADB VCC VSS CODE0 CODE1 CODE2 CODE3         lna_trim
+XTRIM   VCCL LADB VSS CODE0 CODE1 CODE2 CODE3             lna_trim
 .ends larlna_core

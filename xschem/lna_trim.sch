@@ -12,7 +12,6 @@ E {}
 T {lna_trim  four-bit load trim: switched rsil ladder, VCCL to LADB} 0 -120 0 0 0.4 0.4 {}
 C {devices/iopin.sym} 0 0 0 0 {name=p1 lab=VCCL}
 C {devices/iopin.sym} 0 40 0 0 {name=p2 lab=LADB}
-C {devices/iopin.sym} 0 80 0 0 {name=p3 lab=VCC}
 C {devices/iopin.sym} 0 120 0 0 {name=p4 lab=VSS}
 C {devices/ipin.sym} 0 160 0 0 {name=p5 lab=CODE0}
 C {devices/ipin.sym} 0 200 0 0 {name=p6 lab=CODE1}
@@ -99,6 +98,7 @@ C {devices/lab_pin.sym} 1520 -50 0 1 {name=p33 lab=VCCL}
 N 1520 0 1600 0 {lab=VCCL}
 C {devices/lab_pin.sym} 1600 0 0 1 {name=p34 lab=VCCL}
 T {Ron about 7 % of its branch} 1460 70 0 0 0.2 0.2 {}
+T {inverters on VCCL, well and all: with VCC off the gates still follow the code} 560 340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 440 0 0 {name=P0
 l=1u
 w=0.5u
@@ -114,10 +114,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 620 470 620 490 {lab=G0}
 C {devices/lab_pin.sym} 620 490 0 1 {name=p35 lab=G0}
 C {devices/lab_pin.sym} 580 440 0 0 {name=p36 lab=CODE0}
-N 620 410 620 390 {lab=VCC}
-C {devices/lab_pin.sym} 620 390 0 1 {name=p37 lab=VCC}
-N 620 440 700 440 {lab=VCC}
-C {devices/lab_pin.sym} 700 440 0 1 {name=p38 lab=VCC}
+N 620 410 620 390 {lab=VCCL}
+C {devices/lab_pin.sym} 620 390 0 1 {name=p37 lab=VCCL}
+N 620 440 700 440 {lab=VCCL}
+C {devices/lab_pin.sym} 700 440 0 1 {name=p38 lab=VCCL}
 T {weak: low current} 560 510 0 0 0.2 0.2 {}
 T {at a 1.08 V input} 560 526 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 660 0 0 {name=N0
@@ -156,10 +156,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 920 470 920 490 {lab=G1}
 C {devices/lab_pin.sym} 920 490 0 1 {name=p43 lab=G1}
 C {devices/lab_pin.sym} 880 440 0 0 {name=p44 lab=CODE1}
-N 920 410 920 390 {lab=VCC}
-C {devices/lab_pin.sym} 920 390 0 1 {name=p45 lab=VCC}
-N 920 440 1000 440 {lab=VCC}
-C {devices/lab_pin.sym} 1000 440 0 1 {name=p46 lab=VCC}
+N 920 410 920 390 {lab=VCCL}
+C {devices/lab_pin.sym} 920 390 0 1 {name=p45 lab=VCCL}
+N 920 440 1000 440 {lab=VCCL}
+C {devices/lab_pin.sym} 1000 440 0 1 {name=p46 lab=VCCL}
 T {same as P0} 860 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 660 0 0 {name=N1
 l=0.45u
@@ -196,10 +196,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 1220 470 1220 490 {lab=G2}
 C {devices/lab_pin.sym} 1220 490 0 1 {name=p51 lab=G2}
 C {devices/lab_pin.sym} 1180 440 0 0 {name=p52 lab=CODE2}
-N 1220 410 1220 390 {lab=VCC}
-C {devices/lab_pin.sym} 1220 390 0 1 {name=p53 lab=VCC}
-N 1220 440 1300 440 {lab=VCC}
-C {devices/lab_pin.sym} 1300 440 0 1 {name=p54 lab=VCC}
+N 1220 410 1220 390 {lab=VCCL}
+C {devices/lab_pin.sym} 1220 390 0 1 {name=p53 lab=VCCL}
+N 1220 440 1300 440 {lab=VCCL}
+C {devices/lab_pin.sym} 1300 440 0 1 {name=p54 lab=VCCL}
 T {same as P0} 1160 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 660 0 0 {name=N2
 l=0.45u
@@ -236,10 +236,10 @@ format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps
 N 1520 470 1520 490 {lab=G3}
 C {devices/lab_pin.sym} 1520 490 0 1 {name=p59 lab=G3}
 C {devices/lab_pin.sym} 1480 440 0 0 {name=p60 lab=CODE3}
-N 1520 410 1520 390 {lab=VCC}
-C {devices/lab_pin.sym} 1520 390 0 1 {name=p61 lab=VCC}
-N 1520 440 1600 440 {lab=VCC}
-C {devices/lab_pin.sym} 1600 440 0 1 {name=p62 lab=VCC}
+N 1520 410 1520 390 {lab=VCCL}
+C {devices/lab_pin.sym} 1520 390 0 1 {name=p61 lab=VCCL}
+N 1520 440 1600 440 {lab=VCCL}
+C {devices/lab_pin.sym} 1600 440 0 1 {name=p62 lab=VCCL}
 T {same as P0} 1460 510 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 660 0 0 {name=N3
 l=0.45u
@@ -261,6 +261,90 @@ C {devices/lab_pin.sym} 1520 710 0 1 {name=p65 lab=VSS}
 N 1520 660 1600 660 {lab=VSS}
 C {devices/lab_pin.sym} 1600 660 0 1 {name=p66 lab=VSS}
 T {same as N0} 1460 730 0 0 0.2 0.2 {}
+T {open CODE reads 0: the ladder sits at code 0, its least current} 560 1300 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 1400 0 0 {name=PD0
+l=10u
+w=0.3u
+ng=1
+m=1
+as=0.1p
+ad=0.1p
+ps=1.28u
+pd=1.28u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 620 1370 620 1350 {lab=CODE0}
+C {devices/lab_pin.sym} 620 1350 0 1 {name=p1301 lab=CODE0}
+C {devices/lab_pin.sym} 580 1400 0 0 {name=p1302 lab=VCCL}
+N 620 1430 620 1450 {lab=VSS}
+C {devices/lab_pin.sym} 620 1450 0 1 {name=p1303 lab=VSS}
+N 620 1400 700 1400 {lab=VSS}
+C {devices/lab_pin.sym} 700 1400 0 1 {name=p1304 lab=VSS}
+T {l 10 um: a driven CODE loses 1.9 uA at most (fast_cold)} 560 1470 0 0 0.2 0.2 {}
+T {no longer: a 10 ns VCCL ramp couples its gate into an open CODE} 560 1486 0 0 0.2 0.2 {}
+T {w 0.3 um, the least hv width: 0.45 Mohm holds an open CODE low} 560 1502 0 0 0.2 0.2 {}
+T {gate on VCCL: off, and no load, while VCCL is down} 560 1518 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 1400 0 0 {name=PD1
+l=10u
+w=0.3u
+ng=1
+m=1
+as=0.1p
+ad=0.1p
+ps=1.28u
+pd=1.28u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 920 1370 920 1350 {lab=CODE1}
+C {devices/lab_pin.sym} 920 1350 0 1 {name=p1305 lab=CODE1}
+C {devices/lab_pin.sym} 880 1400 0 0 {name=p1306 lab=VCCL}
+N 920 1430 920 1450 {lab=VSS}
+C {devices/lab_pin.sym} 920 1450 0 1 {name=p1307 lab=VSS}
+N 920 1400 1000 1400 {lab=VSS}
+C {devices/lab_pin.sym} 1000 1400 0 1 {name=p1308 lab=VSS}
+T {same as PD0} 860 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=PD2
+l=10u
+w=0.3u
+ng=1
+m=1
+as=0.1p
+ad=0.1p
+ps=1.28u
+pd=1.28u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1220 1370 1220 1350 {lab=CODE2}
+C {devices/lab_pin.sym} 1220 1350 0 1 {name=p1309 lab=CODE2}
+C {devices/lab_pin.sym} 1180 1400 0 0 {name=p1310 lab=VCCL}
+N 1220 1430 1220 1450 {lab=VSS}
+C {devices/lab_pin.sym} 1220 1450 0 1 {name=p1311 lab=VSS}
+N 1220 1400 1300 1400 {lab=VSS}
+C {devices/lab_pin.sym} 1300 1400 0 1 {name=p1312 lab=VSS}
+T {same as PD0} 1160 1470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1400 0 0 {name=PD3
+l=10u
+w=0.3u
+ng=1
+m=1
+as=0.1p
+ad=0.1p
+ps=1.28u
+pd=1.28u
+model=sg13_hv_nmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 1520 1370 1520 1350 {lab=CODE3}
+C {devices/lab_pin.sym} 1520 1350 0 1 {name=p1313 lab=CODE3}
+C {devices/lab_pin.sym} 1480 1400 0 0 {name=p1314 lab=VCCL}
+N 1520 1430 1520 1450 {lab=VSS}
+C {devices/lab_pin.sym} 1520 1450 0 1 {name=p1315 lab=VSS}
+N 1520 1400 1600 1400 {lab=VSS}
+C {devices/lab_pin.sym} 1600 1400 0 1 {name=p1316 lab=VSS}
+T {same as PD0} 1460 1470 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 880 0 0 {name=CBYP1
 model=cap_cmim
 w=70e-6
