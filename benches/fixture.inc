@@ -2,8 +2,9 @@
 * fixture.inc  supplies, code drivers and pads around larlna
 * ---------------------------------------------------------------------------
 * The deck sets code (0 to 15), power_up (1 for a run from zero, else 0),
-* lground (VSS's return) and le_scale and lch_scale (the coils' tolerance).
-* Its VCCL feed, source and load stay in the deck.
+* code_open (1 leaves the CODE pins open, else 0), vcc_delay (the start of
+* VCC's ramp), lground (VSS's return) and le_scale and lch_scale (the coils'
+* tolerance). Its VCCL feed, source and load stay in the deck.
 *
 * The source and the input pad sit on the board's ground, node 0, as in a
 * receiver; the load sits on VSS, as the next stage on the same chip.
@@ -16,7 +17,7 @@
 * ---------------------------------------------------------------------------
 * VCC through 0.5 ohm and a 1 nH pad and wire
 * ---------------------------------------------------------------------------
-VVCC    VCC_SOURCE 0       dc {vdd} pwl(0 {(1-power_up)*vdd} 10n {vdd})
+VVCC    VCC_SOURCE 0       dc {vdd} pwl(0 {(1-power_up)*vdd} 10n {vdd}) td={vcc_delay}
 RVCC    VCC_SOURCE VCC_WIRE 0.5
 LVCC    VCC_WIRE   VCC      1n
 
@@ -27,10 +28,10 @@ VCODE0  CODE0_SOURCE 0 dc {vlogic*bit0} pwl(0 {(1-power_up)*vlogic*bit0} 100p {v
 VCODE1  CODE1_SOURCE 0 dc {vlogic*bit1} pwl(0 {(1-power_up)*vlogic*bit1} 100p {vlogic*bit1})
 VCODE2  CODE2_SOURCE 0 dc {vlogic*bit2} pwl(0 {(1-power_up)*vlogic*bit2} 100p {vlogic*bit2})
 VCODE3  CODE3_SOURCE 0 dc {vlogic*bit3} pwl(0 {(1-power_up)*vlogic*bit3} 100p {vlogic*bit3})
-RCODE0  CODE0_SOURCE CODE0 1k
-RCODE1  CODE1_SOURCE CODE1 1k
-RCODE2  CODE2_SOURCE CODE2 1k
-RCODE3  CODE3_SOURCE CODE3 1k
+RCODE0  CODE0_SOURCE CODE0 {code_open ? 1e15 : 1k}
+RCODE1  CODE1_SOURCE CODE1 {code_open ? 1e15 : 1k}
+RCODE2  CODE2_SOURCE CODE2 {code_open ? 1e15 : 1k}
+RCODE3  CODE3_SOURCE CODE3 {code_open ? 1e15 : 1k}
 
 * ---------------------------------------------------------------------------
 * Macro and pads

@@ -2,6 +2,8 @@
 .include benches/typical.inc
 .param code=8
 .param power_up=0
+.param code_open=0
+.param vcc_delay=0
 .param lground=0.2n
 .param le_scale=1
 .param lch_scale=1

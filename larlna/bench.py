@@ -42,6 +42,8 @@ FIGURES = {
     "tester":     ("bias_sense_v", "ic_a", "sense_v"),
     "currents":   ("rc_ma", "re_ma", "rfix_unit_ma", "bit0_ma", "bit1_ma", "bit2_ma",
                    "bit3_ma", "q1_ic_ma", "q1_ie_ma", "q2_ic_ma", "q2_ie_ma"),
+    "power_order": ("vccl_ma", "vcc_ma", "q1_ic_ma", "q2_ic_ma", "vccl_peak_ma",
+                    "vcc_peak_ma", "q1_peak_ma", "q1_excess_ns", "vce_max_v", "code_open_v"),
 }
 
 TRIM_VDD  = 1.5
