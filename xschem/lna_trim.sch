@@ -304,7 +304,7 @@ N 920 1430 920 1450 {lab=VSS}
 C {devices/lab_pin.sym} 920 1450 0 1 {name=p1307 lab=VSS}
 N 920 1400 1000 1400 {lab=VSS}
 C {devices/lab_pin.sym} 1000 1400 0 1 {name=p1308 lab=VSS}
-T {same as PD0} 860 1470 0 0 0.2 0.2 {}
+T {same as PD0} 860 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 1400 0 0 {name=PD2
 l=10u
 w=0.3u
@@ -324,7 +324,7 @@ N 1220 1430 1220 1450 {lab=VSS}
 C {devices/lab_pin.sym} 1220 1450 0 1 {name=p1311 lab=VSS}
 N 1220 1400 1300 1400 {lab=VSS}
 C {devices/lab_pin.sym} 1300 1400 0 1 {name=p1312 lab=VSS}
-T {same as PD0} 1160 1470 0 0 0.2 0.2 {}
+T {same as PD0} 1160 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 1400 0 0 {name=PD3
 l=10u
 w=0.3u
@@ -344,7 +344,7 @@ N 1520 1430 1520 1450 {lab=VSS}
 C {devices/lab_pin.sym} 1520 1450 0 1 {name=p1315 lab=VSS}
 N 1520 1400 1600 1400 {lab=VSS}
 C {devices/lab_pin.sym} 1600 1400 0 1 {name=p1316 lab=VSS}
-T {same as PD0} 1460 1470 0 0 0.2 0.2 {}
+T {same as PD0} 1460 1560 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 880 0 0 {name=CBYP1
 model=cap_cmim
 w=70e-6
