@@ -23,7 +23,9 @@ LVCCL   VCCL_WIRE   VCCL      1n
 * Open CODE pins, each leaking toward the higher supply
 * ---------------------------------------------------------------------------
 * 10 Mohm, 0.16 uA at most: an undefined pin would follow the first supply
-* up, so the pins must be held low by the macro itself.
+* up, so the pins must be held low by the macro itself. With VCC first the
+* pins sit at VCC when VCCL ramps, and the ladder runs at code 15 until the
+* pull-downs, which VCCL turns on, take them low; q1_excess_ns gives how long.
 BLEAK   LEAK 0 v = max(v(VCC_SOURCE), v(VCCL_SOURCE))
 RLEAK0  LEAK CODE0 10meg
 RLEAK1  LEAK CODE1 10meg
