@@ -25,7 +25,7 @@ CODE  ?= 8
 DRAWN    := lna_stage lna_buffer lna_trim
 PLACED   := larlna_core lna_sense lna_esd
 
-.PHONY: all netlists layout picture table plots typical hand crossings supplies currents views \
+.PHONY: all netlists layout picture table plots typical hand crossings supplies power-order currents views \
         curves sweeps datasheet test clean
 
 # ---------------------------------------------------------------------------
@@ -122,7 +122,9 @@ OUTSIDE   := benches/outside.toml
 
 # The shortest benches at the crossings of the ranges; then, at fast_cold, the
 # VSS return swept with the source on the board's ground and both ports on
-# the board's ground at 0.1 nH. Results go to build/crossings.txt.
+# the board's ground at 0.1 nH; then, at every corner, the coils off the
+# other way from the tolerance rows (Le 10 % low, Lch 10 % high). Results go
+# to build/crossings.txt.
 crossings: all
 	@for corner in $(CROSSINGS); do \
 	    for bench in sparam noise startup; do \
@@ -134,6 +136,8 @@ crossings: all
 	    2>&1 | tee -a build/crossings.txt
 	signoff sim $(OUTSIDE) both_ports --corner fast_cold -j 2 --at lground=0.1n \
 	    2>&1 | tee -a build/crossings.txt
+	signoff sim $(OUTSIDE) sparam noise -j 2 --at le_scale=0.9 --at lch_scale=1.1 \
+	    2>&1 | tee -a build/crossings.txt
 
 # Each supply's current after trim at tt, at -20, 27 and 85 C and at 1.4, 1.5
 # and 1.6 V, on the extracted leaves; make datasheet tabulates the run.
@@ -142,6 +146,12 @@ SUPPLY_RUN := build/supplies
 supplies: all
 	signoff sim $(OUTSIDE) startup --corner tt --at temp=-20,27,85 --at vdd=1.4,1.5,1.6 \
 	    -j 4 --out $(SUPPLY_RUN) 2>&1 | tee build/supplies.txt
+
+# Supplies up one after the other with the CODE pins open, VCCL first and
+# then VCC first, at every corner on the extracted leaves.
+power-order: all
+	signoff sim $(OUTSIDE) power_order --at vccl_first=1,0 -j 4 --out build/power_order \
+	    2>&1 | tee build/power_order.txt
 
 # Currents of the high-current paths on the schematic, at every corner.
 currents: all
