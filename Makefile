@@ -25,8 +25,8 @@ CODE  ?= 8
 DRAWN    := lna_stage lna_buffer lna_trim
 PLACED   := larlna_core lna_sense lna_esd
 
-.PHONY: all netlists layout picture table plots typical hand crossings supplies power-order currents views \
-        curves sweeps datasheet test clean
+.PHONY: all netlists layout picture table plots typical hand crossings supplies power-order \
+        currents views curves sweeps datasheet test clean
 
 # ---------------------------------------------------------------------------
 # Build
