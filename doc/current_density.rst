@@ -240,3 +240,49 @@ core's VSS column to the bottom pin the returns are about 0.35 nH (trim) and
 series with the damping resistors in an edited copy of the extracted
 netlist, K at fast_cold was 2.21 against 2.35 without them (source and pad
 then on VSS; the copy is not kept).
+
+4. Supply order
+===============
+
+The currents below come from ``make power-order`` (benches/power_order.sp
+through the bench driver) on the extracted layout of every cell, at the five
+corners and the three crossings of benches/outside.toml. Each run ramps one
+supply from zero in 10 ns, the other 1 us later, with the CODE pins open;
+each open pin leaks through 10 Mohm toward the higher supply, as an undriven
+net would. The settled figures are read 1 us after each ramp; the peaks
+span the whole run and hold each supply's bypass inrush.
+
+.. list-table::
+   :header-rows: 1
+
+   * - order
+     - settled current, VCCL
+     - settled current, VCC
+     - peak, VCCL
+     - peak, Q1's collectors (RC)
+     - time over 110 % of settled
+   * - VCCL first
+     - 3.5 to 7.0 mA (fast_cold)
+     - 2.9 to 6.2 mA (fast_cold)
+     - 9.08 mA (fast_cold)
+     - 7.05 mA (fast_cold)
+     - none
+   * - VCC first
+     - as VCCL first
+     - as VCCL first
+     - 13.01 mA (fast_cold)
+     - 11.00 mA (fast_cold); 10.51 mA at the crossing of ss bipolars with
+       bcs passives at 1.6 V and -20 C
+     - 97 to 197 ns
+
+In either order the ladder settles at code 0, with every open CODE pin under
+0.06 V. With VCCL first, no path exceeds its current in the trimmed part.
+With VCC first, an open CODE pin that has followed VCC up gives code 15 from
+the moment VCCL ramps until the pull-downs, which VCCL turns on, take the pin
+low; Q1's collectors and RC then carry up to 11.00 mA for 97 ns at
+fast_cold, against the 10.5 mA that RC's 35 contacts an end are rated for.
+That rating is a lifetime average over 11 years at 105 C, which such a pulse
+at each power-up does not approach; the datasheet prescribes VCCL with or
+before VCC (in use they are one supply, joined off chip). The greatest
+collector-to-emitter voltage in these runs is 1.233 V, at that crossing.
+The peaks on VCCL hold the bypass's inrush, which does not pass RC.

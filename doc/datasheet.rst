@@ -30,79 +30,106 @@ through about 8 ohm, which damps the bond wires' resonance with the bypass.
 
 The trim ladder is a fixed branch of nine unit rsil segments and four binary
 branches (two units in series, one unit, two and four in parallel), each
-switched at its rail end by an sg13_hv PMOS that four hv inverters on VCC
-drive from the CODE pins. A higher code gives more current. An rppd tap from
-VCCL to SENSE lets the tester hold VCCL while it reads the bias current.
+switched at its rail end by an sg13_hv PMOS that four hv inverters on VCCL
+drive from the CODE pins. A higher code gives more current. A weak hv NMOS
+on each CODE pin, gated by VCCL, holds an open pin low, so that an open code
+is code 0, the ladder's least current. An rppd tap from VCCL to SENSE lets
+the tester hold VCCL while it reads the bias current. IN, OUT and SENSE each
+carry a pair of the kit's 2 kV ESD diodes, IN's and SENSE's to VCCL and
+VSS, OUT's to VCC and VSS.
 
 ::
 
      VCCL ──┬──────────────────────────  VCC ──────────┬──────────────┐
             │ lna_sense: rppd ─► SENSE                 │              │
-       lna_trim (CODE[3:0], hv PMOS, rsil) ◄── VCC     rppd divider   Q2 npn13G2
+       lna_trim (CODE[3:0], hv PMOS, rsil)             rppd divider   Q2 npn13G2
             │ LADB                                     │   base ◄─ Cc ┤ COL
             RC (rsil)                                  │              E2 ── RE ── VSS
             │ LT ──[Lch ∥ RD]── COL                                   └─ Cout ─► OUT
      IN ─ Cin ─► B ── RB ── COL
                  Q1A, Q1B npn13G2, E ──[Le]── VSSIN
+     lna_esd at IN and SENSE (VCCL, VSS) and at OUT (VCC, VSS)
 
-The drawn core (larlna_core) holds the gain stage, the buffer and the trim
-ladder. The coils Lch and Le and the sense tap lie outside it. The macro
-holds no logic: the code is a static pin and the only digital parts are the
-four hv inverters, drawn at transistor level. The logic checks of the
-sign-off (reset test, synthesis flow and a logic fault) therefore do not
-apply.
+The macro is three drawn cells and two coils. The core (larlna_core) holds
+the gain stage, the buffer and the trim ladder; the sense tap (lna_sense)
+and the ESD pair (lna_esd, placed three times) are cells of their own, and
+the coils Lch and Le lie outside all of them. spice/larlna.spice joins them.
+The macro holds no logic: the code is a static pin and the only digital
+parts are the four hv inverters, drawn at transistor level. The logic checks
+of the sign-off (reset test, synthesis flow and a logic fault) therefore do
+not apply.
 
 2. Pins
 =======
 
-The macro's pins are listed below. The core's pins E, COL and LT go to the
-coils; the sense tap and the coils join them in spice/larlna.spice.
+The macro's pins are listed below with their places on the drawn cells, in
+um from each cell's lower-left corner. The core's pins E, COL and LT go to
+the coils. Section 8 gives the pins of the sense tap and the ESD pair, which
+the integrator joins to these.
 
-=========  =========  ==================================================
-pin        direction  function
-=========  =========  ==================================================
-IN         input      RF input, AC-coupled on chip, from 50 ohm
-OUT        output     RF output, AC-coupled on chip, into 50 ohm
-VCC        supply     1.4 to 1.6 V: buffer, divider and code inverters
-VCCL       supply     1.4 to 1.6 V: gain stage through the trim ladder
-VSS        ground     ground of both supplies, the output and substrate
-VSSIN      ground     return of Le alone, bonded to the board's ground
-SENSE      analog     bias-sense tap of VCCL; held by the tester, open in use
-CODE0..3   input      trim code, CODE0 least significant; static
-E          coil       Q1 emitter, to Le (core pin)
-COL        coil       Q1 collector, to Lch (core pin)
-LT         coil       ladder side of Lch (core pin)
-=========  =========  ==================================================
+=========  =========  ===============================================  ==============================================
+pin        direction  function                                         place
+=========  =========  ===============================================  ==============================================
+IN         input      RF input, AC-coupled on chip, from 50 ohm         core, left edge, y 27 to 39, Metal5
+OUT        output     RF output, AC-coupled on chip, into 50 ohm        core, right edge, y 75 to 105, Metal5
+VCC        supply     1.4 to 1.6 V: buffer and divider                  core, top edge, x 229 to 234, Metal3
+VCCL       supply     1.4 to 1.6 V: gain stage, trim ladder, inverters  core, top edge, x 81 to 171, TopMetal1
+VSS        ground     ground of both supplies, the output, substrate    core, bottom edge, x 145 to 174, and right
+                                                                        edge, y 176 to 232 and 272 to 286, TopMetal1
+VSSIN      ground     return of Le alone, bonded to the board's ground  off the cells: the far end of the Le coil
+SENSE      analog     bias-sense tap of VCCL; held by the tester        sense tap, right edge, y 10.5 to 14, TopMetal1
+CODE0..3   input      trim code, CODE0 least significant; static        core, top edge, x 181, 185, 189, 193, Metal2
+E          coil       Q1 emitter, to Le                                 core, bottom edge, x 59.6 to 74.4, Metal3
+COL        coil       Q1 collector, to Lch                              core, bottom edge, x 77 to 83, Metal3
+LT         coil       ladder side of Lch                                core, bottom edge, x 88.1 to 99.9, Metal2
+=========  =========  ===============================================  ==============================================
 
 The CODE pins take 1.2 V core logic (high level 1.08 to 1.32 V at the
-corners) or VCC-level logic.
+corners) or VCC-level logic. An open CODE pin reads 0: each is held low by
+a 0.3 um by 10 um hv NMOS gated by VCCL, which takes at most 1.9 uA from a
+driven pin (fast_cold).
 
 3. Electrical characteristics
 =============================
 
 The table below gives every row of the specification and every row of the
 project's own, with its limit, its figure at the typical corner, its worst
-figure and where that worst lies. Every row holds at each of the five
-corners of section 4, at the code that the production trim picks for the
-corner's process. The figures come from the last ``signoff run`` of each
-configuration, signoff/larlna.toml for the macro and
-signoff/larlna_core.toml for the drawn core alone, and the tables are
-written from those runs by ``make datasheet``
-(scripts/datasheet_tables.py).
+figure and where that worst lies. The figures come from the last ``signoff
+run`` of each configuration in signoff/: larlna.toml for the macro, and
+larlna_core.toml, lna_sense.toml and lna_esd.toml for each drawn cell
+alone. ``make datasheet`` (scripts/datasheet_tables.py) writes the tables
+from those runs.
 
-In the source column, "extracted core" is ngspice on the core's extracted
-netlist (Magic, with wire and via resistance and capacitance) with the coils
-and lna_sense on its schematic; signoff marks such rows "on the schematic",
-since lna_sense is not drawn. Magic extracts no resistance in the wires that
-touch an npn13G2, and it ties each transistor's base to the head of RB (Q1)
-or RTOP (Q2), so that the head's contacts stand in the extracted base path
-(1.60 ohm from Cin's plate against 0.28 ohm drawn for Q1). The extracted
-figures are therefore slightly pessimistic. Every NF from .noise reads 0.2
-to 0.3 dB high, because ngspice's VBIC places the thermal noise of rbp
-across re; the model follows it. "model" is the hybrid-pi model of section 9, whose values come from
-block simulations of that same extracted netlist. The trim rows run 20
-fixed-seed mismatch samples at 1.5 V and 27 C at each process corner;
-trim_spread and the rows marked stretch gate nothing.
+The rows run at these corners:
+
+- Every row of the macro runs at all five corners of section 4, at the code
+  that the production trim picks for the corner's process, except those
+  below.
+- amplify_tt, power, iip3 and nf_stretch run at tt alone, as the
+  specification names them.
+- trim, trim_spread and sense_alone run at 1.5 V and 27 C, the tester's
+  conditions, at the processes of tt, slow_hot, fast_cold and
+  slow_hot_fast_rc (slow_cold's process is slow_hot's), each over 20
+  fixed-seed mismatch samples.
+- The rows of the drawn cells alone (core_s21, tap_resistance,
+  pad_capacitance, clamp_above and clamp_below) run at tt, slow_hot and
+  fast_cold.
+
+In the source column, "extracted layout" is ngspice on the extracted netlist
+of every drawn cell: the core extracted by Magic with its wire and via
+resistance and capacitance, the sense tap with its capacitance, and the ESD
+pairs on the project's netlist of their drawing, the kit's diode
+subcircuits with the wiring's capacitance estimated and checked against
+Magic's (Magic extracts no ESD diode). No row of the macro is simulated on
+a schematic. Magic extracts no resistance in the wires that touch an
+npn13G2, and it ties each transistor's base to the head of RB (Q1) or RTOP
+(Q2), so that the head's contacts stand in the extracted base path (1.60
+ohm from Cin's plate against 0.28 ohm drawn for Q1). The extracted figures
+are therefore slightly pessimistic. Every NF from .noise reads 0.2 to 0.3 dB
+high, because ngspice's VBIC places the thermal noise of rbp across re; the
+model follows it. "model" is the hybrid-pi model of section 9, whose values
+come from block simulations of that same extracted netlist. trim_spread and
+the rows marked stretch gate nothing.
 
 .. begin table characteristics
 
@@ -215,9 +242,15 @@ The procedure, larlna/trim.py, runs as follows:
 4. Otherwise try the next code toward the target once, and fail the part if
    it misses again.
 
-A missing, non-numeric or negative reading, or one that implies less than a
-quarter or more than four times the target, raises an error and returns no
-code. The trim table, larlna/trim_table.csv, is Ic(code)/Ic(8),
+A reading that implies less than a quarter or more than four times the
+target (an open part reads near 0 V, a shorted one far above) fails the part
+like a missed verification: the procedure raises TrimFailure, which carries
+the readings taken, the one out of range included. Only malformed input
+raises TrimError: a missing, non-numeric, non-finite or negative reading (no
+part drives current back into the tester's supply, so a negative reading
+means a tester fault), or a bad RT, target, window or table. A tester
+program can therefore bin a TrimFailure as a failed part and keep TrimError
+for its own faults. The trim table, larlna/trim_table.csv, is Ic(code)/Ic(8),
 simulated on the typical schematic at 1.5 V and 27 C by
 scripts/make_trim_table.py (``make table``); the table below copies it.
 

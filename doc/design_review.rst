@@ -281,31 +281,37 @@ findings.
    * - J5
      - IN, OUT and SENSE reach pads with no ESD protection.
      - serious
-     - The kit's ESD diodes as a drawn leaf of their own.
-     - NF, S11 and S21 at every corner with the diodes in place
-     - open: later work
+     - The kit's 2 kV dual diodes as a drawn leaf of their own, lna_esd,
+       placed at IN and SENSE on VCCL and VSS and at OUT on VCC and VSS;
+       IN's pair on VCC made K 0.74 at fast_cold (design note 29).
+     - every row of signoff/larlna.toml at every corner with the pairs in
+       place; signoff/lna_esd.toml
+     - met: «J5»
    * - J6
      - With VCCL up and VCC off the ladder runs at code 15; the CODE pins
        float until a code is loaded.
      - minor
-     - Defined states for unpowered and floating control inputs, and a
-       power-up order.
-     - a start-up run with VCCL before VCC and with CODE open
-     - open: later work
+     - The inverters sit on VCCL with their well, and a weak hv NMOS on
+       each CODE pin, gated by VCCL, holds an open pin low (code 0); the
+       datasheet gives the power-up order.
+     - ``make power-order``: both supply orders with the CODE pins open at
+       every corner, extracted
+     - met: «J6»
    * - J7
      - An open or shorted part raises TrimError, which the procedure keeps
        for bad input.
      - minor
      - A reading that a real part can give out of range is a failing part.
-     - the procedure's tests
-     - open: later work
+     - tests/test_trim.py, both kinds at each reading and in both orders
+     - met: an open or shorted part raises TrimFailure with its readings;
+       only malformed input raises TrimError; tests pass
    * - J8
      - signoff labels every row "on the schematic" because lna_sense is not
        drawn.
      - minor
      - lna_sense drawn, with its own configuration and row.
-     - the labels of the sign-off report
-     - open: later work
+     - the labels of the sign-off report; signoff/lna_sense.toml
+     - met: «J8»
 
 5. Findings of the plan for the drawn core
 ==========================================
@@ -329,9 +335,11 @@ below gives those findings.
        needs the project's own netlist, which would replace the core's
        resistance extraction.
      - serious
-     - The diodes form a leaf of their own with its own configuration.
+     - The diodes form a leaf of their own with its own configuration,
+       which signs off on the project's netlist of the drawing
+       (spice/lna_esd_extracted.spice).
      - signoff run of each configuration
-     - open: later work
+     - met: «K1»
    * - K2
      - An input ground inside the core is one net with VSS, and a new pin
        left out of the locked benches would put the shared return in their
@@ -365,10 +373,11 @@ below gives those findings.
        by net names, which resistance extraction splits.
      - moderate
      - The model bench joins each net's pieces and models the extracted
-       base feed; the sense tap's wire load follows when it is drawn.
+       base feed; it takes the drawn tap's capacitance from its
+       extraction, and the ESD pairs' from a block simulation at their
+       bias.
      - row model_nf at every corner
-     - met: 0.052 dB worst (slow_hot); the sense tap's wire load is still
-       read from its schematic
+     - met: «K5»
    * - K6
      - ngspice's S-parameter noise takes the source at the circuit's
        temperature.
@@ -380,7 +389,8 @@ below gives those findings.
      - A LEF of the core alone says nothing of the wires to the coils,
        though 0.1 nH more on E costs 0.7 dB of S21.
      - moderate
-     - The datasheet gives the largest inductance on each connection
-       outside the drawn cells.
-     - the coil-tolerance rows; the datasheet's integration section
-     - open: later work
+     - The datasheet gives the placement of the drawn cells and the
+       largest inductance on each connection outside them.
+     - the coil-tolerance rows; the coils' other direction in ``make
+       crossings``; the datasheet's integration section
+     - met: «K7»
