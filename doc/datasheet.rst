@@ -280,25 +280,58 @@ reaches 18.4 % of the 21 % that code 15 gives.
 7. Integration
 ==============
 
+7.1 Supplies and power-up
+-------------------------
+
 VCCL needs its own pad, and joins VCC off chip only after trim, so that the
 tester's reading is the gain stage's current alone; an on-chip tie of VCCL to
-VCC would move it by tens of percent (row sense_alone). In use SENSE is left
-open.
+VCC would move it by tens of percent (row sense_alone). In use the two are
+one supply and rise together, the case of the start-up row. In use SENSE is
+left open.
 
-The coils are the integrator's and sit outside the core, on the pins at its
-bottom edge. Lch is 3 nH from LT to COL. Le counts the emitter's whole path
-from Q1's pin to the board's ground and is 0.3 nH: a coil of 0.2 nH from E to
-VSSIN and 0.1 nH of VSSIN's bond to the board, which needs several
-down-bonds or a bump. The benches model each coil as L with a series loss
-for a Q of 12 at 2.4 GHz (3.8 ohm for Lch, 0.25 ohm for the Le coil), and
-VSSIN's bond as an ideal 0.1 nH. The kit has no inductor model, so a drawn
-coil needs its own model before the figures of section 3 apply to it. Both
-coils are at the top of their design budgets, 3 nH for Lch and 0.3 nH for Le.
-Rows coil_tolerance_s21 and coil_tolerance_nf hold S21 and NF with Le 10 %
-high and Lch 10 % low, the direction that costs gain, and the benches print
-the Le and Lch that they simulated, which rows coil_tolerance_le,
-coil_tolerance_lch, coil_tolerance_noise_le and coil_tolerance_noise_lch
-hold.
+Bring VCCL up with or before VCC. The trim inverters sit on VCCL, so the
+ladder follows the code whenever it has a supply, and an open CODE pin is
+code 0. With VCCL first and the CODE pins open, no path carries more than in
+the trimmed part (7.05 mA peak in Q1 at fast_cold). With VCC first, an open
+CODE pin that has followed VCC up gives code 15 from VCCL's ramp until the
+pull-downs take it low: up to 11.00 mA in Q1 and RC for 97 ns at fast_cold,
+against RC's lifetime rating of 10.5 mA (``make power-order``, extracted;
+the current-density record, section 4). A driven CODE pin sets its code in
+either order. An unpowered macro draws nothing from a driven CODE pin: the
+pull-downs and the inverters' gates are off with VCCL down.
+
+The table below gives each supply's current after trim at tt, from ``make
+supplies``: the start-up bench at the code that the trim picks for the tt
+process, on the extracted layout, at each temperature and supply.
+
+.. begin table supplies
+.. end table supplies
+
+The supply power is a row at tt, 1.5 V and 27 C alone; at 1.6 V it reaches
+20.6 mW at 27 C and 22.2 mW at -20 C.
+
+7.2 Protection
+--------------
+
+IN, OUT and SENSE each carry one lna_esd, the kit's diodevdd_2kv and
+diodevss_2kv: a diode from the pin to the supply and one from VSS to the
+pin. IN's and SENSE's pairs go to VCCL, OUT's to VCC. The kit states the
+pair's rating only in the devices' names, 2 kV; the kit's layout rules
+(SG13G2 Layout Rules, section 6.8, ESD Protection Devices) defer the protection level to ESD documents
+that the kit does not hold, and no test model or current is given. The pair
+steers a pin more than one diode drop beyond its rails into them; the
+chip's supply clamps must carry the discharge on from there. Each pair adds
+80 to 85 fF at its pin at 4 GHz (row pad_capacitance), of which 51 to 56 fF
+is the junctions and 28 fF the metal of the kit's cells and straps. A pad
+then adds only its own capacitance.
+
+IN's pair sits on VCCL, not VCC: on VCC it carried the buffer's supply
+current back into the input, and K at fast_cold fell to 0.74 (design note
+29). The pairs cost the rows of the macro as below, against the sign-off run
+of the design before them. «protection-cost»
+
+7.3 Grounds
+-----------
 
 The S-parameters and NF are specified with the 50 ohm source and the 80 fF
 input pad on the board's ground, to which VSSIN is bonded, and with the
@@ -312,31 +345,75 @@ pins on TopMetal1: the bottom one, which the benches take as VSS, and one
 beside each bypass's damping resistor on the right edge. The bypass returns
 are 0.012 to 0.084 nH by the 1 nH/mm rule only where the VSS pin beside
 each has a ground pad of its own; through the core's VSS column to the
-bottom pin they are about 0.3 nH. The VSS return swept from 0 to 0.5 nH at fast_cold, and both ports
-on the board's ground as on a test chip, are recorded in the crossings
-record.
+bottom pin they are about 0.3 nH, which no bench carries. The VSS return
+swept from 0 to 0.5 nH at fast_cold, and both ports on the board's ground
+as on a test chip, are recorded in the crossings record.
+
+7.4 Coils and connections
+-------------------------
+
+The coils are the integrator's and sit outside the drawn cells, on the
+core's pins at its bottom edge. Lch is 3 nH from LT to COL. Le counts the
+emitter's whole path from Q1's pin to the board's ground and is 0.3 nH: a
+coil of 0.2 nH from E to VSSIN and 0.1 nH of VSSIN's bond to the board,
+which needs several down-bonds or a bump. The benches model each coil as L
+with a series loss for a Q of 12 at 2.4 GHz (3.8 ohm for Lch, 0.25 ohm for
+the Le coil), and VSSIN's bond as an ideal 0.1 nH. The kit has no inductor
+model, so a drawn coil needs its own model before the figures of section 3
+apply to it. Rows coil_tolerance_s21 and coil_tolerance_nf hold S21 and NF
+with Le 10 % high and Lch 10 % low, the direction that costs gain, and the
+benches print the Le and Lch that they simulated, which rows
+coil_tolerance_le, coil_tolerance_lch, coil_tolerance_noise_le and
+coil_tolerance_noise_lch hold.
+
+Each wire between the drawn cells and the coils counts in its coil. The
+table below gives the largest inductance that each connection may add to
+the nominal coils, from the coil-tolerance rows (Le 0.33 nH, Lch 2.7 nH)
+and from the coils' other direction in ``make crossings`` (Le 0.27 nH, Lch
+3.3 nH), both on the extracted layout at every corner. The connections
+between the drawn cells are simulated with no inductance; they are not
+swept, so the cells are meant to abut.
+
+«connections»
 
 8. Layout
 =========
 
-The drawn core is 259 um wide and 422 um high (0.109 mm2), DRC and LVS clean
-in signoff/larlna_core.toml. The stage sits bottom left, the buffer bottom
-right and the trim ladder on top. The pins and their places are given below,
-with the origin at the lower-left corner.
+The macro's drawn cells are listed below, each DRC and LVS clean in its own
+configuration and each with a LEF abstract that ``make layout`` writes from
+its layout (build/layout/CELL.lef), held to the layout by the sign-off's lef
+check.
 
-========  ==========  =================
-pin       layer       place (um)
-========  ==========  =================
-IN        Metal5      left edge, y 33
-OUT       Metal5      right edge, y 90
-VCC       Metal3      top edge, x 231.5
-VCCL      TopMetal1   top edge, x 126
-CODE0..3  Metal2      top edge, x 181 to 193
-VSS       TopMetal1   bottom edge, x 159; right edge, y 184 and 279
-E         Metal3      bottom edge, x 67
-COL       Metal3      bottom edge, x 80
-LT        Metal2      bottom edge, x 94
-========  ==========  =================
+===========  ================  =========  ========================================
+cell         size (um)         placed     configuration
+===========  ================  =========  ========================================
+larlna_core  259 by 422        once       signoff/larlna_core.toml
+lna_sense    10 by 14          once       signoff/lna_sense.toml
+lna_esd      22.56 by 37.05    3 times    signoff/lna_esd.toml
+===========  ================  =========  ========================================
+
+In the core the stage sits bottom left, the buffer bottom right and the trim
+ladder on top; its pins are given in section 2. The pins of the other two
+cells, all on TopMetal1, are given below with the origin at each cell's
+lower-left corner.
+
+=========  =====  =================================
+cell       pin    place (um)
+=========  =====  =================================
+lna_sense  VCCL   x 4.7 to 10, y 0 to 3.5
+lna_sense  SENSE  x 4.7 to 10, y 10.5 to 14
+lna_sense  VSS    x 0 to 3, y 0 to 14
+lna_esd    VDD    x 0 to 3.6, y 3.7 to 33.3
+lna_esd    PAD    x 9.46 to 13.06, y 7.7 to 29.3
+lna_esd    VSS    x 18.96 to 22.56, y 3.7 to 33.3
+=========  =====  =================================
+
+The cells are placed as the benches simulate them, with no inductance
+between them: the sense tap on the core's top edge, its VCCL pin on the
+core's, with SENSE's pair beside it; IN's pair against the core's left edge at IN, its
+PAD on IN and its VDD on VCCL; OUT's pair against the right edge at OUT, on
+VCC. Each pair's VSS joins the core's VSS, and the pad of each pin joins
+its pair's PAD.
 
 .. image:: larlna_core.png
    :alt: layout of the drawn core
