@@ -51,24 +51,24 @@ Le 10 % high and Lch 10 % low second where the bench runs both.
      - VCE max
      - power
    * - fast_hot_low
-     - 11.51, 10.79 dB
-     - -15.8, -17.8 dB
-     - 7.72, 7.45
-     - 2.76, 2.82 dB
+     - 11.23, 10.49 dB
+     - -13.9, -13.7 dB
+     - 11.04, 12.08
+     - 2.84, 2.89 dB
      - 1.061 V
      - 13.6 mW
    * - fast_slow_rc
-     - 12.08, 11.31 dB
-     - -17.9, -15.5 dB
-     - 7.41, 7.05
-     - 2.49, 2.53 dB
+     - 11.76, 10.97 dB
+     - -12.5, -11.8 dB
+     - 8.60, 9.40
+     - 2.56, 2.60 dB
      - 1.070 V
      - 12.4 mW
    * - slow_fast_rc_cold_high
-     - 12.11, 11.38 dB
-     - -13.8, -15.6 dB
-     - 6.00, 5.88
-     - 2.33, 2.38 dB
+     - 11.86, 11.10 dB
+     - -12.5, -14.1 dB
+     - 15.99, 14.78
+     - 2.39, 2.44 dB
      - 1.231 V
      - 23.2 mW
 
@@ -76,7 +76,10 @@ Every row of the specification holds at each crossing. The power row is the
 specification's at the typical corner alone; the 23.2 mW of the cold, high
 supply crossing is printed as missed by ``signoff sim``, which applies every
 row at the corners it is given, and it is no limit there. The start-up
-current settled within 0.00 % at each crossing.
+current settled within 0.00 % at each crossing. These figures, and those of
+the sections below, come from the extracted layout of every drawn cell: the
+core with its wire and via resistance, the sense tap with its capacitance and
+the three ESD pairs on the project's netlist of their drawing.
 
 2. Ground-return sweep
 ======================
@@ -85,8 +88,8 @@ The return of VSS to the board's ground was swept from 0 to 0.5 nH at
 fast_cold, the corner of least K on the schematic, on the board bench, with
 the source and the input pad on the board's ground, the load on VSS and
 VSSIN's 0.1 nH unchanged (``signoff sim benches/outside.toml board --corner
-fast_cold --at lground=...``, the last steps of ``make crossings``). The
-figures come from the extracted core.
+fast_cold --at lground=...``, a step of ``make crossings``). The
+figures come from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -97,39 +100,40 @@ figures come from the extracted core.
      - S21 min
      - S11 max
    * - 0 nH
-     - 2.12
+     - 2.08
      - 0.973
-     - 13.76 dB
-     - -12.9 dB
+     - 13.54 dB
+     - -12.0 dB
    * - 0.1 nH
-     - 3.70
+     - 12.16
      - 0.973
-     - 13.56 dB
-     - -13.2 dB
+     - 13.36 dB
+     - -12.3 dB
    * - 0.2 nH
-     - 6.63
+     - 5.58
      - 0.973
-     - 13.39 dB
-     - -13.2 dB
+     - 13.16 dB
+     - -12.3 dB
    * - 0.3 nH
-     - 10.20
+     - 3.37
      - 0.973
-     - 13.26 dB
-     - -13.0 dB
+     - 12.97 dB
+     - -12.1 dB
    * - 0.4 nH
-     - 10.54
+     - 2.76
      - 0.973
-     - 13.15 dB
-     - -12.8 dB
+     - 12.82 dB
+     - -11.8 dB
    * - 0.5 nH
-     - 9.89
+     - 2.49
      - 0.973
-     - 13.06 dB
-     - -12.6 dB
+     - 12.69 dB
+     - -11.6 dB
 
 The run also took the steps of 0.05 nH between these, which lie between
-their neighbours. K stays above 2.1 across the sweep and is least with no
-VSS return at all; the input loop returns through VSSIN alone.
+their neighbours, but for 0.05 nH (K 4.06) and 0.15 nH (K 11.36), where K
+peaks. K stays above 2.0 across the sweep and is least with no VSS return at
+all; the input loop returns through VSSIN alone.
 
 3. Both ports on the board's ground
 ===================================
@@ -138,7 +142,45 @@ On a test chip the load too returns to the board's ground, so the output
 current flows back to VSS through the VSS return, in the loop of every
 current on VSS. With both ports on the board's ground and 0.1 nH of VSS
 return (``signoff sim benches/outside.toml both_ports --corner fast_cold
---at lground=0.1n``), the extracted core gives K of -0.60, so the macro is
-not unconditionally stable there, with a greatest Delta magnitude of
-0.973, S21 13.96 dB and S11 -13.0 dB in band. The macro is specified with the load on VSS, as the next
-stage on the same chip; a test chip needs its own output return.
+--at lground=0.1n``), the extracted layout gives K of -0.79, so the macro is
+not unconditionally stable there, with a greatest Delta magnitude of 0.973,
+S21 13.65 dB and S11 -12.1 dB in band. The macro is specified with the load
+on VSS, as the next stage on the same chip; a test chip needs its own output
+return.
+
+4. The coils off the other way
+==============================
+
+The coil-tolerance rows hold the macro with Le 10 % high and Lch 10 % low,
+the direction that costs gain and noise. The other direction, Le 10 % low
+(0.27 nH) and Lch 10 % high (3.3 nH), costs match and stability. The last
+step of ``make crossings`` runs the sparam and noise benches there at the
+five corners and the three crossings (``signoff sim benches/outside.toml
+sparam noise --at le_scale=0.9 --at lch_scale=1.1``). Its worst figures are
+given below; every row of the specification holds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst
+     - where
+   * - S21 min
+     - 10.58 dB
+     - slow_hot_fast_rc
+   * - S11 max
+     - -10.9 dB
+     - fast_cold
+   * - K min
+     - 5.12
+     - fast_cold
+   * - Delta max
+     - 0.973
+     - fast_cold
+   * - NF at 4 GHz
+     - 3.41 dB
+     - slow_hot_fast_rc
+
+The run prints the rows that hold the simulated coils at 0.33 and 2.7 nH as
+missed, since it simulated 0.27 and 3.3 nH, which confirms that the scales
+reached the coils.
