@@ -327,8 +327,28 @@ then adds only its own capacitance.
 
 IN's pair sits on VCCL, not VCC: on VCC it carried the buffer's supply
 current back into the input, and K at fast_cold fell to 0.74 (design note
-29). The pairs cost the rows of the macro as below, against the sign-off run
-of the design before them. «protection-cost»
+29). The table below gives what the pairs cost the rows of the macro.
+"without" is the sign-off run of the design before them (the corner table
+of the previous version of this datasheet, on the core extracted with
+resistance), which also lacked the trim inverters' move to VCCL; that move
+changed S21 by 0.006 dB and left S11 unchanged at fast_cold (``signoff sim
+signoff/larlna.toml sparam --corner fast_cold`` before and after it).
+"with" is the run of section 3.
+
+=========================  ======  ========  =========  =========  ================
+figure                     tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
+=========================  ======  ========  =========  =========  ================
+S21 min (dB), without      12.46   10.78     13.39      12.25      10.25
+S21 min (dB), with         12.18   10.45     13.16      11.95      9.95
+S11 max (dB), without      -16.03  -16.02    -13.21     -15.80     -14.82
+S11 max (dB), with         -14.38  -11.61    -12.30     -13.55     -12.69
+NF at 4 GHz (dB), without  2.34    3.08      1.79       2.19       3.38
+NF at 4 GHz (dB), with     2.40    3.17      1.84       2.26       3.47
+=========================  ======  ========  =========  =========  ================
+
+S11 pays most, 4.4 dB at slow_hot, where IN's pair adds 85 fF to the pad's
+80 fF and detunes the input match; S21 falls by 0.23 to 0.33 dB and
+NF rises by 0.05 to 0.09 dB.
 
 7.3 Grounds
 -----------
@@ -374,7 +394,24 @@ and from the coils' other direction in ``make crossings`` (Le 0.27 nH, Lch
 between the drawn cells are simulated with no inductance; they are not
 swept, so the cells are meant to abut.
 
-«connections»
+=============================  ===================  =========================================
+connection                     largest added        basis
+=============================  ===================  =========================================
+E to the Le coil               0.03 nH              rows coil_tolerance_s21 and
+                                                    coil_tolerance_nf (Le 0.33 nH with
+                                                    VSSIN's 0.1 nH bond)
+VSSIN's bond to the board      counted in Le        as E
+LT and COL to the Lch coil     0.3 nH together      ``make crossings``, Le 0.27 nH and Lch
+                                                    3.3 nH (S11 -10.9 dB, K 5.12 worst);
+                                                    the rows hold down to Lch 2.7 nH
+IN, OUT and SENSE to their     none simulated       cells abut
+ESD pairs
+VCCL and SENSE, core to tap    none simulated       cells abut
+=============================  ===================  =========================================
+
+A coil off its nominal value uses the same allowance: Le and its wires
+together from 0.27 to 0.33 nH, Lch and its wires from 2.7 to 3.3 nH. Two
+combinations were run, Le high with Lch low and Le low with Lch high.
 
 8. Layout
 =========

@@ -13,10 +13,10 @@ The plan of larlna was reviewed before design by reviewers who had no part in
 it, working cases by hand from the kit's model parameters. A second reading
 of the plan added case S1. The table below gives each failing case, its
 severity, the fix in the design, the test or run that covers it, and its
-status. Statuses come from the sign-off run on the core extracted with its
-wire and via resistance (``signoff run signoff/larlna.toml`` and ``signoff
-run signoff/larlna_core.toml`` in the CI run of this design) unless they name
-another run.
+status. Statuses come from the sign-off run of this design on the extracted
+layout of every drawn cell, the core with its wire and via resistance
+(``signoff run`` of signoff/larlna.toml, larlna_core.toml, lna_sense.toml and
+lna_esd.toml), unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ another run.
      - startup.vce_max_v at every corner; the crossing of ss bipolars with
        bcs passives at 1.6 V and -20 C
      - met (1.203 V worst, fast_cold); 1.231 V at the crossing
-       (``make crossings``, extracted)
+       (``make crossings``, extracted); 1.233 V in ``make power-order``
    * - R2
      - A drawn core judged under kind models runs no DRC or LVS, so a core
        with errors would pass every extracted row.
@@ -46,8 +46,8 @@ another run.
      - The core's layout key is in signoff/larlna.toml, and
        signoff/larlna_core.toml (kind analog) holds the drawn core alone.
      - signoff run of both configurations
-     - met: drc and lvs pass, and the report notes only lna_sense as
-       simulated from its SPICE netlist
+     - met: drc and lvs pass in the configuration of each drawn cell, and
+       every cell of the macro is simulated on its extracted layout
    * - R3
      - Trim at the slow_hot process: code 15 reaches only +15 %, so a
        mismatch sample ends outside the verify window.
@@ -57,7 +57,7 @@ another run.
        that table, a 4 % window and one retry.
      - trim.ic_trim_err_pct over 20 samples at tt, slow_hot, fast_cold and
        slow_hot_fast_rc; tests/test_trim.py
-     - met (2.13 % worst, fast_cold); tests pass. Extracted with
+     - met (2.61 % worst, slow_hot); tests pass. Extracted with
        resistance, slow_hot trims to code 15, the end of the range
        (design note 28)
    * - R4
@@ -67,13 +67,13 @@ another run.
      - Every row runs at the code that trim picks for its process; Lch
        3 nH, Le 0.3 nH and RD of about 590 ohm across Lch.
      - sparam.k_min and sparam.s11_max_db at every corner
-     - met (K 6.02 worst, S11 -13.2 dB worst)
+     - met (K 5.58 worst, fast_cold; S11 -11.6 dB worst, slow_hot)
    * - R5
      - NF at slow_hot with Q1 of Nx 4 reaches 4.6 to 4.8 dB.
      - moderate
      - Q1 is two halves of Nx 8.
      - noise.nf_4g_db at every corner
-     - met (3.38 dB worst, slow_hot_fast_rc)
+     - met (3.47 dB worst, slow_hot_fast_rc)
    * - R6
      - A model without the thermal noise of re uses most of the 0.5 dB
        agreement allowance.
@@ -81,7 +81,7 @@ another run.
      - The model's noise must include rbx, rbi, re, every resistor and coil
        loss and both shot noises, at each device's junction temperature.
      - model.nf_err_db at every corner
-     - met (0.052 dB worst, slow_hot, extracted); the model also keeps
+     - met (0.059 dB worst, slow_hot_fast_rc, extracted); the model also keeps
        ngspice's rbp noise across re, worth 0.20 to 0.30 dB
    * - R7
      - ngspice's default step can stride over the 10 ns ramp or crawl.
@@ -97,7 +97,7 @@ another run.
      - Each macro's VCCL has its own pad and joins VCC off chip after trim;
        every bench feeds both supplies through 0.5 ohm and 1 nH.
      - the project's row sense_alone at every trim corner
-     - met (0.24 % worst, slow_hot_fast_rc)
+     - met (0.25 % worst, slow_hot_fast_rc)
 
 2. Findings of the first cut
 ============================
@@ -122,8 +122,8 @@ a ground-return inductance. The table below gives those findings.
      - Each bypass returns through an rsil of about 8 ohm; the ground pin is
        VSS; the benches return VSS through 0.2 nH, with ports and loads on VSS.
      - sparam.k_min at every corner; the sweep of 0 to 1 nH at fast_cold
-     - met (K 6.02 worst); with the source on the board's ground the
-       sweep holds K at 2.1 or more from 0 to 0.5 nH (``make crossings``,
+     - met (K 5.58 worst); with the source on the board's ground the
+       sweep holds K at 2.0 or more from 0 to 0.5 nH (``make crossings``,
        extracted)
    * - G2
      - Slow transistors with fast passives at 1.4 V and 85 C: NF 3.85 dB on
@@ -132,21 +132,21 @@ a ground-return inductance. The table below gives those findings.
      - slow_hot_fast_rc is a locked corner; Q1 is two halves of Nx 8, with
        three attempts recorded in the design notes.
      - noise.nf_4g_db at every corner, schematic and extracted
-     - met: 3.10 dB on the schematic, 3.38 dB extracted with
-       resistance, at slow_hot_fast_rc
+     - met: 3.10 dB on the schematic before the ESD pairs, 3.47 dB
+       extracted with resistance and the pairs, at slow_hot_fast_rc
    * - G3
      - S21 peaks 1.7 to 1.9 dB above the in-band S21 near 1.4 GHz.
      - moderate
      - The damped bypasses of G1.
      - the project's row below_band_peak at every corner
-     - met (0.031 dB worst, slow_hot)
+     - met (0.033 dB worst, slow_hot)
    * - G4
      - S22 is -4.4 dB at tt and -2.7 dB at fast_cold in band; no limit
        covers it.
      - minor
      - None in the circuit; the sparam bench prints S22 for the datasheet.
      - sparam.s22_max_db at every corner
-     - printed, and given at every corner in the datasheet (-3.32 dB worst,
+     - printed, and given at every corner in the datasheet (-3.29 dB worst,
        fast_cold, extracted)
    * - G5
      - lna_sense ties its resistor body and wire load to node 0.
@@ -246,7 +246,8 @@ findings.
        head, where Magic attaches the base, joins the base side.
      - every row of signoff/larlna.toml on the core extracted with
        resistance; the hand table of the current-density record
-     - met: NF 3.38 dB and S21 10.25 dB at slow_hot_fast_rc; base feed
+     - met: NF 3.47 dB and S21 9.95 dB at slow_hot_fast_rc (the plan's
+       10.5 dB aim for S21 missed); base feed
        1.60 ohm extracted, 0.28 ohm of it drawn (the rest RB's contacts,
        where Magic ties the bases)
    * - J2
@@ -257,7 +258,7 @@ findings.
        every bench puts the source and the input pad on the board's ground.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner;
        ``make crossings`` records the sweep and both ports on the board
-     - met: board_k 6.02 (slow_cold), S11 -13.2 dB and S21 10.25 dB
+     - met: board_k 5.58 (fast_cold), S11 -11.6 dB and S21 9.95 dB
        worst; the sweep and the test-chip case are in the crossings
        record
    * - J3
@@ -267,7 +268,7 @@ findings.
      - Each damping resistor sits beside its capacitors and returns on
        every level to a VSS column with a VSS pin beside it.
      - stability_k and board_k at every corner; the table of returns
-     - met: K 6.02 worst; returns 0.7 ohm of wiring and 0.012 to 0.05 nH,
+     - met: K 5.58 worst; returns 0.7 ohm of wiring and 0.012 to 0.05 nH,
        except CBYP1's 0.084 nH by the 1 nH/mm rule across a 71 um plate
    * - J4
      - With Le 10 % high and Lch 10 % low, S21 at slow_hot_fast_rc is
@@ -276,7 +277,7 @@ findings.
      - Le counts the emitter's path to the board; rows hold S21 and NF at
        that tolerance, and the benches print the coils they simulated.
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner
-     - met: S21 9.55 dB and NF 3.44 dB at slow_hot_fast_rc, Le 0.33 nH
+     - met: S21 9.23 dB and NF 3.53 dB at slow_hot_fast_rc, Le 0.33 nH
        and Lch 2.7 nH read back
    * - J5
      - IN, OUT and SENSE reach pads with no ESD protection.
@@ -286,7 +287,9 @@ findings.
        IN's pair on VCC made K 0.74 at fast_cold (design note 29).
      - every row of signoff/larlna.toml at every corner with the pairs in
        place; signoff/lna_esd.toml
-     - met: «J5»
+     - met: every row holds with the pairs; S21 9.95 dB, NF 3.47 dB
+       (slow_hot_fast_rc) and S11 -11.6 dB (slow_hot) worst, costs in the
+       datasheet, section 7.2
    * - J6
      - With VCCL up and VCC off the ladder runs at code 15; the CODE pins
        float until a code is loaded.
@@ -296,7 +299,11 @@ findings.
        datasheet gives the power-up order.
      - ``make power-order``: both supply orders with the CODE pins open at
        every corner, extracted
-     - met: «J6»
+     - met with VCCL up first: an open CODE settles at code 0 in either
+       order at every corner; with VCCL first Q1 peaks at 7.05 mA, with VCC first an
+       open pin that followed VCC up gives 11.00 mA for 97 ns at fast_cold
+       (current-density record, section 4); the datasheet prescribes VCCL
+       with or before VCC
    * - J7
      - An open or shorted part raises TrimError, which the procedure keeps
        for bad input.
@@ -311,7 +318,8 @@ findings.
      - minor
      - lna_sense drawn, with its own configuration and row.
      - the labels of the sign-off report; signoff/lna_sense.toml
-     - met: «J8»
+     - met: every cell of the macro is simulated on its extracted
+       layout and the report labels no row "on the schematic"
 
 5. Findings of the plan for the drawn core
 ==========================================
@@ -339,7 +347,8 @@ below gives those findings.
        which signs off on the project's netlist of the drawing
        (spice/lna_esd_extracted.spice).
      - signoff run of each configuration
-     - met: «K1»
+     - met: lna_esd signs off in signoff/lna_esd.toml; the core
+       keeps its resistance extraction in signoff/larlna.toml
    * - K2
      - An input ground inside the core is one net with VSS, and a new pin
        left out of the locked benches would put the shared return in their
@@ -377,7 +386,7 @@ below gives those findings.
        extraction, and the ESD pairs' from a block simulation at their
        bias.
      - row model_nf at every corner
-     - met: «K5»
+     - met: 0.059 dB worst (slow_hot_fast_rc)
    * - K6
      - ngspice's S-parameter noise takes the source at the circuit's
        temperature.
@@ -393,4 +402,5 @@ below gives those findings.
        largest inductance on each connection outside them.
      - the coil-tolerance rows; the coils' other direction in ``make
        crossings``; the datasheet's integration section
-     - met: «K7»
+     - met: datasheet, sections 7.4 and 8: 0.03 nH on E, 0.3 nH on
+       LT and COL together; the cells abut
