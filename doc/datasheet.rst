@@ -120,8 +120,9 @@ of every drawn cell: the core extracted by Magic with its wire and via
 resistance and capacitance, the sense tap with its capacitance, and the ESD
 pairs on the project's netlist of their drawing, the kit's diode
 subcircuits with the wiring's capacitance estimated and checked against
-Magic's (Magic extracts no ESD diode). No row of the macro is simulated on
-a schematic. Magic extracts no resistance in the wires that touch an
+Magic's (Magic extracts no ESD diode); "ESD pair alone, estimated" is the
+pair alone on that netlist. No row of the macro is simulated on a
+schematic. Magic extracts no resistance in the wires that touch an
 npn13G2, and it ties each transistor's base to the head of RB (Q1) or RTOP
 (Q2), so that the head's contacts stand in the extracted base path (1.60
 ohm from Cin's plate against 0.28 ohm drawn for Q1). The extracted figures
@@ -133,39 +134,43 @@ the rows marked stretch gate nothing.
 
 .. begin table characteristics
 
-========================  =====================================  ==========  ==========  ============================  =======================  ========================  =================================================================================
-row                       limit                                  typical     worst       worst at                      source                   run                       about
-========================  =====================================  ==========  ==========  ============================  =======================  ========================  =================================================================================
-amplify_tt                at least 9 dB                          12.88 dB    12.88 dB    tt                            extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
-amplify                   at least 9 dB                          12.88 dB    10.38 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
-s21                       at least 9 dB                          12.46 dB    10.25 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
-s11                       at most -9 dB                          -16.03 dB   -13.21 dB   fast_cold                     extracted core           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
-nf                        at most 4 dB                           2.336 dB    3.380 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
-stability_k               at least 1                             6.274       6.019       slow_cold                     extracted core           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
-stability_delta           at most 1                              0.9538      0.9727      fast_cold                     extracted core           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
-startup                   at most 2 %                            0 %         0 %         tt                            extracted core           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
-vce                       at most 1.4 V                          1.151 V     1.203 V     fast_cold                     extracted core           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
-trim                      at most 5 %                            1.498 %     2.125 %     fast_cold, 20 samples         extracted core           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
-trim_spread               none (stretch)                         6.968 %     18.36 %     slow_hot, 20 samples          extracted core           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
-power                     at most 20 mW                          16.68 mW    16.68 mW    tt                            extracted core           signoff/larlna.toml       supply power at the end of the start-up transient
-model_nf                  at most 0.5 dB                         0.0407 dB   0.0524 dB   slow_hot                      model against extracted  signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
-iip3                      at least -12 dBm (stretch)             -7.353 dBm  -7.353 dBm  tt                            extracted core           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
-nf_stretch                at most 3.5 dB (stretch)               2.336 dB    2.336 dB    tt                            extracted core           signoff/larlna.toml       noise figure at 4 GHz, typical corner
-sense_alone               at most 0.5 %                          0.1365 %    0.2428 %    slow_hot_fast_rc, 20 samples  extracted core           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
-below_band_peak           at most 0.1 dB                         0.0080 dB   0.0305 dB   slow_hot                      extracted core           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
-board_k                   at least 1                             6.274       6.019       slow_cold                     extracted core           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, source on the board's ground
-board_delta               at most 1                              0.9538      0.9727      fast_cold                     extracted core           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, source on the board's ground
-board_s11                 at most -9 dB                          -16.03 dB   -13.21 dB   fast_cold                     extracted core           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, source on the board's ground
-board_s21                 at least 9 dB                          12.46 dB    10.25 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, source on the board's ground
-coil_tolerance_s21        at least 9 dB                          11.70 dB    9.548 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
-coil_tolerance_nf         at most 4 dB                           2.380 dB    3.443 dB    slow_hot_fast_rc              extracted core           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
-coil_tolerance_le         at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted core           signoff/larlna.toml       Le simulated in the tolerance run, coil and VSSIN's pin
-coil_tolerance_lch        at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted core           signoff/larlna.toml       Lch simulated in the tolerance run
-coil_tolerance_noise_le   at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted core           signoff/larlna.toml       Le simulated in the noise deck's tolerance run
-coil_tolerance_noise_lch  at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted core           signoff/larlna.toml       Lch simulated in the noise deck's tolerance run
-model_nf_4g               at most 4 dB                           2.295 dB    3.329 dB    slow_hot_fast_rc              model                    signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
-core_s21                  at least 9 dB                          12.37 dB    10.41 dB    slow_hot                      extracted core alone     signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
-========================  =====================================  ==========  ==========  ============================  =======================  ========================  =================================================================================
+========================  =====================================  ==========  ==========  ============================  =========================  ========================  =================================================================================
+row                       limit                                  typical     worst       worst at                      source                     run                       about
+========================  =====================================  ==========  ==========  ============================  =========================  ========================  =================================================================================
+amplify_tt                at least 9 dB                          12.73 dB    12.73 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
+amplify                   at least 9 dB                          12.73 dB    10.20 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
+s21                       at least 9 dB                          12.18 dB    9.952 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
+s11                       at most -9 dB                          -14.38 dB   -11.61 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
+nf                        at most 4 dB                           2.399 dB    3.468 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
+stability_k               at least 1                             12.53       5.583       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
+stability_delta           at most 1                              0.9539      0.9727      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
+startup                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
+vce                       at most 1.4 V                          1.151 V     1.203 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
+trim                      at most 5 %                            1.868 %     2.615 %     slow_hot, 20 samples          extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
+trim_spread               none (stretch)                         7.456 %     18.81 %     slow_hot, 20 samples          extracted layout           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
+power                     at most 20 mW                          16.68 mW    16.68 mW    tt                            extracted layout           signoff/larlna.toml       supply power at the end of the start-up transient
+model_nf                  at most 0.5 dB                         0.0462 dB   0.0593 dB   slow_hot_fast_rc              model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
+iip3                      at least -12 dBm (stretch)             -7.340 dBm  -7.340 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
+nf_stretch                at most 3.5 dB (stretch)               2.399 dB    2.399 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
+sense_alone               at most 0.5 %                          0.1387 %    0.2459 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
+below_band_peak           at most 0.1 dB                         0.0102 dB   0.0325 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
+board_k                   at least 1                             12.53       5.583       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, source on the board's ground
+board_delta               at most 1                              0.9539      0.9727      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, source on the board's ground
+board_s11                 at most -9 dB                          -14.38 dB   -11.61 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, source on the board's ground
+board_s21                 at least 9 dB                          12.18 dB    9.952 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, source on the board's ground
+coil_tolerance_s21        at least 9 dB                          11.39 dB    9.227 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
+coil_tolerance_nf         at most 4 dB                           2.442 dB    3.529 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
+coil_tolerance_le         at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the tolerance run, coil and VSSIN's pin
+coil_tolerance_lch        at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the tolerance run
+coil_tolerance_noise_le   at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the noise deck's tolerance run
+coil_tolerance_noise_lch  at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the noise deck's tolerance run
+model_nf_4g               at most 4 dB                           2.353 dB    3.408 dB    slow_hot_fast_rc              model                      signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
+core_s21                  at least 9 dB                          12.36 dB    10.40 dB    slow_hot                      extracted core alone       signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
+tap_resistance            at least 1 kohm, at most 3 kohm        2.125 kohm  1.910 kohm  fast_cold                     extracted tap alone        signoff/lna_sense.toml    DC resistance of the tap from VCCL to SENSE
+pad_capacitance           at most 90 fF                          82.03 fF    84.76 fF    slow_hot                      ESD pair alone, estimated  signoff/lna_esd.toml      capacitance that the pair adds at its pad at 4 GHz, pad at 0 V
+clamp_above               at most 1.2 V                          0.9405 V    0.9883 V    fast_cold                     ESD pair alone, estimated  signoff/lna_esd.toml      pad above VDD with 5 mA forced into it
+clamp_below               at most 1.2 V                          0.9229 V    0.9772 V    fast_cold                     ESD pair alone, estimated  signoff/lna_esd.toml      pad below VSS with 5 mA drawn out of it
+========================  =====================================  ==========  ==========  ============================  =========================  ========================  =================================================================================
 
 .. end table characteristics
 
@@ -186,19 +191,19 @@ the pads, with 50 ohm behind 80 fF at IN and 50 ohm with 100 fF at OUT.
 figure                         tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 =============================  ======  ========  =========  =========  ================
 trimmed code                   10      15        6          15         7
-S21 min, 2 to 6 GHz (dB)       12.46   10.78     13.39      12.25      10.25
-S21 min, model (dB)            12.67   10.96     13.50      12.51      10.33
-S11 max, 2 to 6 GHz (dB)       -16.03  -16.02    -13.21     -15.80     -14.82
-S11 max, model (dB)            -16.99  -15.37    -14.14     -15.86     -15.71
-S22 max, 2 to 6 GHz (dB)       -4.72   -6.83     -3.32      -5.39      -5.80
-S22 max, model (dB)            -4.26   -6.34     -2.81      -4.91      -5.26
-Rollett K min, 0.1 to 30 GHz   6.27    6.58      6.63       6.02       7.04
+S21 min, 2 to 6 GHz (dB)       12.18   10.45     13.16      11.95      9.95
+S21 min, model (dB)            12.44   10.66     13.34      12.26      10.11
+S11 max, 2 to 6 GHz (dB)       -14.38  -11.61    -12.30     -13.55     -12.69
+S11 max, model (dB)            -14.55  -11.44    -13.03     -13.50     -12.47
+S22 max, 2 to 6 GHz (dB)       -4.66   -6.63     -3.29      -5.27      -5.65
+S22 max, model (dB)            -4.19   -6.24     -2.77      -4.82      -5.13
+Rollett K min, 0.1 to 30 GHz   12.53   17.41     5.58       15.23      20.98
 abs(Delta) max, 0.1 to 30 GHz  0.954   0.924     0.973      0.935      0.954
-NF at 4 GHz (dB)               2.34    3.08      1.79       2.19       3.38
-NF at 4 GHz, model (dB)        2.30    3.03      1.76       2.16       3.33
-NFmin at 4 GHz, model (dB)     2.12    2.71      1.67       1.93       3.07
-Rn at 4 GHz, model (ohm)       18.6    28.5      12.2       18.3       29.7
-transient gain at 4 GHz (dB)   12.88   11.61     13.50      12.73      10.38
+NF at 4 GHz (dB)               2.40    3.17      1.84       2.26       3.47
+NF at 4 GHz, model (dB)        2.35    3.11      1.80       2.22       3.41
+NFmin at 4 GHz, model (dB)     2.12    2.72      1.67       1.93       3.07
+Rn at 4 GHz, model (ohm)       18.6    28.5      12.2       18.4       29.7
+transient gain at 4 GHz (dB)   12.73   11.45     13.35      12.56      10.20
 VCE max of any npn13G2 (V)     1.151   1.099     1.203      1.190      1.088
 supply power (mW)              16.68   11.88     23.93      13.03      13.10
 =============================  ======  ========  =========  =========  ================
@@ -212,13 +217,13 @@ corners' figures are printed for the supply's design.
 5. Curves
 =========
 
-The curves below are S21, S11, S22 and NF of the extracted core at each
-corner, at its trimmed code. They come from ``make views`` (a Touchstone
+The curves below are S21, S11, S22 and NF of the extracted layout at each
+corner, at its trimmed code, with the ESD pairs in place. They come from ``make views`` (a Touchstone
 file and an NF sweep of every corner, written to build/views) and
 ``make curves``, which draws them.
 
 .. image:: curves_corners.png
-   :alt: S21, S11, S22 and NF of the extracted core at every corner
+   :alt: S21, S11, S22 and NF of the extracted layout at every corner
 
 NF rises below 2 GHz, outside the band; the limit applies at 4 GHz alone.
 
@@ -275,7 +280,7 @@ On the core extracted with resistance the current at code 8 is about 6 %
 below the schematic's, which the wiring of the ladder's supply path takes.
 Trim picks code 10 at tt, 6 at fast_cold, 7 at slow_hot_fast_rc and 15, the
 end of the range, at the slow_hot process, where the spread before trim
-reaches 18.4 % of the 21 % that code 15 gives.
+reaches 18.8 % of the 21 % that code 15 gives.
 
 7. Integration
 ==============
@@ -305,6 +310,15 @@ supplies``: the start-up bench at the code that the trim picks for the tt
 process, on the extracted layout, at each temperature and supply.
 
 .. begin table supplies
+
+========  =================  =================  =================  ==================  ==================  ==================
+temp (C)  VCC at 1.4 V (mA)  VCC at 1.5 V (mA)  VCC at 1.6 V (mA)  VCCL at 1.4 V (mA)  VCCL at 1.5 V (mA)  VCCL at 1.6 V (mA)
+========  =================  =================  =================  ==================  ==================  ==================
+-20       3.56               4.44               5.32               6.26                7.39                8.54
+27        3.48               4.23               4.99               5.90                6.89                7.89
+85        3.41               4.05               4.70               5.58                6.44                7.30
+========  =================  =================  =================  ==================  ==================  ==================
+
 .. end table supplies
 
 The supply power is a row at tt, 1.5 V and 27 C alone; at 1.6 V it reaches
@@ -470,14 +484,19 @@ resistance and coil loss, the base and collector shot noise) is carried to
 the output to give the NF and the noise parameters.
 
 The model bench (``python3 -m larlna.model_bench``, bench model) trims the
-part, then runs two block simulations of the same netlist at the corner and
-the trimmed code: the operating point of every npn13G2 and of the ladder,
-and one copy of each passive element, whose admittance gives its R, C or L
-and its end capacitances. It joins the pieces into which the extraction
-with resistance splits each net, and solves the extracted wires from Cin's
-plate to Q1's bases for the base feed. It compares the model's NF at 4 GHz with the noise
-deck's on the same netlist (row model_nf) and holds the model's own NF to the
-specification's limit (row model_nf_4g).
+part, then runs three block simulations of the same netlist at the corner
+and the trimmed code: the operating point of every npn13G2 and of the
+ladder; one copy of each passive element, whose admittance gives its R, C or
+L and its end capacitances; and two copies of each ESD pair at its pin's
+bias, whose admittances give the pair's capacitances from its pin to its
+rails and between the rails. The model takes each pair as those
+capacitances: its diodes conduct fA, and their 6 to 8 ohm of series
+resistance is left out. The bench joins the pieces into which the
+extraction with resistance splits each net, takes the sense tap's wiring
+from its extraction, and solves the extracted wires from Cin's plate to
+Q1's bases for the base feed. It compares the model's NF at 4 GHz with the
+noise deck's on the same netlist (row model_nf) and holds the model's own NF
+to the specification's limit (row model_nf_4g).
 
 ngspice's VBIC places the thermal noise of the parasitic base resistance rbp
 across the emitter resistance. The model keeps that source where ngspice has
@@ -504,14 +523,14 @@ verify reading absorbs.
 10. Verification status
 =======================
 
-The sign-off of the macro and of the core each ends SIGNOFF PASS in the run
-that section 3 quotes. Four planted faults, each a patch that the sign-off
-applies to a copy, are caught:
+The sign-off of the macro and of each drawn cell ends SIGNOFF PASS in the
+run that section 3 quotes. Four planted faults, each a patch that the
+sign-off applies to a copy, are caught:
 
 ====================  ================================  ==================
 fault                 slip                              caught by
 ====================  ================================  ==================
-emitter_coil_decade   Le written as 3n for 0.3n         row s21
+emitter_coil_decade   Le's coil written as 2n for 0.2n  row s21
 coils_exchanged       Lch and Le values exchanged       row model_nf_4g
 ladb_via_missing      a Via4 dropped from the LADB      LVS of the core
                       riser of the core script
@@ -520,14 +539,17 @@ base_feed_single_via  Q1's base fed by one Via1, one    row nf
 ====================  ================================  ==================
 
 The crossings of the ranges (fast and hot at 1.4 V, fast transistors with
-slow passives, slow transistors with fast passives at 1.6 V and -20 C) and
-the VSS-return sweep were run outside CI with ``make crossings`` on the core
-extracted with resistance; every row held (the crossings record). With both
-ports on the board's ground, as on a test chip, K falls to -0.60 at 0.1 nH
-of VSS return; the macro is specified with the load on VSS.
+slow passives, slow transistors with fast passives at 1.6 V and -20 C), the
+VSS-return sweep and the coils' other direction were run outside CI with
+``make crossings`` on the extracted layout; every row held (the crossings
+record). With both ports on the board's ground, as on a test chip, K falls
+to -0.79 at 0.1 nH of VSS return; the macro is specified with the load on
+VSS.
 
 The high-current paths were checked against the process specification's
-current densities with ``make currents`` (the current-density record).
+current densities with ``make currents``, on the schematic before the ESD
+pairs and the trim inverters' move, which draw no DC current, and both
+supply orders with ``make power-order`` (the current-density record).
 
 signoff/pending lists what is not yet met or built; it is empty, since every
 row is met and every part of the specification is built.

@@ -27,7 +27,9 @@ resistance: ``signoff sim signoff/larlna.toml BENCH --corner CORNER`` on the
 core so extracted, ``signoff extract signoff/larlna_core.toml larlna_core``
 and the effective resistance of the extracted resistor network between the
 two nodes named, solved with numpy. Runs on hand-edited copies of an
-extracted netlist are named as such and are not kept.
+extracted netlist are named as such and are not kept. Notes 29 to 32 come
+from drawing the sense tap, the ESD pair and the trim leaf's control states,
+with the runs that each names.
 
 1. Input match of the first sizing
 ==================================
@@ -399,3 +401,14 @@ fringe term, about a hundred times what their metal can hold. On the layout
 flattened by KLayout, as the sign-off extracts it, Magic gives 15.5, 14.3
 and 30.9 fF, against 14.6, 13.8 and 30 fF estimated; the sign-off's pex
 check holds the netlist to at least half of Magic's capacitance.
+
+32. A CODE pull-down that coupled the ramp
+==========================================
+
+The first pull-downs on the CODE pins were hv NMOS of w 0.3 um and l 20 um,
+gated by VCCL. Their gate capacitance coupled a 10 ns ramp of VCCL into an
+open CODE pin, which rose to 2.4 V and turned the ladder on before the
+pull-downs could take it low. At l 10 um an open pin stays under 0.06 V
+after either supply order, and a driven pin loses at most 1.9 uA at
+fast_cold (benches/power_order.sp by hand on the schematic, then ``make
+power-order`` on the extracted layout).
