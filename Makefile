@@ -67,7 +67,7 @@ build/layout/%.lef: build/layout/%.gds
 
 # Each script runs in build/layout and writes CELL.mag and CELL.magic.gds there;
 # finish_gds.py then adds the EXTBlock that Magic leaves off its rppd.
-build/layout/%.gds: layout/%.tcl layout/finish_gds.py
+build/layout/%.gds: layout/%.tcl layout/procs.tcl layout/finish_gds.py
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1
 	@test -s build/layout/$*.magic.gds || { echo "no layout of $*, see build/layout/$*.log"; exit 1; }

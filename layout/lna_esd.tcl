@@ -29,27 +29,7 @@ box 0 0 0 0
 # Procs
 # ---------------------------------------------------------------------------
 
-proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Via area with both metals grown around it
-array set via_metals {
-    via1 {metal1 metal2 0.06}
-    via2 {metal2 metal3 0.06}
-    via3 {metal3 metal4 0.06}
-    via4 {metal4 metal5 0.06}
-    via5 {metal5 metal6 0.40}
-}
-proc via {type x1 y1 x2 y2} {
-    lassign $::via_metals($type) lower upper grow
-    foreach layer [list $lower $upper] {
-        rect $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-                    [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    rect $type $x1 $y1 $x2 $y2
-}
+source [file join [file dirname [info script]] procs.tcl]
 
 # Via stack from Metal2 up to TopMetal1 over one rectangle
 proc stack {x1 y1 x2 y2} {
