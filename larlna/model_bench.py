@@ -555,11 +555,12 @@ def simulate_blocks(part, code, header_text=None):
     header_text = header_text or part.header_text
     op = part.run_deck("model_op", code, OP_FIGURES, header_text)
 
-    elements, parasitics = read_netlists(part.netlist_text, MACRO_NETLIST.read_text())
+    macro_text = MACRO_NETLIST.read_text()
+    elements, parasitics = read_netlists(part.netlist_text, macro_text)
     deck, names, figures = passive_deck(header_text, elements)
     passives = passive_values(simulate(deck, "model_passives", part.workdir, figures), names)
 
-    pairs = protected_pins(MACRO_NETLIST.read_text())
+    pairs = protected_pins(macro_text)
     deck, figures = protection_deck(header_text, part.netlist_path, pairs)
     protection = protection_values(simulate(deck, "model_protection", part.workdir, figures),
                                    pairs)
