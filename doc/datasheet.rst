@@ -67,22 +67,22 @@ um from each cell's lower-left corner. The core's pins E, COL and LT go to
 the coils. Section 8 gives the pins of the sense tap and the ESD pair, which
 the integrator joins to these.
 
-=========  =========  ===============================================  ==============================================
-pin        direction  function                                         place
-=========  =========  ===============================================  ==============================================
-IN         input      RF input, AC-coupled on chip, from 50 ohm         core, left edge, y 27 to 39, Metal5
-OUT        output     RF output, AC-coupled on chip, into 50 ohm        core, right edge, y 75 to 105, Metal5
-VCC        supply     1.4 to 1.6 V: buffer and divider                  core, top edge, x 229 to 234, Metal3
-VCCL       supply     1.4 to 1.6 V: gain stage, trim ladder, inverters  core, top edge, x 81 to 171, TopMetal1
-VSS        ground     ground of both supplies, the output, substrate    core, bottom edge, x 145 to 174, and right
-                                                                        edge, y 176 to 232 and 272 to 286, TopMetal1
-VSSIN      ground     return of Le alone, bonded to the board's ground  off the cells: the far end of the Le coil
-SENSE      analog     bias-sense tap of VCCL; held by the tester        sense tap, right edge, y 10.5 to 14, TopMetal1
-CODE0..3   input      trim code, CODE0 least significant; static        core, top edge, x 181, 185, 189, 193, Metal2
-E          coil       Q1 emitter, to Le                                 core, bottom edge, x 59.6 to 74.4, Metal3
-COL        coil       Q1 collector, to Lch                              core, bottom edge, x 77 to 83, Metal3
-LT         coil       ladder side of Lch                                core, bottom edge, x 88.1 to 99.9, Metal2
-=========  =========  ===============================================  ==============================================
+========  =========  ===========================================  ==============================================
+pin       direction  function                                     place
+========  =========  ===========================================  ==============================================
+IN        input      RF input, AC-coupled on chip, from 50 ohm    core, left edge, y 27 to 39, Metal5
+OUT       output     RF output, AC-coupled on chip, into 50 ohm   core, right edge, y 75 to 105, Metal5
+VCC       supply     1.4 to 1.6 V: buffer and divider             core, top edge, x 229 to 234, Metal3
+VCCL      supply     1.4 to 1.6 V: gain stage, ladder, inverters  core, top edge, x 81 to 171, TopMetal1
+VSS       ground     both supplies' ground, output, substrate     core, bottom edge, x 145 to 174, and right
+                                                                  edge, y 176 to 232 and 272 to 286, TopMetal1
+VSSIN     ground     return of Le alone, to the board's ground    off the cells: the far end of the Le coil
+SENSE     analog     bias-sense tap of VCCL, held by the tester   sense tap, right edge, y 10.5 to 14, TopMetal1
+CODE0..3  input      trim code, CODE0 least significant, static   core, top edge, x 181, 185, 189, 193, Metal2
+E         coil       Q1 emitter, to Le                            core, bottom edge, x 59.6 to 74.4, Metal3
+COL       coil       Q1 collector, to Lch                         core, bottom edge, x 77 to 83, Metal3
+LT        coil       ladder side of Lch                           core, bottom edge, x 88.1 to 99.9, Metal2
+========  =========  ===========================================  ==============================================
 
 The CODE pins take 1.2 V core logic (high level 1.08 to 1.32 V at the
 corners) or VCC-level logic. An open CODE pin reads 0: each is held low by
@@ -218,9 +218,9 @@ corners' figures are printed for the supply's design.
 =========
 
 The curves below are S21, S11, S22 and NF of the extracted layout at each
-corner, at its trimmed code, with the ESD pairs in place. They come from ``make views`` (a Touchstone
-file and an NF sweep of every corner, written to build/views) and
-``make curves``, which draws them.
+corner, at its trimmed code, with the ESD pairs in place. They come from
+``make views`` (a Touchstone file and an NF sweep of every corner, written
+to build/views) and ``make curves``, which draws them.
 
 .. image:: curves_corners.png
    :alt: S21, S11, S22 and NF of the extracted layout at every corner
@@ -331,13 +331,13 @@ IN, OUT and SENSE each carry one lna_esd, the kit's diodevdd_2kv and
 diodevss_2kv: a diode from the pin to the supply and one from VSS to the
 pin. IN's and SENSE's pairs go to VCCL, OUT's to VCC. The kit states the
 pair's rating only in the devices' names, 2 kV; the kit's layout rules
-(SG13G2 Layout Rules, section 6.8, ESD Protection Devices) defer the protection level to ESD documents
-that the kit does not hold, and no test model or current is given. The pair
-steers a pin more than one diode drop beyond its rails into them; the
-chip's supply clamps must carry the discharge on from there. Each pair adds
-80 to 85 fF at its pin at 4 GHz (row pad_capacitance), of which 51 to 56 fF
-is the junctions and 28 fF the metal of the kit's cells and straps. A pad
-then adds only its own capacitance.
+(SG13G2 Layout Rules, section 6.8, ESD Protection Devices) defer the
+protection level to ESD documents that the kit does not hold, and no test
+model or current is given. The pair steers a pin more than one diode drop
+beyond its rails into them; the chip's supply clamps must carry the
+discharge on from there. Each pair adds 80 to 85 fF at its pin at 4 GHz (row
+pad_capacitance), of which 51 to 56 fF is the junctions and 28 fF the metal
+of the kit's cells and straps. A pad then adds only its own capacitance.
 
 IN's pair sits on VCCL, not VCC: on VCC it carried the buffer's supply
 current back into the input, and K at fast_cold fell to 0.74 (design note
@@ -418,8 +418,7 @@ VSSIN's bond to the board      counted in Le        as E
 LT and COL to the Lch coil     0.3 nH together      ``make crossings``, Le 0.27 nH and Lch
                                                     3.3 nH (S11 -10.9 dB, K 5.12 worst);
                                                     the rows hold down to Lch 2.7 nH
-IN, OUT and SENSE to their     none simulated       cells abut
-ESD pairs
+IN, OUT, SENSE to their pairs  none simulated       cells abut
 VCCL and SENSE, core to tap    none simulated       cells abut
 =============================  ===================  =========================================
 

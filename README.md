@@ -158,8 +158,8 @@ chip does. Every bench feeds VCC and VCCL through 0.5 ohm and 1 nH of pad and
 wire, returns VSS to the board's ground through 0.2 nH and VSSIN through
 0.1 nH. Le counts the emitter's whole path from Q1's pin to the board's
 ground, 0.3 nH: a 0.2 nH coil and VSSIN's bond. With the source on the board's
-ground, K stays above 2.1 at fast_cold for a VSS return from 0 to 0.5 nH;
-with the load on the board's ground too, as on a test chip, K falls to -0.60
+ground, K stays above 2.0 at fast_cold for a VSS return from 0 to 0.5 nH;
+with the load on the board's ground too, as on a test chip, K falls to -0.79
 at 0.1 nH (extracted, doc/crossings.rst).
 
 The core's pins E, COL and LT, at its bottom edge beside Q1, take the off-core
