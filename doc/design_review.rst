@@ -88,8 +88,9 @@ lna_esd.toml), unless they name another run.
      - minor
      - The start-up deck caps the step at 50 ps.
      - CI time
-     - the whole CI run took 19 min 52 s on 8 cores with the core
-       extracted with resistance
+     - the whole CI run (``bash .ci/run`` in a clean clone, empty HOME)
+       took 25 min 5 s on 8 cores with every drawn cell extracted and the
+       ESD pairs in place
    * - S1
      - VCCL tied to VCC on chip puts Q2 and the divider into the tester's
        reading, and trim fails every part.
