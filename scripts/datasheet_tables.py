@@ -163,8 +163,7 @@ def characteristics():
             (where, value, unit), typical = worst_of(row, figures[row["name"]])
             samples = row.get("samples")
             corner = where.split()[0] + (f", {samples} samples" if samples else "")
-            source = MODEL_ROWS.get(row["name"], layout_source) if name == "larlna" \
-                else layout_source
+            source = MODEL_ROWS.get(row["name"], layout_source)
             unit_text = f" {unit}" if unit else ""
             lines.append((row["name"], limit_text(row),
                           number(typical) + unit_text if typical is not None else "",
