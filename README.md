@@ -100,7 +100,11 @@ head's contacts stand in the extracted base feed (1.60 ohm from Cin's plate,
 0.28 ohm of it drawn), which makes the extracted figures slightly
 pessimistic. The ESD pairs cost 0.3 dB of S21 and 0.09 dB of NF at
 slow_hot_fast_rc and 4.4 dB of S11 at slow_hot against the design before
-them (datasheet, section 7.2).
+them (datasheet, section 7.2). Three budgets of the plan are missed, though
+the limits hold: S21 of 10.5 dB at every corner (9.95 dB at
+slow_hot_fast_rc, this run), the extracted base feed of 1 ohm (1.60 ohm) and
+the bypass returns of 0.05 nH (0.084 nH to the side pin by hand, about
+0.3 nH through the VSS column to the bench's pin).
 
 The configuration adds rows of its own, each met at every corner in the
 same run. sense_alone holds the tester's reading to within 0.5 % of RT times
