@@ -5,8 +5,9 @@
 # larlna_core.magic.gds and larlna_core.lef. The stage sits bottom left, the
 # buffer bottom right and the trim ladder on top, with LADB and COL rising
 # between them, a VSS bar along the bottom edge, where E, COL and LT leave
-# for the coils, and a VSS column up the right edge, where both bypass
-# returns meet their pins.
+# for the coils, and a VSS column up the right edge. The one VSS pin sits on
+# the column where both bypasses return, beside the buffer's damping
+# resistor; the one VCC pin sits over Q2's collector.
 # Coordinates in um, origin at the lower-left corner.
 
 snap internal
@@ -52,7 +53,7 @@ set trim_x      81.0     ;# trim LADB (x 10 to 16) over stage LADB (x 91 to 97)
 set trim_y      206.0    ;# 4 um over the buffer's top edge (195)
 set edge_x      259.0    ;# right edge, after the VSS column
 set column_x    249.0    ;# VSS column, x 249 to the edge
-set column_top  287.0    ;# over the trim's VSS strap (trim y 66 to 80.25)
+set column_top  224.0    ;# over the trim's VSS strap (trim y 2 to 16.75)
 
 # ---------------------------------------------------------------------------
 # Leaves
@@ -71,12 +72,12 @@ place lna_trim   XTRIM   $trim_x   $trim_y
 # ---------------------------------------------------------------------------
 # VSS
 # ---------------------------------------------------------------------------
-# A Metal1 bar under both rows takes the stage's and the buffer's VSS. Only
-# the buffer's emitter current (6 mA) enters the bar, beside the VSS pin.
 # Both damping resistors return into a 10 um column up the right edge on
-# every level, each beside a VSS pin of its own; the column, the bar's upper
-# levels and a plate under the buffer join those pins to the bottom one in
-# 0.3 to 0.4 ohm, so that the benches, which see one VSS port, see them as one.
+# every level, the buffer's beside the VSS pin and the trim's 25 um above
+# it, so that each bypass closes on the pin where the load returns. A
+# Metal1 bar under both rows takes the stage's and the buffer's VSS; only
+# RE's current (6 mA) enters it, and reaches the pin up the column, with the
+# bar's upper levels and a plate under the buffer, in 0.3 ohm.
 
 rect metal1 0 0 $edge_x $bar_top
 
@@ -147,10 +148,10 @@ set rail_y1 $trim_y
 set rail_y2 [expr {$trim_y + 2.0}]
 rect metal1 [expr {$trim_x + 153.0}] $rail_y1 $column_x $rail_y2
 
-# Trim's bypass strap (trim y 66 to 80.25) on to the column; Metal3 clear
+# Trim's bypass strap (trim y 2 to 16.75) on to the column; Metal3 clear
 # of the trim's VCC column, which ends at the trim's edge
-set strap_y1 [expr {$trim_y + 66.0}]
-set strap_y2 [expr {$trim_y + 80.25}]
+set strap_y1 [expr {$trim_y + 2.0}]
+set strap_y2 [expr {$trim_y + 16.75}]
 set strap_x1 [expr {$trim_x + 153.0}]
 foreach layer {metal1 metal2 metal4 metal5} {
     rect $layer $strap_x1 $strap_y1 $column_x $strap_y2
@@ -223,20 +224,19 @@ rect metal5 [expr {$buffer_x + 144.0}] $out_y1 $edge_x $out_y2
 
 set top [expr {$trim_y + 216.0}]
 
-# Bypass VSS pins on the column's edge, each level with its damping
-# resistor's strap, for ground pads of their own. Draw them before the
-# bottom VSS pin and all three on TopMetal1: the extraction takes the last
-# drawn VSS label as the net's one port, so the benches' VSS node stays at
-# the bottom pin, where the stage's and the buffer's returns meet
-pin VSS   metal6 [expr {$edge_x - 1.0}] [expr {$row_y + 170.0}] $edge_x [expr {$row_y + 183.0}]
-pin VSS   metal6 [expr {$edge_x - 1.0}] $strap_y1 $edge_x [expr {$strap_y2 - 0.4}]
-
 # Ports in the schematic's order
 pin IN    metal5 0.0    [expr {$row_y + 20.0}] 1.0     [expr {$row_y + 32.0}]
 pin OUT   metal5 [expr {$edge_x - 1.0}] $out_y1 $edge_x $out_y2
-pin VCC   metal3 $vcc_x1 [expr {$top - 2.0}] $vcc_x2 $top
+# VCC over Q2's collector, on the buffer's TopMetal1 between the collector
+# stack and CBYP1's plate: the extraction puts Q2's collector at the port,
+# so the port sits where the collector does; the supply lands from above
+set collector_x [expr {$buffer_x + 44.0}]
+set collector_y [expr {$row_y + 117.4}]
+pin VCC   metal6 $collector_x $collector_y [expr {$collector_x + 11.3}] [expr {$collector_y + 5.1}]
 pin VCCL  metal6 $trim_x [expr {$top - 6.0}] [expr {$trim_x + 90.0}] $top
-pin VSS   metal6 $buffer_vss_x1 0 $buffer_vss_x2 1.0
+# VSS on the column's TopMetal1 beside the buffer's damping resistor, on
+# every level with its strap
+pin VSS   metal6 $column_x [expr {$row_y + 170.0}] $edge_x [expr {$row_y + 183.0}]
 pin E     metal3 59.575 0 74.375 1.0
 pin COL   metal3 77.0   0 83.0   1.0
 pin LT    metal2 88.07  0 99.93  1.0

@@ -4,7 +4,7 @@
 # Run by the Makefile in build/layout; writes lna_trim.mag and lna_trim.magic.gds.
 # Floorplan, bottom to top: VSS rail and LADB strap, the rsil ladder array
 # (left) beside the two bypass MIMs (right) with RDAMP and its VSS strap at
-# their junction, the N/VCCL bus, the switch row in its VCCL well, the gate
+# their lower right corner, the N/VCCL bus, the switch row in its VCCL well, the gate
 # tracks, the CODE pull-downs (left) and the inverters in their VCCL well.
 # All coordinates in um, origin at the lower-left corner.
 
@@ -100,9 +100,9 @@ set vcc_column    {148.0 153.0}     ;# Metal3 feed-through, top edge to bottom e
 set cap_x         63.0              ;# right edge 134.2, nearer the VSS pin
 set cap_y         {12.0 85.2}
 set cap_size      71.2
-set damp_x        136.0             ;# RDAMP lower-left, at the plate junction
-set damp_y        80.0
-set strap_y       {66.0 80.25}      ;# VSS strap, RDAMP to the right edge
+set damp_x        136.0             ;# RDAMP lower-left, right of CBYP1
+set damp_y        16.5              ;# low, so that its strap meets the core's VSS pin
+set strap_y       {2.0 16.75}       ;# VSS strap, RDAMP to the right edge
 
 # ---------------------------------------------------------------------------
 # VSS rail and substrate ties
@@ -431,9 +431,10 @@ pin VSS metal2 0.0 0.0 8.0 2.0
 # Damped VCCL bypass
 # ---------------------------------------------------------------------------
 # Top plates (VCCL) on TopMetal1 up to the port; bottom plates (DAMPL) joined
-# on Metal5 along their whole edge. RDAMP stands right of the junction, so
-# that each plate reaches it within 3 um, and its VSS end leaves right on a
-# 14 um strap of every level for the core's VSS pin on the right edge.
+# on Metal5 along their whole edge. RDAMP stands at CBYP1's lower right
+# corner, and its VSS end leaves right on a 14 um strap of every level at the
+# cell's bottom edge, 25 um from the core's VSS pin; CBYP2's plate reaches it
+# across CBYP1's, 71 um wide.
 
 lassign $cap_y y1 y2
 device cap_cmim CBYP1 $cap_x $y1 w 70 l 70 m 1 nx 1 wmax 70 lmax 70
@@ -448,7 +449,7 @@ device rsil RDAMP $damp_x $damp_y w 4 l 4 m 1 nx 1 bar 0 guard 0
 set damp_top [expr {$damp_y + 4.7}]
 
 # DAMPL end: an 8 x 7 um pad, 200 cuts a level (0.04 ohm each), on
-# Metal5 to the junction; clear of the MIM, whose plate ends at 134.2
+# Metal5 into CBYP1's plate; clear of the MIM, whose plate ends at 134.2
 set pad_x1 [expr {$damp_x - 0.4}]
 set pad_x2 [expr {$damp_x + 8.0}]
 set pad_y2 [expr {$damp_top + 7.3}]
@@ -457,7 +458,7 @@ rect metal2 $damp_x [expr {$damp_top - 0.3}] [expr {$damp_x + 4.0}] [expr {$damp
 foreach type {via1 via2 via3 via4} {
     via $type [expr {$pad_x1 + 0.3}] [expr {$damp_top + 0.6}] [expr {$pad_x2 - 0.3}] [expr {$pad_y2 - 0.3}]
 }
-rect metal5 [expr {$cap_x + $cap_size - 0.2}] $junction_y1 $pad_x2 $pad_y2
+rect metal5 [expr {$cap_x + $cap_size - 0.2}] [expr {$damp_top - 0.255}] $pad_x2 $pad_y2
 
 # VSS end: the strap from x 135.6 to the cell edge on Metal1, 2, 4, 5 and
 # TopMetal1, and on Metal3 0.7 um short of the VCC column (wide Metal3
