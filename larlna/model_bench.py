@@ -78,6 +78,7 @@ PAIRED   = {"cbyp_vcc": 2, "cbyp_vccl": 2}      # MIMs in parallel
 # DC of each pin that an ESD pair guards: IN and OUT sit behind Cin and Cout
 # at the board's and VSS's 0 V, SENSE at VCCL, which it taps
 PAD_BIAS = {"in": "0", "out": "0", "sense": "{vdd}"}
+GROUND_PINS = ("vss", "vssin")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
           "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
@@ -374,12 +375,33 @@ def passive_values(figures, names):
 # ---------------------------------------------------------------------------
 # Protection block
 # ---------------------------------------------------------------------------
+def routed_nets(macro_cells):
+    """Each inner net of larlna that a route inductor joins to a pin: net -> pin.
+
+    The model takes a cell's ground at the pin that its route reaches; the
+    routes' 0.1 to 0.25 nH on the pairs' 30 fF resonate above 90 GHz.
+    """
+    pins, lines = macro_cells["larlna"]
+    routes = {}
+    for line in lines:
+        fields = line.lower().split()
+        if fields[0].startswith("l") and len(fields) >= 4:
+            net_a, net_b = fields[1:3]
+            if net_b in pins and net_a not in pins:
+                routes[net_a] = net_b
+            elif net_a in pins and net_b not in pins:
+                routes[net_b] = net_a
+    return routes
+
+
 def protected_pins(macro_text):
     """(pad, rail, ground) nets of each ESD pair that larlna places."""
     macro_cells = subcircuits(macro_text)
     if "larlna" not in macro_cells:
         raise BenchError("spice/larlna.spice holds no larlna")
-    pairs = [tuple(nets) for _, model_name, nets, _ in flat_elements(macro_cells, "larlna")[0]
+    routes = routed_nets(macro_cells)
+    pairs = [tuple(routes.get(net, net) for net in nets)
+             for _, model_name, nets, _ in flat_elements(macro_cells, "larlna")[0]
              if model_name == "lna_esd"]
     for pad, _, _ in pairs:
         if pad not in PAD_BIAS:
@@ -391,13 +413,14 @@ def protection_deck(header_text, netlist_path, pairs):
     """Each pair twice at its bias: pad driven, then rail driven, at BLOCK_HZ."""
     lines = ["* model_protection  admittances of the ESD pairs", header_text.rstrip(),
              f".include {netlist_path}", ""]
-    for index, (pad, _, _) in enumerate(pairs):
+    for index, (pad, rail, _) in enumerate(pairs):
         bias = PAD_BIAS[pad]
+        rail_bias = "0" if rail in GROUND_PINS else "{vdd}"
         for copy, (pad_ac, rail_ac) in (("p", (" ac 1", "")), ("r", ("", " ac 1"))):
             name = f"{copy}{index}"
             lines += [f"X{name} {name}_pad {name}_rail {name}_ground lna_esd",
                       f"V{name}PAD {name}_pad 0 dc {bias}{pad_ac}",
-                      f"V{name}RAIL {name}_rail 0 dc {{vdd}}{rail_ac}",
+                      f"V{name}RAIL {name}_rail 0 dc {rail_bias}{rail_ac}",
                       f"V{name}GROUND {name}_ground 0 dc 0"]
 
     lines += ["", ".control", f"ac lin 1 {BLOCK_HZ:g} {BLOCK_HZ:g}"]
@@ -423,7 +446,8 @@ def protection_values(figures, pairs):
             farad = figures[f"esd{index}_{label}"] / omega
             if farad < 0:
                 raise BenchError(f"the ESD pair at {pad} has {farad:.3g} F from {net_a} to {net_b}")
-            found.append((net_a, net_b, farad))
+            if net_a != net_b:
+                found.append((net_a, net_b, farad))
     return tuple(found)
 
 
@@ -570,8 +594,9 @@ def simulate_blocks(part, code, header_text=None):
                             DEFAULT_GROUND_H)
     le_scale = header_value(header_text, r"^\.param\s+le_scale\s*=\s*(\S+)",
                             COIL_SCALES["le_scale"])
+    vssin_h = header_value(header_text, r"^\.param\s+lvssin\s*=\s*(\S+)", model.VSSIN_H)
     return Blocks(op, passives, parasitics, code, ambient_k, ground_h,
-                  base_feed_ohm(part.netlist_text), model.VSSIN_H * le_scale, protection)
+                  base_feed_ohm(part.netlist_text), vssin_h * le_scale, protection)
 
 
 def simulate_model(part, code, header_text=None):

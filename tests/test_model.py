@@ -294,7 +294,21 @@ OMEGA = 2 * math.pi * model_bench.BLOCK_HZ
 
 def test_the_macro_places_a_pair_at_each_pad():
     assert model_bench.protected_pins(MACRO) == (
-        ("in", "vccl", "vss"), ("out", "vcc", "vss"), ("sense", "vccl", "vss"))
+        ("in", "vssin", "vssin"), ("out", "vss", "vss"), ("sense", "vccl", "vss"))
+
+
+def test_a_pair_on_one_ground_keeps_its_pad_capacitances_alone():
+    figures = protection_figures(20e-15, 30e-15, 40e-15)
+    values = model_bench.protection_values(figures, (("in", "vssin", "vssin"),))
+    assert values == (("in", "vssin", pytest.approx(20e-15, rel=1e-12)),
+                      ("in", "vssin", pytest.approx(30e-15, rel=1e-12)))
+
+
+def test_the_protection_deck_holds_a_grounded_rail_at_zero():
+    deck, _ = model_bench.protection_deck("* header\n", "cells.spice", (("in", "vssin", "vssin"),))
+    lines = deck.splitlines()
+    assert "Vr0RAIL r0_rail 0 dc 0 ac 1" in lines
+    assert "Vp0RAIL p0_rail 0 dc 0" in lines
 
 
 def test_a_pair_at_a_pin_of_unknown_bias_fails():
