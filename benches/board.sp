@@ -1,10 +1,11 @@
-* board  S-parameters of larlna with the source on the board's ground
+* board  S-parameters of larlna at the worst bonding the datasheet allows
 .include benches/typical.inc
 .param code=8
 .param power_up=0
 .param code_open=0
 .param vcc_delay=0
-.param lground=0.2n
+.param lground=0.5n
+.param lvssin=0.11n
 .param le_scale=1
 .param lch_scale=1
 .include benches/fixture.inc
@@ -16,11 +17,15 @@ RVCCL   VCC_SOURCE VCCL_WIRE 0.5
 LVCCL   VCCL_WIRE  VCCL      1n
 
 * ---------------------------------------------------------------------------
-* Source on the board's ground, load on VSS
+* Each ground pin on its bond at its stated worst
 * ---------------------------------------------------------------------------
-* Node 0 is the board's ground, which the supplies and VSSIN share. The load
-* and its 100 fF sit on VSS, which reaches node 0 through lground alone, so
-* the buffer's and the bypasses' current meets the input loop only at node 0.
+* VSS's bond at 0.5 nH, the top of make crossings' sweep, against 0.2 nH in
+* the row decks; VSSIN's at 0.11 nH, 10 % over its 0.1 nH. Node 0 is the
+* board's ground, which the supplies and the source share. The load and its
+* 100 fF sit on VSS, at the pin beside the buffer's damping resistor where
+* both bypasses return, so the buffer's and the bypasses' current meets the
+* input loop only at node 0. The supplies' ports are the extraction's: VCC
+* over Q2's collector, VCCL on the trim's bus at the core's top edge.
 VPORT1  IN  0   dc 0 ac 1 portnum 1 z0 50
 VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 

@@ -3,11 +3,18 @@
 * ---------------------------------------------------------------------------
 * The deck sets code (0 to 15), power_up (1 for a run from zero, else 0),
 * code_open (1 leaves the CODE pins open, else 0), vcc_delay (the start of
-* VCC's ramp), lground (VSS's return) and le_scale and lch_scale (the coils'
-* tolerance). Its VCCL feed, source and load stay in the deck.
+* VCC's ramp), lground and lvssin (the bonds of VSS and VSSIN) and le_scale
+* and lch_scale (the coils' tolerance). Its VCCL feed, source and load stay
+* in the deck.
 *
 * The source and the input pad sit on the board's ground, node 0, as in a
-* receiver; the load sits on VSS, as the next stage on the same chip.
+* receiver; the load sits on VSS, as the next stage on the same chip, whose
+* ground joins VSS at its pin.
+*
+* Places of the supply ports, as the extraction keeps them: VCC over Q2's
+* collector, VCCL on the trim's VCCL bus at the core's top edge, VSS on the
+* right edge beside the buffer's damping resistor, where both bypasses
+* return.
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
@@ -46,11 +53,11 @@ CPADIN  IN  0   80f
 CLOAD   OUT VSS 100f
 
 * ---------------------------------------------------------------------------
-* Ground pins to the board's ground
+* Ground pins to the board's ground, each on its own bond
 * ---------------------------------------------------------------------------
-* VSS: several ground pads in parallel. Keep a floor of 1 fH so that a sweep
-* may reach a zero return.
+* The datasheet's bonding: VSS on several ground pads in parallel, 0.2 nH
+* (0.5 nH at worst); VSSIN on a pad of its own, 0.1 nH (0.11 nH at worst),
+* counted in Le and scaled with its coil. Keep a floor of 1 fH so that a
+* sweep may reach a zero return.
 LGROUND VSS   0 {max(lground, 1e-15)}
-
-* VSSIN: Le's return alone, 0.1 nH, counted in Le and scaled with its coil.
-LVSSIN  VSSIN 0 {0.1n*le_scale}
+LVSSIN  VSSIN 0 {max(lvssin, 1e-15)*le_scale}

@@ -6,6 +6,7 @@
 .param vccl_first=1
 .param vcc_delay={1u*vccl_first}
 .param lground=0.2n
+.param lvssin=0.1n
 .param le_scale=1
 .param lch_scale=1
 .include benches/fixture.inc

@@ -5,6 +5,7 @@
 .param code_open=0
 .param vcc_delay=0
 .param lground=0.2n
+.param lvssin=0.1n
 .param le_scale=1
 .param lch_scale=1
 .include benches/fixture.inc

@@ -89,10 +89,31 @@ def test_the_board_deck_loads_vss_and_the_test_chip_deck_the_board():
 # Coil scales
 # ---------------------------------------------------------------------------
 @pytest.mark.parametrize("deck", FIXTURE_DECKS)
-def test_every_deck_sets_each_scale_beside_lground(deck):
+def test_every_deck_sets_each_bond_and_scale_together(deck):
     lines = (BENCHES / deck).read_text().splitlines()
-    ground = lines.index(".param lground=0.2n")
-    assert lines[ground + 1:ground + 3] == [".param le_scale=1", ".param lch_scale=1"]
+    (ground,) = [index for index, line in enumerate(lines) if line.startswith(".param lground=")]
+    assert lines[ground + 1].startswith(".param lvssin=")
+    assert lines[ground + 2:ground + 4] == [".param le_scale=1", ".param lch_scale=1"]
+
+
+@pytest.mark.parametrize("deck", FIXTURE_DECKS)
+def test_the_board_deck_alone_bonds_at_the_worst(deck):
+    text = (BENCHES / deck).read_text()
+    bonds = (active_parameters(text, "lground"), active_parameters(text, "lvssin"))
+    if deck == "board.sp":
+        assert bonds == (["0.5n"], ["0.11n"])
+    else:
+        assert bonds == (["0.2n"], ["0.1n"])
+
+
+def test_each_pair_and_the_tap_reach_their_ground_through_a_route():
+    routes = {fields[1]: fields[2] for fields in (line.split() for line in MACRO.splitlines())
+              if fields and fields[0].upper().startswith("L")}
+    pairs = {fields[1]: fields[2:4] for fields in elements(MACRO, "XESDIN")
+             + elements(MACRO, "XESDOUT") + elements(MACRO, "XESDSENSE")}
+    assert [routes[net] for net in pairs["IN"]] == ["VSSIN", "VSSIN"]
+    assert [routes[net] for net in pairs["OUT"]] == ["VSS", "VSS"]
+    assert pairs["SENSE"][0] == "VCCL" and routes[pairs["SENSE"][1]] == "VSS"
 
 
 def test_the_macro_holds_no_default_of_a_scale():
