@@ -25,7 +25,7 @@ CODE  ?= 8
 DRAWN    := lna_stage lna_buffer lna_trim
 PLACED   := larlna_core lna_sense lna_esd
 
-.PHONY: all netlists layout picture table plots typical hand crossings supplies power-order \
+.PHONY: all netlists layout picture table plots typical hand crossings returns supplies power-order \
         currents views curves sweeps datasheet test clean
 
 # ---------------------------------------------------------------------------
@@ -138,6 +138,16 @@ crossings: all
 	    2>&1 | tee -a build/crossings.txt
 	signoff sim $(OUTSIDE) sparam noise -j 2 --at le_scale=0.9 --at lch_scale=1.1 \
 	    2>&1 | tee -a build/crossings.txt
+
+# The ground-return cases of the design review's L1 on this layout, and the
+# returns that the benches do not carry, on copies of the composed sparam and
+# board decks at every corner; results in build/returns.txt.
+RETURN_RUN := build/signoff/returns
+
+returns: all
+	signoff sim signoff/larlna.toml sparam board --samples 0 -j 8 --out $(RETURN_RUN) \
+	    > build/returns_sim.txt 2>&1 || { tail -20 build/returns_sim.txt; exit 1; }
+	$(PYTHON) scripts/return_cases.py $(RETURN_RUN) 8 | tee build/returns.txt
 
 # Each supply's current after trim at tt, at -20, 27 and 85 C and at 1.4, 1.5
 # and 1.6 V, on the extracted leaves; make datasheet tabulates the run.
