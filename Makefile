@@ -157,16 +157,18 @@ power-order: all
 currents: all
 	signoff sim $(OUTSIDE) currents --schematic 2>&1 | tee build/currents.txt
 
-# Touchstone and NF views of the extracted core at the trimmed code, one
-# corner after another; the files and build/views/summary.txt go to build/views.
+# Touchstone files with noise parameters and NF views of the extracted core
+# at the trimmed code, at every corner of signoff/larlna.toml, two at a time;
+# the files and build/views/summary.txt go to build/views.
 VIEW_CORNERS := tt slow_hot fast_cold slow_cold slow_hot_fast_rc
-VIEW_RUNS    := build/signoff/larlna_outside.sim.views/spec/views
+VIEW_OUT     := build/signoff/views
+VIEW_RUNS    := $(VIEW_OUT)/spec/views
 
 views: all
-	rm -rf build/views
+	rm -rf build/views $(VIEW_OUT)
 	@mkdir -p build/views
+	signoff sim signoff/larlna.toml views -j 2 --out $(VIEW_OUT)
 	@for corner in $(VIEW_CORNERS); do \
-	    signoff sim $(OUTSIDE) views --corner $$corner || exit 1; \
 	    cp $(VIEW_RUNS)/$$corner/larlna_$$corner.s2p $(VIEW_RUNS)/$$corner/nf_$$corner.csv \
 	       build/views/ || exit 1; \
 	done
@@ -197,7 +199,7 @@ sweeps: all
 	$(PYTHON) scripts/record_sweeps.py build/sweeps doc/sweeps.rst $(SWEEP_CORNERS)
 
 # Figure tables of the datasheet, from the last sign-off runs of make test and
-# the run of make supplies.
+# the runs of make supplies and make views.
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py doc/datasheet.rst
 
