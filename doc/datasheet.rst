@@ -227,6 +227,37 @@ to build/views) and ``make curves``, which draws them.
 
 NF rises below 2 GHz, outside the band; the limit applies at 4 GHz alone.
 
+Each Touchstone file (larlna_CORNER.s2p, version 1, 50 ohm) carries the noise
+parameters in its noise block at every frequency of its S-parameters, from
+0.1 to 30 GHz: NFmin in dB, the magnitude and angle of the optimum source
+reflection Gamma_opt, and Rn/50, all for a source at 290 K. They come from
+ngspice's S-parameter analysis with noise on the sparam deck, which takes
+the source at the circuit's temperature. The views bench therefore refers
+NFmin and Rn to 290 K through the two-port's noise temperature: F - 1 and Rn
+scale by T/290, and Gamma_opt does not change. The bench reads each file back
+with scikit-rf and compares its NF at 50 ohm with the noise deck's at every
+frequency from 1 to 9 GHz, and row views_noise_parameters holds the greatest
+difference to 0.1 dB at every corner. The figures carry the same VBIC
+placement of rbp's noise as every NF from .noise (section 3).
+
+The table below gives the noise parameters at tt and at the corner with the
+greatest NFmin at 4 GHz, from ``make views`` on the extracted layout.
+
+.. begin table noise_parameters
+
+================  ===============  ==========  ==============  ===========  ========
+corner            frequency (GHz)  NFmin (dB)  abs(Gamma_opt)  angle (deg)  Rn (ohm)
+================  ===============  ==========  ==============  ===========  ========
+tt                2                2.20        0.278           48.2         19.2
+tt                4                2.17        0.293           55.6         18.7
+tt                6                2.19        0.331           68.5         18.5
+slow_hot_fast_rc  2                3.27        0.297           48.1         31.8
+slow_hot_fast_rc  4                3.14        0.314           56.8         29.9
+slow_hot_fast_rc  6                3.12        0.350           70.2         28.8
+================  ===============  ==========  ==============  ===========  ========
+
+.. end table noise_parameters
+
 6. Production trim
 ==================
 

@@ -6,16 +6,18 @@
 Reads the rows of every configuration in signoff/ (signoff/larlna.toml with
 its locked limits), the figures of their last runs
 (build/signoff/NAME/spec/values.csv), the printed figures of each bench at
-each corner (build/signoff/larlna/spec/BENCH/CORNER/command.log) and those
+each corner (build/signoff/larlna/spec/BENCH/CORNER/command.log), those
 of the supply-current run of make supplies
-(build/supplies/spec/startup/tt_temp_T_vdd_V/command.log). Each table
-replaces the block between its two markers in the datasheet:
+(build/supplies/spec/startup/tt_temp_T_vdd_V/command.log) and those of the
+views run of make views (build/signoff/views/spec/views/CORNER/command.log).
+Each table replaces the block between its two markers in the datasheet:
 
     .. begin table NAME
     .. end table NAME
 
-Run by make datasheet after make test and make supplies; fails on a missing
-run, row, corner or marker.
+Run by make datasheet after make test, make supplies and make views; fails on
+a missing run, row, corner or marker. Names after the datasheet fill those
+tables alone.
 """
 
 import csv
@@ -42,6 +44,12 @@ CONFIGS = (
 SUPPLY_RUNS   = ROOT / "build" / "supplies" / "spec" / "startup"
 SUPPLY_TEMPS  = (-20, 27, 85)
 SUPPLY_VOLTS  = (1.4, 1.5, 1.6)
+
+# Noise parameters of the views at 2, 4 and 6 GHz
+VIEW_RUNS     = ROOT / "build" / "signoff" / "views" / "spec" / "views"
+VIEW_SPOTS    = (2, 4, 6)
+VIEW_FIGURES  = ("nfmin_{}g_db", "gamma_opt_{}g_mag", "gamma_opt_{}g_deg", "rn_{}g_ohm")
+VIEW_FORMATS  = ("{:.2f}", "{:.3f}", "{:.1f}", "{:.1f}")
 
 # Rows whose figure is the model's, and the model's agreement row
 MODEL_ROWS = {"model_nf_4g": "model", "model_nf": "model against extracted"}
@@ -206,7 +214,28 @@ def supplies():
     return grid(headings, lines)
 
 
-TABLES = {"characteristics": characteristics, "corners": corners, "supplies": supplies}
+def noise_parameters():
+    """NFmin, optimum source and Rn at 2, 4 and 6 GHz, at tt and the worst corner."""
+    logs = {corner: printed("views", corner, VIEW_RUNS) for corner in CORNERS}
+    for corner, figures in logs.items():
+        for spot in VIEW_SPOTS:
+            for name in VIEW_FIGURES:
+                if name.format(spot) not in figures:
+                    raise TableError(f"the views run printed no {name.format(spot)} at {corner}")
+
+    # The worst corner has the greatest NFmin at 4 GHz
+    worst = max(CORNERS, key=lambda corner: logs[corner]["nfmin_4g_db"])
+    lines = []
+    for corner in dict.fromkeys(("tt", worst)):
+        for spot in VIEW_SPOTS:
+            lines.append((corner, f"{spot}", *(form.format(logs[corner][name.format(spot)])
+                                                for name, form in zip(VIEW_FIGURES, VIEW_FORMATS))))
+    return grid(("corner", "frequency (GHz)", "NFmin (dB)", "abs(Gamma_opt)", "angle (deg)",
+                 "Rn (ohm)"), lines)
+
+
+TABLES = {"characteristics": characteristics, "corners": corners, "supplies": supplies,
+          "noise_parameters": noise_parameters}
 
 
 def replace(text, name, table):
@@ -218,14 +247,14 @@ def replace(text, name, table):
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: datasheet_tables.py DATASHEET", file=sys.stderr)
+    if len(argv) < 2 or any(name not in TABLES for name in argv[2:]):
+        print(f"usage: datasheet_tables.py DATASHEET [{'|'.join(TABLES)} ...]", file=sys.stderr)
         return 2
     path = pathlib.Path(argv[1])
     try:
         text = path.read_text()
-        for name, build in TABLES.items():
-            text = replace(text, name, build())
+        for name in argv[2:] or TABLES:
+            text = replace(text, name, TABLES[name]())
     except (TableError, OSError) as failure:
         print(f"datasheet_tables: {failure}", file=sys.stderr)
         return 1

@@ -198,13 +198,13 @@ committed curves doc/curves_tt.png, which needs matplotlib. `make crossings`,
 `make currents` and `make power-order` run the records kept outside CI
 (doc/crossings.rst, doc/current_density.rst), and `make supplies` each
 supply's current after trim against temperature and supply. `make views` writes
-a Touchstone file and an NF sweep of the extracted layout at every corner into
-build/views, `make curves` draws doc/curves_corners.png from them
-(matplotlib), and `make sweeps` runs the model over band, temperature and trim
-at every corner into doc/sweeps.rst. `make datasheet` writes the figure tables
-of doc/datasheet.rst from the last runs of `make test` and `make supplies`. CI
-installs pytest, numpy, scipy and scikit-rf, which the tests and the model
-import.
+a Touchstone file with noise parameters and an NF sweep of the extracted
+layout at every corner into build/views, `make curves` draws
+doc/curves_corners.png from them (matplotlib), and `make sweeps` runs the
+model over band, temperature and trim at every corner into doc/sweeps.rst.
+`make datasheet` writes the figure tables of doc/datasheet.rst from the last
+runs of `make test`, `make supplies` and `make views`. CI installs pytest,
+numpy, scipy and scikit-rf, which the tests and the model import.
 
 ## 5. Files
 
