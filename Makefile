@@ -15,7 +15,7 @@ KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LEAVES   := lna_stage lna_buffer lna_trim lna_sense lna_esd
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/larlna_core.spice
-BENCHES  := sparam noise startup amplify linearity trim
+BENCHES  := sparam noise board startup amplify linearity trim model views
 SPICE    := spice/coil.spice spice/larlna.spice
 
 BENCH ?= sparam
@@ -98,11 +98,13 @@ plots: netlists build/spice/.spiceinit
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-# Every bench at the typical corner, at the code that trim picks.
+# Every bench of the sign-off at the typical corner, at the code that trim
+# picks, all at once on JOBS cores; the mismatch samples stay in make test.
+JOBS ?= 8
+
 typical: all
-	@for bench in $(BENCHES); do \
-	    signoff sim signoff/larlna.toml $$bench --corner tt || exit 1; \
-	done 2>&1 | tee build/typical.txt
+	signoff sim signoff/larlna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) \
+	    --out build/signoff/typical 2>&1 | tee build/typical.txt
 
 # One plain deck by hand at the typical corner: make hand BENCH=noise CODE=5
 hand: netlists build/spice/.spiceinit
