@@ -99,10 +99,12 @@ plots: netlists build/spice/.spiceinit
 # Runs
 # ---------------------------------------------------------------------------
 # Every bench of the sign-off at the typical corner, at the code that trim
-# picks, all at once on JOBS cores; the mismatch samples stay in make test.
+# picks, all at once on JOBS cores; the mismatch samples and the trim table
+# stay in make test.
 JOBS ?= 8
 
-typical: all
+typical:
+	$(MAKE) -j $(JOBS) netlists layout
 	signoff sim signoff/larlna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) \
 	    --out build/signoff/typical 2>&1 | tee build/typical.txt
 
@@ -143,13 +145,16 @@ crossings: all
 
 # The ground-return cases of the design review's L1 on this layout, and the
 # returns that the benches do not carry, on copies of the composed sparam and
-# board decks at every corner; results in build/returns.txt.
+# board decks at every corner; then the wiring resistance of the core's main
+# paths from the same run's extracted netlist. Results in build/returns.txt.
 RETURN_RUN := build/signoff/returns
 
 returns: all
 	signoff sim signoff/larlna.toml sparam board --samples 0 -j 8 --out $(RETURN_RUN) \
 	    > build/returns_sim.txt 2>&1 || { tail -20 build/returns_sim.txt; exit 1; }
 	$(PYTHON) scripts/return_cases.py $(RETURN_RUN) 8 | tee build/returns.txt
+	$(PYTHON) scripts/path_resistance.py $(RETURN_RUN)/spec/sparam/tt/cells.spice \
+	    | tee -a build/returns.txt
 
 # Each supply's current after trim at tt, at -20, 27 and 85 C and at 1.4, 1.5
 # and 1.6 V, on the extracted leaves; make datasheet tabulates the run.

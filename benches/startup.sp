@@ -25,12 +25,26 @@ RLOAD   OUT VSS 50
 * ---------------------------------------------------------------------------
 * Analysis
 * ---------------------------------------------------------------------------
-* Cap the step at 50 ps, so the 10 ns ramp is resolved and the 2 us run
-* still takes seconds. Both supplies start at zero (uic from a dead part).
+* Two runs from a dead part (uic, both supplies at zero). The first, 100 ns
+* with the step capped at 50 ps, resolves the supplies' ring and the peak
+* VCE at the end of the 10 ns ramp. The second, the whole 2 us with the step
+* capped at 1 ns, gives the settling, power and currents, and any late peak:
+* past 50 ns the part is settled. At tt the pair gave the single 50 ps run's
+* figures to the printed digits (peak VCE 1.14315 V, at 10 ns) in 48 s
+* against 350 s. The peak VCE is the greater of the two runs'.
 .control
 save v(VCC_SOURCE) i(VVCC) i(LVCC) i(LVCCL) v(VCC) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.E2)
 save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
-tran 50p 2.01u 0 50p uic
+tran 50p 100n 0 50p uic
+
+let vce_q1 = v(XDUT.COL) - v(XDUT.E)
+let vce_q2 = v(VCC) - v(XDUT.XCORE.XBUFFER.E2)
+meas tran ramp_q1_max MAX vce_q1
+meas tran ramp_q2_max MAX vce_q2
+set ramp_q1 = $&ramp_q1_max
+set ramp_q2 = $&ramp_q2_max
+
+tran 50p 2.01u 0 1n uic
 
 let vce_q1 = v(XDUT.COL) - v(XDUT.E)
 let vce_q2 = v(VCC) - v(XDUT.XCORE.XBUFFER.E2)
@@ -49,6 +63,12 @@ meas tran vccl_end   FIND i(LVCCL)      AT=2.01u
 let vce_max = vce_q1_max
 if vce_q2_max > vce_max
   let vce_max = vce_q2_max
+end
+if $ramp_q1 > vce_max
+  let vce_max = $ramp_q1
+end
+if $ramp_q2 > vce_max
+  let vce_max = $ramp_q2
 end
 let ic_err  = 100*abs(ic_1us/ic_final - 1)
 let power   = 1e3*power_end

@@ -33,11 +33,13 @@ RLOAD   OUT VSS 50
 * Analysis
 * ---------------------------------------------------------------------------
 * Read at the end of a transient from the operating point, as the tester
-* settles before it reads.
+* settles before it reads. The step is capped at 1 ns: the part sits at its
+* operating point, and at tt the reading and Ic matched the 100 ps cap's to
+* seven digits (69.24356 mV, 6.914984 mA) in a fifth of the time.
 .control
 save v(FORCE) v(VCCL_WIRE) v(SENSE)
 save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
-tran 100p 200n 0 100p
+tran 100p 200n 0 1n
 
 let reading = v(FORCE) - v(VCCL_WIRE)
 let ic_q1   = @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
