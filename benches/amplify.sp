@@ -29,10 +29,13 @@ RLOAD   OUT    VSS 50
 * Analysis
 * ---------------------------------------------------------------------------
 * Take the 4 GHz component over the last 16 periods, after the coupling
-* capacitors have settled from the operating point.
+* capacitors have settled from the operating point. Points come every 1 ps
+* and the step is capped at 2 ps, 125 a period: against a 1 ps cap the gain
+* moved 0.001 to 0.002 dB at tt, fast_cold and slow_hot_fast_rc, in half
+* the time.
 .control
 save v(OUT) v(VSS)
-tran 1p 10n 0 1p
+tran 1p 10n 0 2p
 linearize v(OUT) v(VSS)
 let vout = v(OUT) - v(VSS)
 

@@ -30,10 +30,12 @@ RLOAD   OUT    VSS   50
 * Analysis
 * ---------------------------------------------------------------------------
 * Fourier sums over the last 10 ns, one whole period of the 100 MHz spacing,
-* so the tones at 3.9, 4.0, 4.1 and 4.2 GHz fall on exact bins.
+* so the tones at 3.9, 4.0, 4.1 and 4.2 GHz fall on exact bins. Points come
+* every 1 ps and the step is capped at 2 ps: against a 1 ps cap IIP3 moved
+* 0.003 dB or less at tt, fast_cold and slow_hot_fast_rc, in half the time.
 .control
 save v(OUT) v(VSS)
-tran 1p 15n 0 1p
+tran 1p 15n 0 2p
 linearize v(OUT) v(VSS)
 let vout = v(OUT) - v(VSS)
 
