@@ -412,3 +412,64 @@ pull-downs could take it low. At l 10 um an open pin stays under 0.06 V
 after either supply order, and a driven pin loses at most 1.9 uA at
 fast_cold (benches/power_order.sp by hand on the schematic, then ``make
 power-order`` on the extracted layout).
+
+33. Bypass returns through the VSS column
+=========================================
+
+In the landed core both damping resistors returned to side pins on a VSS
+column up the right edge, 200 um from the bottom pin where the benches bond
+VSS; the extraction joins same-named pins into one port and gives no
+inductance, so the benches saw the bypasses closed on the bond. With the
+column's estimated 0.28 nH in the VCC bypass's return and 0.35 nH in
+VCCL's, K at fast_cold fell below 1, and with the side pins bonded on their
+own 1 nH pads to -0.37 (design review, L1). The buffer is an emitter
+follower: an inductance between its collector's bypass and the ground of
+its load gives its input a negative resistance. The core now has one VSS
+pin, on the column beside the buffer's damping resistor, where the load
+returns and the bench bonds; the trim's damping resistor moved to the lower
+corner of its capacitors, 25 um above the pin. On this layout the landed
+cases give the figures of ``make returns`` (design review, L1), and the
+design holds K 5.16 on the row decks and 8.30 at the worst bonding.
+
+34. A ground of the buffer's own
+================================
+
+Before the single pin, the buffer's returns (the VCC bypass, RE and the
+load) were given a ground pin of their own, with no substrate tap, and the
+VCCL bypass another, each bonded apart from VSS. K at fast_cold fell to 0.35 with 0.2 nH on each bond: Q2's
+base reference (RBOT and the substrate) stayed on VSS, so both bonds sat in
+the follower's base-emitter loop. With the VCCL bypass alone on a pin of
+its own, K held (8.7), but at the worst bonding S21 at slow_hot_fast_rc fell
+to 9.20 dB, against 9.69 dB with that return joined to VSS on the chip.
+Both bypasses therefore return to the one VSS pin. These figures come from
+edited copies of the composed sparam decks, which are not kept; ``make
+returns`` keeps the two own-pad cases on the final layout.
+
+35. A bypass beside the input's ESD pair
+========================================
+
+With IN's pair on VCCL and VSSIN, a damped bypass from VCCL to VSSIN beside
+the pair (2 pF with 50 ohm, or 5 pF with 20 ohm) gave K 4.07 and 2.83 at
+fast_cold at the worst bonding, against 3.62 without it, and cost 0.3 to
+0.4 dB of S21 at slow_hot_fast_rc: the bypass joins the gain stage's load
+current, which VCCL carries, to the input loop's ground. IN sits at 0 V DC
+behind Cin, so its pair now has both rails on VSSIN, where neither rail
+carries another loop's current: K 9.80 at fast_cold and S21 9.73 dB at
+slow_hot_fast_rc at the worst bonding. OUT's pair has both rails on VSS for
+the same reason. These figures come from edited copies of the composed
+decks, which are not kept; the rows hold the final placement.
+
+36. A first run that took twelve minutes
+========================================
+
+``make typical`` ran each bench's ``signoff sim`` in turn and took 12 min
+on a fresh clone. Run together, the benches still took 8 min 19 s, since
+the slowest decks capped the step far below what they resolve: the
+start-up run held 50 ps over 2 us (350 s), the tester's reading, which
+every bench makes twice to trim, 100 ps over 200 ns at the operating point
+(21 s), and the tone decks 1 ps. The start-up deck now runs the first
+100 ns at 50 ps, where the supplies ring and VCE peaks at the end of the
+ramp, and the whole 2 us at 1 ns; the tester caps at 1 ns, the tone decks
+at 2 ps. Each was checked against the old cap on the same composed deck:
+the start-up and tester figures at tt agree to the printed digits, and the
+gain and IIP3 at tt, fast_cold and slow_hot_fast_rc move 0.0035 dB or less.
