@@ -433,7 +433,7 @@ pin VSS metal2 0.0 0.0 8.0 2.0
 # Top plates (VCCL) on TopMetal1 up to the port; bottom plates (DAMPL) joined
 # on Metal5 along their whole edge. RDAMP stands at CBYP1's lower right
 # corner, and its VSS end leaves right on a 14 um strap of every level at the
-# cell's bottom edge, 25 um from the core's VSS pin; CBYP2's plate reaches it
+# cell's bottom edge, onto the top of the core's VSS pin; CBYP2's plate reaches it
 # across CBYP1's, 71 um wide.
 
 lassign $cap_y y1 y2

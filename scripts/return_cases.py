@@ -13,7 +13,8 @@ The cases are those of the landed core's review, carried over to this
 layout (the bypass returns through the column's 0.28 and 0.35 nH, and each
 bypass on a ground pad of its own), and the returns that the extraction
 cannot see and the benches do not carry (RE's return up the bar and column,
-the substrate between VSSIN and VSS under IN's ESD pair).
+Q1's substrate ring, the substrate between VSSIN and VSS under IN's ESD pair,
+and the next stage's ground wire from OUT to the VSS pin).
 
     python3 scripts/return_cases.py RUN_DIR [JOBS]
 """
@@ -32,12 +33,15 @@ FIGURES  = ("k_min", "delta_max", "s21_min_db", "s11_max_db")
 # Devices whose VSS end a case moves: the instance line of each, by its
 # first net and its kit model and size in the extracted netlist
 RETURNS = {
-    "vcc":  re.compile(r"(?m)^(X\S+) (xbuffer_dampv\S*) (VSS\S*) (\S+) rsil l=4u w=4u\b.*$"),
-    "vccl": re.compile(r"(?m)^(X\S+) (xtrim_dampl\S*) (VSS\S*) (\S+) rsil l=4u w=4u\b.*$"),
-    "re":   re.compile(r"(?m)^(X\S+) (xbuffer_e2\S*) (VSS\S*) (\S+) rsil l=0\.112m w=8u\b.*$"),
+    "vcc":  re.compile(r"(?m)^(X\S+) (xbuffer_dampv\S*) (VSS\S*) \S+ rsil l=4u w=4u\b.*$"),
+    "vccl": re.compile(r"(?m)^(X\S+) (xtrim_dampl\S*) (VSS\S*) \S+ rsil l=4u w=4u\b.*$"),
+    "re":   re.compile(r"(?m)^(X\S+) (xbuffer_e2\S*) (VSS\S*) \S+ rsil l=0\.112m w=8u\b.*$"),
+    "q1":   re.compile(r"(?m)^(X\S+) (COL\S* xstage_b\S* E\S*) (VSS\S*) npn13g2\b.*$"),
 }
+COUNTS  = {"q1": 2}     # Q1's two halves share their substrate's return
 
-# name, [(return, "series" or "pad", henry)], extra deck lines
+# name, [(return, "series" or "pad", henry)], deck lines replaced or added
+LOAD_PORT = ("VPORT2  OUT VSS", "VPORT2  OUT LOAD_RETURN")
 CASES = [
     ("as signed off", [], []),
     ("landed column: VCC bypass +0.28 nH, VCCL bypass +0.35 nH",
@@ -50,8 +54,13 @@ CASES = [
      [("vccl", "pad", 1e-9)], []),
     ("RE's return up the bar and column, +0.25 nH",
      [("re", "series", 0.25e-9)], []),
-    ("every return of this layout by hand: VCC +0.015, VCCL +0.03, RE +0.25 nH",
-     [("vcc", "series", 0.015e-9), ("vccl", "series", 0.03e-9), ("re", "series", 0.25e-9)], []),
+    ("Q1's substrate ring along the bar and column, +0.25 nH",
+     [("q1", "series", 0.25e-9)], []),
+    ("every return of this layout by hand: VCC +0.015, VCCL +0.05, RE and Q1 +0.25 nH",
+     [("vcc", "series", 0.015e-9), ("vccl", "series", 0.05e-9), ("re", "series", 0.25e-9),
+      ("q1", "series", 0.25e-9)], []),
+    ("the load's ground 80 um from OUT to the VSS pin, +0.08 nH",
+     [], [LOAD_PORT, "LLOAD_RETURN LOAD_RETURN VSS 0.08n"]),
     ("VSSIN to VSS through the substrate, 100 ohm",
      [], ["RSUBSTRATE VSSIN VSS 100"]),
     ("VSSIN to VSS through the substrate, 20 ohm",
@@ -67,19 +76,27 @@ class CaseError(RuntimeError):
 # Edits
 # ---------------------------------------------------------------------------
 def moved_return(cells, name, kind, henry, index):
-    """The netlist with one device's VSS end on a node of its own."""
-    matches = RETURNS[name].findall(cells)
-    if len(matches) != 1:
-        raise CaseError(f"{len(matches)} devices match the {name} return, not 1")
-    line = RETURNS[name].search(cells).group(0)
-    instance, first, ground, _ = matches[0]
+    """The netlist with a device's VSS end on a node of its own."""
+    found = list(RETURNS[name].finditer(cells))
+    if len(found) != COUNTS.get(name, 1):
+        raise CaseError(f"{len(found)} devices match the {name} return, not "
+                        f"{COUNTS.get(name, 1)}")
+    grounds = {match.group(3) for match in found}
+    if len(grounds) != 1:
+        raise CaseError(f"the {name} devices return to {len(grounds)} nets, not 1")
+    (ground,) = grounds
     node = f"return_{name}_{index}"
-    moved = line.replace(f"{instance} {first} {ground} ", f"{instance} {first} {node} ", 1)
     other = ground if kind == "series" else "0"
-    return cells.replace(line, f"L{node} {node} {other} {henry:g}\n{moved}", 1)
+    for number, match in enumerate(found):
+        line = match.group(0)
+        instance, first = match.group(1), match.group(2)
+        moved = line.replace(f"{instance} {first} {ground} ", f"{instance} {first} {node} ", 1)
+        inductor = f"L{node} {node} {other} {henry:g}\n" if number == 0 else ""
+        cells = cells.replace(line, inductor + moved, 1)
+    return cells
 
 
-def case_deck(deck_path, number, edits, extra_lines):
+def case_deck(deck_path, number, edits, deck_lines):
     """Write the edited copy of a composed deck and its netlist; return its path."""
     deck = deck_path.read_text()
     cells_path = deck_path.parent / "cells.spice"
@@ -96,8 +113,17 @@ def case_deck(deck_path, number, edits, extra_lines):
     if len(include.findall(deck)) != 1:
         raise CaseError(f"{deck_path}: no single include of cells.spice")
     deck = include.sub(f".include {folder / 'cells.spice'}", deck)
-    if extra_lines:
-        deck = deck.replace("\n.control", "\n" + "\n".join(extra_lines) + "\n.control", 1)
+    added = []
+    for line in deck_lines:
+        if isinstance(line, tuple):
+            old, new = line
+            if deck.count(old) != 1:
+                raise CaseError(f"{deck_path}: no single '{old}'")
+            deck = deck.replace(old, new)
+        else:
+            added.append(line)
+    if added:
+        deck = deck.replace("\n.control", "\n" + "\n".join(added) + "\n.control", 1)
     path = folder / deck_path.name
     path.write_text(deck)
     return path
@@ -159,10 +185,10 @@ def main(argv):
           "(python3 scripts/return_cases.py)")
     print(f"run: {run_dir}")
     print()
-    print(f"{'case':<74} {'bench':<7} {'corner':<18} {'K min':>8} {'|D| max':>8} "
+    print(f"{'case':<82} {'bench':<7} {'corner':<18} {'K min':>8} {'|D| max':>8} "
           f"{'S21 min':>8} {'S11 max':>8}")
     for (number, name, bench, corner, _), figures in zip(work, results):
-        print(f"{name:<74} {bench:<7} {corner:<18} {figures['k_min']:>8.3f} "
+        print(f"{name:<82} {bench:<7} {corner:<18} {figures['k_min']:>8.3f} "
               f"{figures['delta_max']:>8.4f} {figures['s21_min_db']:>8.2f} "
               f"{figures['s11_max_db']:>8.2f}")
     return 0
