@@ -220,8 +220,9 @@ sweeps: all
 datasheet:
 	$(PYTHON) scripts/datasheet_tables.py doc/datasheet.rst
 
-# What CI runs: the unit tests, then the whole sign-off.
+# What CI runs: the open list, the unit tests, then the whole sign-off.
 test: all
+	@echo "open items, signoff/pending:"; cat signoff/pending; echo
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/larlna_core.toml
 	signoff run signoff/lna_sense.toml

@@ -110,11 +110,12 @@ counted in the GDS of ``make layout``.
 3.1 Extracted paths
 -------------------
 
-The table below gives the effective resistance of the extracted resistor
-network between the two ends of each path, from ``signoff extract
-signoff/larlna_core.toml larlna_core`` on this design, with the
-network solved by numpy. Where a path ends on a resistor, the contacts of
-that resistor's head are included, since Magic puts them in the path.
+The table below gives the effective resistance of the extracted wiring
+between the two ends of each path, from ``make returns``: the script
+scripts/path_resistance.py solves the network of the core's wiring
+resistors, as the sign-off extracts them, in that run's netlist at tt. Where
+a path ends on a resistor, the contacts of that resistor's head are
+included, since Magic puts them in the path.
 
 .. list-table::
    :header-rows: 1
@@ -134,24 +135,33 @@ that resistor's head are included, since Magic puts them in the path.
    * - COL pin to Cc's plate
      - 4.40 ohm
      - none; the 2 um Metal5 riser from the stage to the buffer
-   * - VCCL bypass: each capacitor to the damping resistor
-     - 1.63 ohm
-     - RDAMP, 11 contacts (1.37 ohm)
-   * - VCCL bypass: damping resistor to the VSS port
-     - 1.79 ohm
-     - RDAMP, 11 contacts (1.37 ohm)
-   * - VCC bypass: CBYP1 and CBYP2 to the damping resistor
+   * - VCC pin to the bypass capacitors' top plates
+     - 0.012 and 0.055 ohm
+     - none
+   * - VCC bypass: each capacitor to the damping resistor
      - 1.62 and 1.71 ohm
      - RDAMP, 11 contacts (1.37 ohm)
-   * - VCC bypass: damping resistor to the VSS port
-     - 1.72 ohm
+   * - VCC bypass: damping resistor to the VSS pin
+     - 1.46 ohm
      - RDAMP, 11 contacts (1.37 ohm)
+   * - VCCL bypass: each capacitor to the damping resistor
+     - 1.62 and 1.71 ohm
+     - RDAMP, 11 contacts (1.37 ohm)
+   * - VCCL bypass: damping resistor to the VSS pin
+     - 1.45 ohm
+     - RDAMP, 11 contacts (1.37 ohm)
+   * - RE's lower end to the VSS pin
+     - 1.72 ohm
+     - RE, 23 contacts (about 0.66 ohm)
 
-Without the damping resistors' contacts, each bypass return has 0.6 to
-0.7 ohm of wiring from its capacitors to the bench's VSS port, which is the
-bottom VSS pin. Q2's base is tied to RTOP's head in the same way as Q1's to
-RB's; moving it onto Cc's plate in an edited copy of the netlist raised S21
-at slow_hot_fast_rc by 0.11 dB (design note 23).
+Without the damping resistors' contacts, each bypass has 0.25 to 0.35 ohm
+of wiring from its capacitors to the resistor and 0.08 to 0.09 ohm on to
+the VSS pin. The VCC pin sits over Q2's collector, 0.01 to 0.06 ohm from the
+bypass capacitors; drawn at the core's top edge it was 4.4 ohm away, which
+the extraction put between Q2's collector and its bypass (design review,
+L5). Q2's base is tied to RTOP's head in the same way as Q1's to RB's;
+moving it onto Cc's plate in an edited copy of the netlist raised S21 at
+slow_hot_fast_rc by 0.11 dB (design note 23).
 
 3.2 Straps estimated by hand
 ----------------------------
@@ -202,44 +212,70 @@ The straps that Magic does not extract are listed below.
      - 310 Via2; 0.5 squares
      - 0.25 ohm
 
-3.3 Bypass returns
-------------------
+3.3 Returns
+-----------
 
-Each bypass runs from its capacitors through its damping resistor to VSS.
-The table below gives each return's drawn length from the capacitors' plate
-to the VSS pin beside it, its width and levels, and its inductance at about
-1 nH/mm, with the damping resistor's own 4.7 um in brackets. The
-resistances are those of table 3.1.
+The core has one VSS pin, on TopMetal1 over the VSS column at the right
+edge, from y 177 to 208 um. The buffer's damping resistor returns under its
+lower end, where the extraction takes the port, and the trim's strap lands
+on its upper end; the load, the next stage on the same chip, returns at the
+pin. The table below gives each return's drawn path, its width and levels,
+and its inductance at about 1 nH/mm of its length, which overstates a plate
+as wide as it is long. The damping resistor's own 4.7 um is counted in each
+bypass. The resistances are those of table 3.1.
 
 .. list-table::
    :header-rows: 1
 
    * - return
-     - drawn length
+     - drawn path
      - width and levels
      - inductance
-   * - VCCL bypass (trim)
-     - 45 um
-     - 9.3 um pad on Metal5 and Via1 to Via4; 14.25 um strap on Metal1 to
-       Metal5 and TopMetal1
-     - 0.045 nH (0.050 nH)
-   * - VCC bypass, CBYP2 (buffer)
-     - 12 um
+   * - VCC bypass, the capacitor beside RDAMP
+     - 12 um to RDAMP, whose VSS pad lies under the pin
      - pads 6.5 and 13.9 um on Metal1 to Metal5 and TopMetal1
-     - 0.012 nH (0.017 nH)
-   * - VCC bypass, CBYP1 (buffer)
-     - 84 um, 72 um of it across CBYP2's joined bottom plate
-     - plate 71 um wide on Metal5, then as CBYP2
-     - 0.084 nH (0.089 nH)
+     - 0.017 nH
+   * - VCC bypass, the far capacitor
+     - 84 um, 72 um of it across the other's joined plate, then as above
+     - plate 71 um wide on Metal5
+     - 0.089 nH
+   * - VCCL bypass, the capacitor beside RDAMP
+     - 3 um to RDAMP, then 42 um on the strap to the pin's upper end
+     - strap 14.75 um on Metal1 to Metal5 and TopMetal1
+     - 0.050 nH
+   * - VCCL bypass, the far capacitor
+     - 62 um across the other's plate, then as above
+     - plate 71 um wide on Metal5
+     - 0.11 nH
+   * - RE, Q2's emitter resistor
+     - 255 um from its lower end along the VSS bar and up the column
+     - bar 6 to 20 um on Metal1 to TopMetal1; column 10 um on every level
+     - 0.25 nH
+   * - Q1's substrate ring
+     - 255 um from the stage's VSS strap along the bar and up the column
+     - as RE's
+     - 0.25 nH
+   * - the load, at the next stage
+     - 72 um from OUT's pin to the VSS pin, the integrator's wire
+     - not drawn in the core
+     - 0.08 nH
 
-CBYP1's return exceeds the 0.05 nH budget by the 1 nH/mm rule, which
-overstates the inductance of a plate 71 um wide. Each return's budget holds
-only where the VSS pin beside it has a ground pad of its own; through the
-core's VSS column to the bottom pin the returns are about 0.35 nH (trim) and
-0.28 nH (buffer). With the estimated inductances of the three returns put in
-series with the damping resistors in an edited copy of the extracted
-netlist, K at fast_cold was 2.21 against 2.35 without them (source and pad
-then on VSS; the copy is not kept).
+Each bypass capacitor pair is in parallel, so each bypass closes on the pin
+through about 0.02 nH (VCC) and 0.05 nH (VCCL). The far capacitors' paths
+exceed the plan's 0.05 nH by the 1 nH/mm rule, across plates 71 um wide.
+RE's return and Q1's substrate ring are one net with VSS in the extraction,
+which gives them no inductance, so the benches do not carry them; they stand
+in the open list, signoff/pending.
+
+``make returns`` runs each of these returns, and the landed core's cases,
+in edited copies of the composed sparam and board decks at every corner
+(scripts/return_cases.py; build/returns.txt). With every return of the
+table put in series at once (VCC 0.015 nH, VCCL 0.05 nH, RE and Q1's ring
+0.25 nH each) K is 5.25 or more and S21 moves by 0.04 to 0.07 dB. RE's
+return alone moves K by 0.05 or less and S21 by 0.02 dB or less, Q1's ring
+K by 0.06 or less; the load's 0.08 nH moves S21 by 0.03 dB or less. A
+substrate path of 20 ohm from VSSIN to VSS under IN's ESD pair, which taps
+the substrate, leaves K at 3.47 or more and moves S21 by 0.18 dB or less.
 
 4. Supply order
 ===============
