@@ -76,8 +76,8 @@ place lna_trim   XTRIM   $trim_x   $trim_y
 # every level, the buffer's under the VSS pin and the trim's strap onto its
 # top, so that each bypass closes on the pin where the load returns. A
 # Metal1 bar under both rows takes the stage's and the buffer's VSS; only
-# RE's current (6 mA) enters it, and reaches the pin up the column, with the
-# bar's upper levels and a plate under the buffer, in 0.3 ohm.
+# RE's current (6 mA) enters it, and reaches the pin along the bar's upper
+# levels and a plate under the buffer, then up the column.
 
 rect metal1 0 0 $edge_x $bar_top
 
@@ -235,8 +235,7 @@ set collector_y [expr {$row_y + 117.4}]
 pin VCC   metal6 $collector_x $collector_y [expr {$collector_x + 11.3}] [expr {$collector_y + 5.1}]
 pin VCCL  metal6 $trim_x [expr {$top - 6.0}] [expr {$trim_x + 90.0}] $top
 # VSS on the column's TopMetal1 from the buffer's damping resistor up to the
-# trim's strap, so that both bypasses return onto the pin; the extraction
-# takes the port at the buffer's end
+# trim's strap, so that both bypasses return onto the pin
 pin VSS   metal6 $column_x [expr {$row_y + 170.0}] $edge_x $strap_y1
 pin E     metal3 59.575 0 74.375 1.0
 pin COL   metal3 77.0   0 83.0   1.0
