@@ -51,25 +51,25 @@ Le 10 % high and Lch 10 % low second where the bench runs both.
      - VCE max
      - power
    * - fast_hot_low
-     - 11.23, 10.49 dB
-     - -13.9, -13.7 dB
-     - 11.04, 12.08
+     - 11.30, 10.58 dB
+     - -14.5, -16.1 dB
+     - 7.30, 7.09
      - 2.84, 2.89 dB
-     - 1.061 V
+     - 1.054 V
      - 13.6 mW
    * - fast_slow_rc
-     - 11.76, 10.97 dB
-     - -12.5, -11.8 dB
-     - 8.60, 9.40
+     - 11.84, 11.06 dB
+     - -14.8, -13.7 dB
+     - 7.21, 6.92
      - 2.56, 2.60 dB
-     - 1.070 V
+     - 1.062 V
      - 12.4 mW
    * - slow_fast_rc_cold_high
-     - 11.86, 11.10 dB
-     - -12.5, -14.1 dB
-     - 15.99, 14.78
+     - 11.98, 11.25 dB
+     - -12.8, -14.5 dB
+     - 5.51, 5.42
      - 2.39, 2.44 dB
-     - 1.231 V
+     - 1.223 V
      - 23.2 mW
 
 Every row of the specification holds at each crossing. The power row is the
@@ -85,11 +85,11 @@ the three ESD pairs on the project's netlist of their drawing.
 ======================
 
 The return of VSS to the board's ground was swept from 0 to 0.5 nH at
-fast_cold, the corner of least K on the schematic, on the board bench, with
+fast_cold, the corner of least K on the row decks, on the board bench, with
 the source and the input pad on the board's ground, the load on VSS and
-VSSIN's 0.1 nH unchanged (``signoff sim benches/outside.toml board --corner
-fast_cold --at lground=...``, a step of ``make crossings``). The
-figures come from the extracted layout.
+VSSIN's bond at its worst, 0.11 nH (``signoff sim benches/outside.toml
+board --corner fast_cold --at lground=...``, a step of ``make crossings``).
+The figures come from the extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -100,40 +100,39 @@ figures come from the extracted layout.
      - S21 min
      - S11 max
    * - 0 nH
-     - 2.08
+     - 2.72
      - 0.973
-     - 13.54 dB
-     - -12.0 dB
+     - 13.50 dB
+     - -12.7 dB
    * - 0.1 nH
-     - 12.16
+     - 3.80
      - 0.973
-     - 13.36 dB
-     - -12.3 dB
+     - 13.33 dB
+     - -12.8 dB
    * - 0.2 nH
-     - 5.58
+     - 5.16
      - 0.973
-     - 13.16 dB
-     - -12.3 dB
+     - 13.19 dB
+     - -12.6 dB
    * - 0.3 nH
-     - 3.37
+     - 6.64
      - 0.973
-     - 12.97 dB
-     - -12.1 dB
+     - 13.09 dB
+     - -12.5 dB
    * - 0.4 nH
-     - 2.76
+     - 7.93
      - 0.973
-     - 12.82 dB
-     - -11.8 dB
+     - 13.00 dB
+     - -12.3 dB
    * - 0.5 nH
-     - 2.49
+     - 8.76
      - 0.973
-     - 12.69 dB
-     - -11.6 dB
+     - 12.93 dB
+     - -12.1 dB
 
 The run also took the steps of 0.05 nH between these, which lie between
-their neighbours, but for 0.05 nH (K 4.06) and 0.15 nH (K 11.36), where K
-peaks. K stays above 2.0 across the sweep and is least with no VSS return at
-all; the input loop returns through VSSIN alone.
+their neighbours. K rises with the VSS return across the sweep and is least,
+2.72, with none at all; the input loop returns through VSSIN alone.
 
 3. Both ports on the board's ground
 ===================================
@@ -142,9 +141,9 @@ On a test chip the load too returns to the board's ground, so the output
 current flows back to VSS through the VSS return, in the loop of every
 current on VSS. With both ports on the board's ground and 0.1 nH of VSS
 return (``signoff sim benches/outside.toml both_ports --corner fast_cold
---at lground=0.1n``), the extracted layout gives K of -0.79, so the macro is
+--at lground=0.1n``), the extracted layout gives K of -0.54, so the macro is
 not unconditionally stable there, with a greatest Delta magnitude of 0.973,
-S21 13.65 dB and S11 -12.1 dB in band. The macro is specified with the load
+S21 13.77 dB and S11 -12.3 dB in band. The macro is specified with the load
 on VSS, as the next stage on the same chip; a test chip needs its own output
 return.
 
@@ -169,16 +168,16 @@ given below; every row of the specification holds.
      - 10.58 dB
      - slow_hot_fast_rc
    * - S11 max
-     - -10.9 dB
+     - -11.0 dB
      - fast_cold
    * - K min
-     - 5.12
+     - 5.23
      - fast_cold
    * - Delta max
      - 0.973
      - fast_cold
    * - NF at 4 GHz
-     - 3.41 dB
+     - 3.42 dB
      - slow_hot_fast_rc
 
 The run prints the rows that hold the simulated coils at 0.33 and 2.7 nH as

@@ -217,8 +217,7 @@ The straps that Magic does not extract are listed below.
 
 The core has one VSS pin, on TopMetal1 over the VSS column at the right
 edge, from y 177 to 208 um. The buffer's damping resistor returns under its
-lower end, where the extraction takes the port, and the trim's strap lands
-on its upper end; the load, the next stage on the same chip, returns at the
+lower end and the trim's strap lands on its upper end; the load, the next stage on the same chip, returns at the
 pin. The table below gives each return's drawn path, its width and levels,
 and its inductance at about 1 nH/mm of its length, which overstates a plate
 as wide as it is long. The damping resistor's own 4.7 um is counted in each
@@ -300,13 +299,13 @@ span the whole run and hold each supply's bypass inrush.
    * - VCCL first
      - 3.5 to 7.0 mA (fast_cold)
      - 2.9 to 6.2 mA (fast_cold)
-     - 9.08 mA (fast_cold)
+     - 9.06 mA (fast_cold)
      - 7.05 mA (fast_cold)
      - none
    * - VCC first
      - as VCCL first
      - as VCCL first
-     - 13.01 mA (fast_cold)
+     - 13.00 mA (fast_cold)
      - 11.00 mA (fast_cold); 10.51 mA at the crossing of ss bipolars with
        bcs passives at 1.6 V and -20 C
      - 97 to 197 ns
@@ -320,5 +319,5 @@ fast_cold, against the 10.5 mA that RC's 35 contacts an end are rated for.
 That rating is a lifetime average over 11 years at 105 C, which such a pulse
 at each power-up does not approach; the datasheet prescribes VCCL with or
 before VCC (in use they are one supply, joined off chip). The greatest
-collector-to-emitter voltage in these runs is 1.233 V, at that crossing.
+collector-to-emitter voltage in these runs is 1.225 V, at that crossing.
 The peaks on VCCL hold the bypass's inrush, which does not pass RC.

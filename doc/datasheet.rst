@@ -23,10 +23,14 @@ source's DC. The collector is fed from VCCL through the trim ladder, RC and
 the supply choke Lch, with RD across Lch; at DC Lch is a short, so the
 ladder sets the collector current. The emitter returns through the
 degeneration coil Le to VSSIN, a ground pin of its own, so that the current
-of the buffer and the bypasses on VSS stays out of the input loop. An emitter follower Q2 (Nx 6) on VCC, AC-coupled from
-the collector through Cc and biased by an rppd divider, drives OUT through
-Cout. Both supplies are decoupled on chip by 14.7 pF that returns to VSS
-through about 8 ohm, which damps the bond wires' resonance with the bypass.
+of the buffer and the bypasses on VSS stays out of the input loop. An
+emitter follower Q2 (Nx 6) on VCC, AC-coupled from the collector through Cc
+and biased by an rppd divider, drives OUT through Cout. Both supplies are
+decoupled on chip by 14.7 pF that returns to VSS through about 8 ohm, which
+damps the bond wires' resonance with the bypass. Both bypasses return at
+the core's one VSS pin, where the load returns too: an inductance between
+the follower's collector bypass and its load's ground would give its input
+a negative resistance.
 
 The trim ladder is a fixed branch of nine unit rsil segments and four binary
 branches (two units in series, one unit, two and four in parallel), each
@@ -35,8 +39,8 @@ drive from the CODE pins. A higher code gives more current. A weak hv NMOS
 on each CODE pin, gated by VCCL, holds an open pin low, so that an open code
 is code 0, the ladder's least current. An rppd tap from VCCL to SENSE lets
 the tester hold VCCL while it reads the bias current. IN, OUT and SENSE each
-carry a pair of the kit's 2 kV ESD diodes, IN's and SENSE's to VCCL and
-VSS, OUT's to VCC and VSS.
+carry a pair of the kit's 2 kV ESD diodes: IN's with both rails on VSSIN,
+OUT's with both on VSS, SENSE's on VCCL and VSS.
 
 ::
 
@@ -48,7 +52,7 @@ VSS, OUT's to VCC and VSS.
             │ LT ──[Lch ∥ RD]── COL                                   └─ Cout ─► OUT
      IN ─ Cin ─► B ── RB ── COL
                  Q1A, Q1B npn13G2, E ──[Le]── VSSIN
-     lna_esd at IN and SENSE (VCCL, VSS) and at OUT (VCC, VSS)
+     lna_esd at IN (VSSIN both rails), OUT (VSS both rails), SENSE (VCCL, VSS)
 
 The macro is three drawn cells and two coils. The core (larlna_core) holds
 the gain stage, the buffer and the trim ladder; the sense tap (lna_sense)
@@ -72,10 +76,11 @@ pin       direction  function                                     place
 ========  =========  ===========================================  ==============================================
 IN        input      RF input, AC-coupled on chip, from 50 ohm    core, left edge, y 27 to 39, Metal5
 OUT       output     RF output, AC-coupled on chip, into 50 ohm   core, right edge, y 75 to 105, Metal5
-VCC       supply     1.4 to 1.6 V: buffer and divider             core, top edge, x 229 to 234, Metal3
+VCC       supply     1.4 to 1.6 V: buffer and divider             core, over Q2's collector, x 147.5 to 158.8,
+                                                                  y 124.4 to 129.5, TopMetal1, from above
 VCCL      supply     1.4 to 1.6 V: gain stage, ladder, inverters  core, top edge, x 81 to 171, TopMetal1
-VSS       ground     both supplies' ground, output, substrate     core, bottom edge, x 145 to 174, and right
-                                                                  edge, y 176 to 232 and 272 to 286, TopMetal1
+VSS       ground     both supplies' ground, output, substrate     core, right edge, x 249 to 259, y 177 to 208,
+                                                                  TopMetal1
 VSSIN     ground     return of Le alone, to the board's ground    off the cells: the far end of the Le coil
 SENSE     analog     bias-sense tap of VCCL, held by the tester   sense tap, right edge, y 10.5 to 14, TopMetal1
 CODE0..3  input      trim code, CODE0 least significant, static   core, top edge, x 181, 185, 189, 193, Metal2
@@ -111,6 +116,12 @@ The rows run at these corners:
   conditions, at the processes of tt, slow_hot, fast_cold and
   slow_hot_fast_rc (slow_cold's process is slow_hot's), each over 20
   fixed-seed mismatch samples.
+- board_k, board_delta, board_s11 and board_s21 run on the board deck, with
+  each ground pin's bond at its worst (section 7.3); every other deck takes
+  the nominal bonds.
+- views_noise_parameters compares, at every corner, the NF at 50 ohm that
+  the Touchstone noise parameters give, read back by scikit-rf, with the
+  noise deck's from 1 to 9 GHz.
 - The rows of the drawn cells alone (core_s21, tap_resistance,
   pad_capacitance, clamp_above and clamp_below) run at tt, slow_hot and
   fast_cold.
@@ -134,43 +145,44 @@ the rows marked stretch gate nothing.
 
 .. begin table characteristics
 
-========================  =====================================  ==========  ==========  ============================  =========================  ========================  =================================================================================
+========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
 row                       limit                                  typical     worst       worst at                      source                     run                       about
-========================  =====================================  ==========  ==========  ============================  =========================  ========================  =================================================================================
+========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
 amplify_tt                at least 9 dB                          12.73 dB    12.73 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
-amplify                   at least 9 dB                          12.73 dB    10.20 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
-s21                       at least 9 dB                          12.18 dB    9.952 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
-s11                       at most -9 dB                          -14.38 dB   -11.61 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
-nf                        at most 4 dB                           2.399 dB    3.468 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
-stability_k               at least 1                             12.53       5.583       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
+amplify                   at least 9 dB                          12.73 dB    10.17 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
+s21                       at least 9 dB                          12.30 dB    10.02 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
+s11                       at most -9 dB                          -14.74 dB   -12.35 dB   fast_cold                     extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
+nf                        at most 4 dB                           2.400 dB    3.470 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
+stability_k               at least 1                             5.931       5.149       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
 stability_delta           at most 1                              0.9539      0.9727      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
 startup                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
-vce                       at most 1.4 V                          1.151 V     1.203 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
-trim                      at most 5 %                            1.868 %     2.615 %     slow_hot, 20 samples          extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
+vce                       at most 1.4 V                          1.143 V     1.195 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
+trim                      at most 5 %                            1.868 %     2.614 %     slow_hot, 20 samples          extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
 trim_spread               none (stretch)                         7.456 %     18.81 %     slow_hot, 20 samples          extracted layout           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
-power                     at most 20 mW                          16.68 mW    16.68 mW    tt                            extracted layout           signoff/larlna.toml       supply power at the end of the start-up transient
-model_nf                  at most 0.5 dB                         0.0462 dB   0.0593 dB   slow_hot_fast_rc              model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
-iip3                      at least -12 dBm (stretch)             -7.340 dBm  -7.340 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
-nf_stretch                at most 3.5 dB (stretch)               2.399 dB    2.399 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
-sense_alone               at most 0.5 %                          0.1387 %    0.2459 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
-below_band_peak           at most 0.1 dB                         0.0102 dB   0.0325 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
-board_k                   at least 1                             12.53       5.583       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, source on the board's ground
-board_delta               at most 1                              0.9539      0.9727      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, source on the board's ground
-board_s11                 at most -9 dB                          -14.38 dB   -11.61 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, source on the board's ground
-board_s21                 at least 9 dB                          12.18 dB    9.952 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, source on the board's ground
-coil_tolerance_s21        at least 9 dB                          11.39 dB    9.227 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
-coil_tolerance_nf         at most 4 dB                           2.442 dB    3.529 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
+power                     at most 20 mW                          16.69 mW    16.69 mW    tt                            extracted layout           signoff/larlna.toml       supply power at the end of the start-up transient
+model_nf                  at most 0.5 dB                         0.0447 dB   0.0584 dB   slow_hot                      model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
+iip3                      at least -12 dBm (stretch)             -7.415 dBm  -7.415 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
+nf_stretch                at most 3.5 dB (stretch)               2.400 dB    2.400 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
+sense_alone               at most 0.5 %                          0.1387 %    0.2457 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
+below_band_peak           at most 0.1 dB                         0 dB        0.0134 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
+views_noise_parameters    at most 0.1 dB                         0.0001 dB   0.0002 dB   slow_hot_fast_rc              extracted layout           signoff/larlna.toml       greatest gap, 1 to 9 GHz, between NF at 50 ohm from the Touchstone noise parameters and the noise deck
+board_k                   at least 1                             8.952       8.287       slow_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, at the worst bonding
+board_delta               at most 1                              0.9539      0.9727      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, at the worst bonding
+board_s11                 at most -9 dB                          -14.26 dB   -12.12 dB   fast_cold                     extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, at the worst bonding
+board_s21                 at least 9 dB                          11.95 dB    9.728 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, at the worst bonding
+coil_tolerance_s21        at least 9 dB                          11.53 dB    9.308 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
+coil_tolerance_nf         at most 4 dB                           2.442 dB    3.532 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
 coil_tolerance_le         at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the tolerance run, coil and VSSIN's pin
 coil_tolerance_lch        at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the tolerance run
 coil_tolerance_noise_le   at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the noise deck's tolerance run
 coil_tolerance_noise_lch  at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the noise deck's tolerance run
-model_nf_4g               at most 4 dB                           2.353 dB    3.408 dB    slow_hot_fast_rc              model                      signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
-core_s21                  at least 9 dB                          12.36 dB    10.40 dB    slow_hot                      extracted core alone       signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
+model_nf_4g               at most 4 dB                           2.355 dB    3.414 dB    slow_hot_fast_rc              model                      signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
+core_s21                  at least 9 dB                          12.43 dB    10.43 dB    slow_hot                      extracted core alone       signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
 tap_resistance            at least 1 kohm, at most 3 kohm        2.125 kohm  1.910 kohm  fast_cold                     extracted tap alone        signoff/lna_sense.toml    DC resistance of the tap from VCCL to SENSE
 pad_capacitance           at most 90 fF                          82.03 fF    84.76 fF    slow_hot                      ESD pair alone, estimated  signoff/lna_esd.toml      capacitance that the pair adds at its pad at 4 GHz, pad at 0 V
 clamp_above               at most 1.2 V                          0.9405 V    0.9883 V    fast_cold                     ESD pair alone, estimated  signoff/lna_esd.toml      pad above VDD with 5 mA forced into it
 clamp_below               at most 1.2 V                          0.9229 V    0.9772 V    fast_cold                     ESD pair alone, estimated  signoff/lna_esd.toml      pad below VSS with 5 mA drawn out of it
-========================  =====================================  ==========  ==========  ============================  =========================  ========================  =================================================================================
+========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
 
 .. end table characteristics
 
@@ -191,21 +203,21 @@ the pads, with 50 ohm behind 80 fF at IN and 50 ohm with 100 fF at OUT.
 figure                         tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 =============================  ======  ========  =========  =========  ================
 trimmed code                   10      15        6          15         7
-S21 min, 2 to 6 GHz (dB)       12.18   10.45     13.16      11.95      9.95
-S21 min, model (dB)            12.44   10.66     13.34      12.26      10.11
-S11 max, 2 to 6 GHz (dB)       -14.38  -11.61    -12.30     -13.55     -12.69
-S11 max, model (dB)            -14.55  -11.44    -13.03     -13.50     -12.47
-S22 max, 2 to 6 GHz (dB)       -4.66   -6.63     -3.29      -5.27      -5.65
-S22 max, model (dB)            -4.19   -6.24     -2.77      -4.82      -5.13
-Rollett K min, 0.1 to 30 GHz   12.53   17.41     5.58       15.23      20.98
+S21 min, 2 to 6 GHz (dB)       12.30   10.51     13.29      12.08      10.02
+S21 min, model (dB)            12.44   10.66     13.31      12.29      10.06
+S11 max, 2 to 6 GHz (dB)       -14.74  -13.27    -12.35     -14.65     -13.70
+S11 max, model (dB)            -15.50  -12.89    -13.26     -14.63     -13.67
+S22 max, 2 to 6 GHz (dB)       -4.40   -6.33     -3.05      -5.05      -5.37
+S22 max, model (dB)            -4.12   -6.01     -2.72      -4.76      -5.06
+Rollett K min, 0.1 to 30 GHz   5.93    7.05      5.15       5.91       7.36
 abs(Delta) max, 0.1 to 30 GHz  0.954   0.924     0.973      0.935      0.954
-NF at 4 GHz (dB)               2.40    3.17      1.84       2.26       3.47
+NF at 4 GHz (dB)               2.40    3.17      1.84       2.25       3.47
 NF at 4 GHz, model (dB)        2.35    3.11      1.80       2.22       3.41
-NFmin at 4 GHz, model (dB)     2.12    2.72      1.67       1.93       3.07
-Rn at 4 GHz, model (ohm)       18.6    28.5      12.2       18.4       29.7
-transient gain at 4 GHz (dB)   12.73   11.45     13.35      12.56      10.20
-VCE max of any npn13G2 (V)     1.151   1.099     1.203      1.190      1.088
-supply power (mW)              16.68   11.88     23.93      13.03      13.10
+NFmin at 4 GHz, model (dB)     2.12    2.73      1.67       1.94       3.08
+Rn at 4 GHz, model (ohm)       18.4    28.1      12.1       18.1       29.3
+transient gain at 4 GHz (dB)   12.73   11.41     13.38      12.58      10.17
+VCE max of any npn13G2 (V)     1.143   1.091     1.195      1.183      1.081
+supply power (mW)              16.69   11.89     23.94      13.04      13.11
 =============================  ======  ========  =========  =========  ================
 
 .. end table corners
@@ -248,12 +260,12 @@ greatest NFmin at 4 GHz, from ``make views`` on the extracted layout.
 ================  ===============  ==========  ==============  ===========  ========
 corner            frequency (GHz)  NFmin (dB)  abs(Gamma_opt)  angle (deg)  Rn (ohm)
 ================  ===============  ==========  ==============  ===========  ========
-tt                2                2.20        0.278           48.2         19.2
-tt                4                2.17        0.293           55.6         18.7
-tt                6                2.19        0.331           68.5         18.5
-slow_hot_fast_rc  2                3.27        0.297           48.1         31.8
-slow_hot_fast_rc  4                3.14        0.314           56.8         29.9
-slow_hot_fast_rc  6                3.12        0.350           70.2         28.8
+tt                2                2.21        0.278           49.1         19.2
+tt                4                2.17        0.290           57.1         18.4
+tt                6                2.19        0.324           70.4         18.0
+slow_hot_fast_rc  2                3.28        0.296           49.1         31.7
+slow_hot_fast_rc  4                3.15        0.311           58.5         29.4
+slow_hot_fast_rc  6                3.13        0.342           72.4         28.0
 ================  ===============  ==========  ==============  ===========  ========
 
 .. end table noise_parameters
@@ -345,9 +357,9 @@ process, on the extracted layout, at each temperature and supply.
 ========  =================  =================  =================  ==================  ==================  ==================
 temp (C)  VCC at 1.4 V (mA)  VCC at 1.5 V (mA)  VCC at 1.6 V (mA)  VCCL at 1.4 V (mA)  VCCL at 1.5 V (mA)  VCCL at 1.6 V (mA)
 ========  =================  =================  =================  ==================  ==================  ==================
--20       3.56               4.44               5.32               6.26                7.39                8.54
-27        3.48               4.23               4.99               5.90                6.89                7.89
-85        3.41               4.05               4.70               5.58                6.44                7.30
+-20       3.57               4.44               5.33               6.26                7.39                8.54
+27        3.48               4.23               5.00               5.90                6.89                7.89
+85        3.41               4.06               4.71               5.58                6.44                7.30
 ========  =================  =================  =================  ==================  ==================  ==================
 
 .. end table supplies
@@ -359,60 +371,64 @@ The supply power is a row at tt, 1.5 V and 27 C alone; at 1.6 V it reaches
 --------------
 
 IN, OUT and SENSE each carry one lna_esd, the kit's diodevdd_2kv and
-diodevss_2kv: a diode from the pin to the supply and one from VSS to the
-pin. IN's and SENSE's pairs go to VCCL, OUT's to VCC. The kit states the
-pair's rating only in the devices' names, 2 kV; the kit's layout rules
-(SG13G2 Layout Rules, section 6.8, ESD Protection Devices) defer the
-protection level to ESD documents that the kit does not hold, and no test
-model or current is given. The pair steers a pin more than one diode drop
-beyond its rails into them; the chip's supply clamps must carry the
-discharge on from there. Each pair adds 80 to 85 fF at its pin at 4 GHz (row
-pad_capacitance), of which 51 to 56 fF is the junctions and 28 fF the metal
-of the kit's cells and straps. A pad then adds only its own capacitance.
+diodevss_2kv: a diode from the pin to the pair's VDD rail and one from its
+VSS rail to the pin. IN and OUT sit at 0 V DC behind Cin and Cout, so each
+pair has both rails on the ground of its own loop, IN's on VSSIN and OUT's
+on VSS: the two diodes clamp the pin at about 0.7 V either side of that
+ground, powered or not, and a discharge goes straight into its ground pad.
+SENSE's pair sits on VCCL and VSS and leans on the chip's supply clamps.
+The kit states the pair's rating only in the devices' names, 2 kV; the
+kit's layout rules (SG13G2 Layout Rules, section 6.8, ESD Protection
+Devices) defer the protection level to ESD documents that the kit does not
+hold, and no test model or current is given. Each pair adds 80 to 85 fF at
+its pin at 4 GHz (row pad_capacitance), of which 51 to 56 fF is the
+junctions and 28 fF the metal of the kit's cells and straps. A pad then
+adds only its own capacitance.
 
-IN's pair sits on VCCL, not VCC: on VCC it carried the buffer's supply
-current back into the input, and K at fast_cold fell to 0.74 (design note
-29). The table below gives what the pairs cost the rows of the macro.
-"without" is the sign-off run of the design before them (the corner table
-of the previous version of this datasheet, on the core extracted with
-resistance), which also lacked the trim inverters' move to VCCL; that move
-changed S21 by 0.006 dB and left S11 unchanged at fast_cold (``signoff sim
-signoff/larlna.toml sparam --corner fast_cold`` before and after it).
-"with" is the run of section 3.
-
-=========================  ======  ========  =========  =========  ================
-figure                     tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
-=========================  ======  ========  =========  =========  ================
-S21 min (dB), without      12.46   10.78     13.39      12.25      10.25
-S21 min (dB), with         12.18   10.45     13.16      11.95      9.95
-S11 max (dB), without      -16.03  -16.02    -13.21     -15.80     -14.82
-S11 max (dB), with         -14.38  -11.61    -12.30     -13.55     -12.69
-NF at 4 GHz (dB), without  2.34    3.08      1.79       2.19       3.38
-NF at 4 GHz (dB), with     2.40    3.17      1.84       2.26       3.47
-=========================  ======  ========  =========  =========  ================
-
-S11 pays most, 4.4 dB at slow_hot, where IN's pair adds 85 fF to the pad's
-80 fF and detunes the input match; S21 falls by 0.23 to 0.33 dB and
-NF rises by 0.05 to 0.09 dB.
+A pair on a supply couples its pin, through those femtofarads, to whatever
+that rail carries. IN's pair on VCC carried the buffer's supply current
+back into the input (K 0.74 at fast_cold, design note 29); on VCCL, K at
+fast_cold with the worst bonding was 3.6, and a bypass from VCCL to VSSIN
+beside the pair cost 0.3 to 0.4 dB of S21 (design note 35). When the pairs
+were first placed, with IN's on VCCL, they cost 0.23 to 0.33 dB of S21,
+0.05 to 0.09 dB of NF and up to 4.4 dB of S11 (slow_hot) against the design
+before them; section 3 gives the rows with the pairs as they now sit.
 
 7.3 Grounds
 -----------
 
 The S-parameters and NF are specified with the 50 ohm source and the 80 fF
 input pad on the board's ground, to which VSSIN is bonded, and with the
-load and its 100 fF on VSS, as the next stage on the same chip. Every bench,
-the locked ones included, uses that reference. The fixture returns VSS to
-the board's ground through 0.2 nH, as several ground pads in parallel give,
-VSSIN through 0.1 nH, and feeds each supply through 0.5 ohm and 1 nH. The
-board bench (rows board_k, board_delta, board_s11, board_s21) holds the
-same reference whatever the row decks prescribe. The core has three VSS
-pins on TopMetal1: the bottom one, which the benches take as VSS, and one
-beside each bypass's damping resistor on the right edge. The bypass returns
-are 0.012 to 0.084 nH by the 1 nH/mm rule only where the VSS pin beside
-each has a ground pad of its own; through the core's VSS column to the
-bottom pin they are about 0.3 nH, which no bench carries. The VSS return
-swept from 0 to 0.5 nH at fast_cold, and both ports on the board's ground
-as on a test chip, are recorded in the crossings record.
+load and its 100 fF on VSS, as the next stage on the same chip, whose
+ground joins VSS at its pin. Every bench, the locked ones included, uses
+that reference, and gives each ground pin a bond of its own to the board's
+ground. The bonding below is the one the benches simulate; the row decks
+take the nominal bonds, and the board deck (rows board_k, board_delta,
+board_s11 and board_s21) takes each at its worst.
+
+========  ============================================  =======  =======
+pin       bond                                          nominal  worst
+========  ============================================  =======  =======
+VSS       several ground pads in parallel               0.2 nH   0.5 nH
+VSSIN     a pad of its own, with down-bonds or a bump   0.1 nH   0.11 nH
+VCC       a pad and wire, with 0.5 ohm                  1 nH     1 nH
+VCCL      a pad of its own and wire, with 0.5 ohm       1 nH     1 nH
+========  ============================================  =======  =======
+
+The core has one VSS pin, on TopMetal1 over the column at its right edge
+(section 2). Both bypasses' damping resistors return onto it, the buffer's
+under its lower end, and with the load returning at the same pin the
+buffer's loop closes on the chip: in the sign-off run K is 5.15 on the row
+decks (fast_cold) and 8.29 at the worst bonding (slow_cold), both on the
+extracted layout. Bonding a bypass's return apart from the load's would undo
+that: on this layout a 1 nH pad in the VCC bypass's return alone gives K
+-0.53 at fast_cold (``make returns``), and no pin of the core allows it. VCC's pin sits over Q2's collector, where
+the extraction places the collector. The returns on the chip that the
+extraction cannot see are given in the current-density record, section 3.3,
+with their effect; RE's and Q1's substrate ring's, 0.25 nH each by hand,
+are not benched and stand in signoff/pending. The VSS return swept from 0
+to 0.5 nH at fast_cold, and both ports on the board's ground as on a test
+chip, are recorded in the crossings record.
 
 7.4 Coils and connections
 -------------------------
@@ -447,15 +463,34 @@ E to the Le coil               0.03 nH              rows coil_tolerance_s21 and
                                                     VSSIN's 0.1 nH bond)
 VSSIN's bond to the board      counted in Le        as E
 LT and COL to the Lch coil     0.3 nH together      ``make crossings``, Le 0.27 nH and Lch
-                                                    3.3 nH (S11 -10.9 dB, K 5.12 worst);
+                                                    3.3 nH (S11 -11.0 dB, K 5.23 worst);
                                                     the rows hold down to Lch 2.7 nH
-IN, OUT, SENSE to their pairs  none simulated       cells abut
+IN, OUT, SENSE to their pairs  none simulated       cells abut; grounds below
 VCCL and SENSE, core to tap    none simulated       cells abut
 =============================  ===================  =========================================
 
-A coil off its nominal value uses the same allowance: Le and its wires
-together from 0.27 to 0.33 nH, Lch and its wires from 2.7 to 3.3 nH. Two
-combinations were run, Le high with Lch low and Le low with Lch high.
+The rows hold for coils within 10 % of their nominal values, each coil
+with its wires: Le from 0.27 to 0.33 nH and Lch from 2.7 to 3.3 nH. Two
+combinations were run, Le high with Lch low (the coil-tolerance rows, S21
+9.31 dB and NF 3.53 dB at slow_hot_fast_rc) and Le low
+with Lch high (``make crossings``). A coil outside that band is outside the
+datasheet: at 20 % in the costly direction S21 at slow_hot_fast_rc fell to
+8.76 dB on the landed core (design review, L6).
+
+The grounds of the ESD pairs and of the sense tap run from the cells to
+their pins beside the core; spice/larlna.spice carries each at its length
+at about 1 nH/mm, and the table below gives the lengths that the benches
+simulate, which the integrator's routes must not exceed.
+
+=========================================  ===========  ==========
+route                                      length       simulated
+=========================================  ===========  ==========
+IN's pair, both rails, to VSSIN            100 um       0.1 nH
+OUT's pair, both rails, to the VSS pin     100 um       0.1 nH
+sense tap and SENSE's pair, VSS, to the    250 um       0.25 nH
+VSS pin
+=========================================  ===========  ==========
+
 
 8. Layout
 =========
@@ -490,11 +525,12 @@ lna_esd    VSS    x 18.96 to 22.56, y 3.7 to 33.3
 =========  =====  =================================
 
 The cells are placed as the benches simulate them, with no inductance
-between them: the sense tap on the core's top edge, its VCCL pin on the
-core's, with SENSE's pair beside it; IN's pair against the core's left edge at IN, its
-PAD on IN and its VDD on VCCL; OUT's pair against the right edge at OUT, on
-VCC. Each pair's VSS joins the core's VSS, and the pad of each pin joins
-its pair's PAD.
+between their signal pins: the sense tap on the core's top edge, its VCCL
+pin on the core's, with SENSE's pair beside it on VCCL; IN's pair against
+the core's left edge at IN, its PAD on IN and both its VDD and VSS on
+VSSIN; OUT's pair against the right edge at OUT, its VDD and VSS on VSS.
+The grounds of the pairs and of the tap reach their pins within the
+lengths of section 7.4, and the pad of each pin joins its pair's PAD.
 
 .. image:: larlna_core.png
    :alt: layout of the drawn core
@@ -543,7 +579,7 @@ noise parameters per corner) run with ``make sweeps`` on the extracted
 layout, and the model sweeps record (doc/sweeps.rst) holds their figures.
 Over temperature the worst NF at 4 GHz lies at 85 C at every corner: 3.41 dB
 from the model and 3.47 dB from the transistors at slow_hot_fast_rc, the
-model within 0.059 dB of the transistors at every point. None of the 110 points
+model within 0.058 dB of the transistors at every point. None of the 110 points
 misses the NF, S21 or S11 limit. The model takes the extracted wiring as
 shorts but for the base feed, so its trim table lies within 2.35 % of the
 one simulated on the extracted core; the simulated ratios themselves fall
@@ -573,13 +609,17 @@ slow passives, slow transistors with fast passives at 1.6 V and -20 C), the
 VSS-return sweep and the coils' other direction were run outside CI with
 ``make crossings`` on the extracted layout; every row held (the crossings
 record). With both ports on the board's ground, as on a test chip, K falls
-to -0.79 at 0.1 nH of VSS return; the macro is specified with the load on
-VSS.
+to -0.54 at 0.1 nH of VSS return; the macro is specified with the load
+on VSS. ``make returns`` reran the sparam and board decks with each ground
+return on the chip changed in turn (the current-density record, section
+3.3).
 
 The high-current paths were checked against the process specification's
 current densities with ``make currents``, on the schematic before the ESD
 pairs and the trim inverters' move, which draw no DC current, and both
 supply orders with ``make power-order`` (the current-density record).
 
-signoff/pending lists what is not yet met or built; it is empty, since every
-row is met and every part of the specification is built.
+signoff/pending lists what is not yet met or built. Every row is met and
+every part of the specification is built; the list holds the returns of RE
+and of Q1's substrate ring, 0.25 nH each by hand, which the extraction joins
+to VSS with no inductance and no bench carries (section 7.3).

@@ -37,8 +37,9 @@ lna_esd.toml), unless they name another run.
        0.4 pF (about 0.35 ns), RE near 100 ohm, RB Cin near 1.8 ns.
      - startup.vce_max_v at every corner; the crossing of ss bipolars with
        bcs passives at 1.6 V and -20 C
-     - met (1.203 V worst, fast_cold); 1.231 V at the crossing
-       (``make crossings``, extracted); 1.233 V in ``make power-order``
+     - met (1.195 V worst, fast_cold, sign-off run); 1.223 V at the
+       crossing (``make crossings``, extracted); 1.225 V in ``make
+       power-order``
    * - R2
      - A drawn core judged under kind models runs no DRC or LVS, so a core
        with errors would pass every extracted row.
@@ -67,7 +68,7 @@ lna_esd.toml), unless they name another run.
      - Every row runs at the code that trim picks for its process; Lch
        3 nH, Le 0.3 nH and RD of about 590 ohm across Lch.
      - sparam.k_min and sparam.s11_max_db at every corner
-     - met (K 5.58 worst, fast_cold; S11 -11.6 dB worst, slow_hot)
+     - met (K 5.15 worst, fast_cold; S11 -12.3 dB worst, fast_cold)
    * - R5
      - NF at slow_hot with Q1 of Nx 4 reaches 4.6 to 4.8 dB.
      - moderate
@@ -81,7 +82,7 @@ lna_esd.toml), unless they name another run.
      - The model's noise must include rbx, rbi, re, every resistor and coil
        loss and both shot noises, at each device's junction temperature.
      - model.nf_err_db at every corner
-     - met (0.059 dB worst, slow_hot_fast_rc, extracted); the model also keeps
+     - met (0.058 dB worst, slow_hot, extracted); the model also keeps
        ngspice's rbp noise across re, worth 0.20 to 0.30 dB
    * - R7
      - ngspice's default step can stride over the 10 ns ramp or crawl.
@@ -123,9 +124,9 @@ a ground-return inductance. The table below gives those findings.
      - Each bypass returns through an rsil of about 8 ohm; the ground pin is
        VSS; the benches return VSS through 0.2 nH, with ports and loads on VSS.
      - sparam.k_min at every corner; the sweep of 0 to 1 nH at fast_cold
-     - met (K 5.58 worst); with the source on the board's ground the
-       sweep holds K at 2.0 or more from 0 to 0.5 nH (``make crossings``,
-       extracted)
+     - met (K 5.15 worst); with the source on the board's ground the
+       sweep holds K at 2.72 or more from 0 to 0.5 nH (``make
+       crossings``, extracted)
    * - G2
      - Slow transistors with fast passives at 1.4 V and 85 C: NF 3.85 dB on
        the schematic.
@@ -247,8 +248,8 @@ findings.
        head, where Magic attaches the base, joins the base side.
      - every row of signoff/larlna.toml on the core extracted with
        resistance; the hand table of the current-density record
-     - met: NF 3.47 dB and S21 9.95 dB at slow_hot_fast_rc (the plan's
-       10.5 dB aim for S21 missed); base feed
+     - met: NF 3.47 dB and S21 10.02 dB at
+       slow_hot_fast_rc (the plan's 10.5 dB aim for S21 missed); base feed
        1.60 ohm extracted, 0.28 ohm of it drawn (the rest RB's contacts,
        where Magic ties the bases)
    * - J2
@@ -259,9 +260,9 @@ findings.
        every bench puts the source and the input pad on the board's ground.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner;
        ``make crossings`` records the sweep and both ports on the board
-     - met: board_k 5.58 (fast_cold), S11 -11.6 dB and S21 9.95 dB
-       worst; the sweep and the test-chip case are in the crossings
-       record
+     - met: board_k 8.29 (slow_cold), S11 -12.1 dB
+       and S21 9.73 dB worst, now at the worst bonding (L3);
+       the sweep and the test-chip case are in the crossings record
    * - J3
      - The bypass returns run through long thin Metal1; with their estimated
        resistance and inductance K falls to 1.00 at fast_cold.
@@ -269,8 +270,8 @@ findings.
      - Each damping resistor sits beside its capacitors and returns on
        every level to a VSS column with a VSS pin beside it.
      - stability_k and board_k at every corner; the table of returns
-     - met: K 5.58 worst; returns 0.7 ohm of wiring and 0.012 to 0.05 nH,
-       except CBYP1's 0.084 nH by the 1 nH/mm rule across a 71 um plate
+     - met, then found to hold only on the bench's one port (L1): the
+       returns are redrawn onto one VSS pin, K 5.15 worst
    * - J4
      - With Le 10 % high and Lch 10 % low, S21 at slow_hot_fast_rc is
        8.91 dB and NF 4.31 dB.
@@ -278,8 +279,8 @@ findings.
      - Le counts the emitter's path to the board; rows hold S21 and NF at
        that tolerance, and the benches print the coils they simulated.
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner
-     - met: S21 9.23 dB and NF 3.53 dB at slow_hot_fast_rc, Le 0.33 nH
-       and Lch 2.7 nH read back
+     - met: S21 9.31 dB and NF 3.53 dB at
+       slow_hot_fast_rc, Le 0.33 nH and Lch 2.7 nH read back
    * - J5
      - IN, OUT and SENSE reach pads with no ESD protection.
      - serious
@@ -288,9 +289,9 @@ findings.
        IN's pair on VCC made K 0.74 at fast_cold (design note 29).
      - every row of signoff/larlna.toml at every corner with the pairs in
        place; signoff/lna_esd.toml
-     - met: every row holds with the pairs; S21 9.95 dB, NF 3.47 dB
-       (slow_hot_fast_rc) and S11 -11.6 dB (slow_hot) worst, costs in the
-       datasheet, section 7.2
+     - met: every row holds with the pairs, IN's and OUT's now on their
+       loops' grounds (L7); S21 10.02 dB, NF 3.47 dB
+       (slow_hot_fast_rc) and S11 -12.3 dB worst
    * - J6
      - With VCCL up and VCC off the ladder runs at code 15; the CODE pins
        float until a code is loaded.
@@ -387,14 +388,16 @@ below gives those findings.
        extraction, and the ESD pairs' from a block simulation at their
        bias.
      - row model_nf at every corner
-     - met: 0.059 dB worst (slow_hot_fast_rc)
+     - met: 0.058 dB worst (slow_hot)
    * - K6
      - ngspice's S-parameter noise takes the source at the circuit's
        temperature.
      - moderate
      - Noise parameters for Touchstone converted to 290 K.
-     - the views bench, when the noise block is built
-     - open: later work
+     - row views_noise_parameters at every corner: the NF at 50 ohm from
+       each Touchstone file's noise block, read back by scikit-rf, against
+       the noise deck; tests/test_views.py
+     - met: 0.00024 dB worst
    * - K7
      - A LEF of the core alone says nothing of the wires to the coils,
        though 0.1 nH more on E costs 0.7 dB of S21.
@@ -405,3 +408,123 @@ below gives those findings.
        crossings``; the datasheet's integration section
      - met: datasheet, sections 7.4 and 8: 0.03 nH on E, 0.3 nH on
        LT and COL together; the cells abut
+
+6. Findings of the core extracted with resistance
+=================================================
+
+The landed core, extracted with its wire and via resistance, was read with
+the sign-off run's decks, and single decks were rerun with one change each.
+L2 and L7 came from those runs and from the composed decks with the kit's ESD
+diodes added. The table below gives the findings, with the figures of the
+landed core as found and, for L1, the same cases rerun on this layout by
+``make returns``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 18 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - status
+   * - L1
+     - The three VSS pins of the core are one port of the extraction, and the
+       benches bond only the bottom one, so the bypasses' returns through the
+       200 um column carry no inductance. With the column's 0.28 nH in the
+       VCC bypass's return and 0.35 nH in VCCL's, K at fast_cold falls from
+       6.63 to 1.23; with each side pin on a 1 nH pad of its own to 0.30,
+       with the VCC bypass's pad alone to 0.07, with VCCL's alone to 2.24.
+     - serious
+     - The core has one VSS pin, on the column where both bypasses return:
+       the buffer's damping resistor under its lower end, the trim's, moved
+       to its capacitors' lower corner, on a strap onto its upper end; the
+       load returns at the pin. The VCC pin sits over Q2's collector. The
+       fixture bonds VSS and VSSIN each on its own (0.2 and 0.1 nH), the
+       board deck at their worst (0.5 and 0.11 nH). Design notes 33 and 34.
+     - rows stability_k and board_k at every corner; ``make returns``, the
+       landed cases on this layout and every return of the current-density
+       record, section 3.3
+     - met: K 5.15 on the row decks (fast_cold) and 8.29 at the worst
+       bonding (slow_cold), over the plan's 1.5. The landed cases on this
+       layout, sparam and board decks at fast_cold: the column's 0.28 and
+       0.35 nH give 0.98 and -0.08, both pads of their own -0.37 and -0.70,
+       the VCC bypass's pad alone -0.53 and -0.82, VCCL's alone 4.34 and
+       3.80. No pin of this layout lets a bypass return apart, and its
+       returns by hand (0.015 and 0.05 nH) leave K at 5.25 or more. RE's
+       return and Q1's substrate ring (0.25 nH each) are not benched:
+       signoff/pending
+   * - L2
+     - The trim is centred on the schematic; on the extracted core tt trims
+       to code 10 and every slow part to code 15, 0.9 to 2.7 % short of the
+       target over 100 samples at slow_hot.
+     - serious
+     - The plan, section 11.6: the ladder and the table centred on the drawn
+       core.
+     - the trim row over 100 samples at each process
+     - open: the next step of the plan; the trim row holds (2.61 %
+       worst over 20 samples)
+   * - L3
+     - The board deck equals the sparam deck, and its four rows equal the
+       locked rows to every digit.
+     - moderate
+     - The board deck is the bench at the worst bonding that the datasheet
+       allows: VSS on 0.5 nH, VSSIN on 0.11 nH; it states which place of
+       each supply's port it simulates.
+     - rows board_k, board_delta, board_s11 and board_s21 at every corner
+     - met: K 8.29, S11 -12.1 dB and S21 9.73 dB worst, against 5.15,
+       -12.3 dB and 10.02 dB on the row decks
+   * - L4
+     - Budgets of the plan, section 11.1, are recorded as met though
+       missed, and the current-density record quotes K from a run that is
+       not kept.
+     - moderate
+     - Each budget of section 11.1 is written with its figure, met or
+       missed; every figure of the current-density record names a kept
+       run.
+     - this table, the design notes, the README and the current-density
+       record against the CI run and ``make returns``
+     - met: S21 10.02 dB at slow_hot_fast_rc against the
+       10.5 dB aim (missed); the base feed 1.60 ohm against 1 ohm (missed);
+       the bypass returns about 0.015 and 0.05 nH against 0.05 nH (met),
+       the far capacitors' paths across their plates 0.089 and 0.11 nH by
+       the 1 nH/mm rule (missed); NF 3.47 dB against 3.6 dB (met).
+       The record's K figures from an unkept run are gone
+   * - L5
+     - The extraction puts Q2's collector at the VCC port, 4.4 ohm from
+       the buffer's bypass at the top edge, while it sits on the bypass's
+       plate; with the collector on the plate K at fast_cold drops from
+       6.63 to 4.82.
+     - moderate
+     - The VCC pin is drawn over Q2's collector, 0.01 to 0.06 ohm from the
+       bypass capacitors; the supply lands on it from above.
+     - rows stability_k and board_k at every corner; the path table of
+       ``make returns``
+     - met: K as L1, with the pin where the collector sits
+   * - L6
+     - S21 at slow_hot_fast_rc falls with the coils: 9.55 dB with Le 10 %
+       high and Lch 10 % low, 8.76 dB at 20 %; the datasheet states no
+       coil tolerance.
+     - minor
+     - The datasheet states the coils' tolerance for which the rows hold.
+     - rows coil_tolerance_s21 and coil_tolerance_nf at every corner; the
+       other direction in ``make crossings``
+     - met: datasheet, section 7.4: 10 % either way; S21
+       9.31 dB and NF 3.53 dB at slow_hot_fast_rc with
+       Le 10 % high and Lch 10 % low
+   * - L7
+     - The kit's ESD diodes couple IN to the rail and ground they sit on:
+       with IN's pair on VCC and VSS and L1's returns, K at fast_cold is
+       -0.02; a bypass from VCCL to VSSIN beside the pair brings it to 1.35
+       to 1.52 at up to 1.5 dB of S21.
+     - serious
+     - IN's pair has both rails on VSSIN, the input loop's ground, and OUT's
+       both on VSS, since each pin sits at 0 V DC behind its coupling
+       capacitor; a VCCL bypass to VSSIN cost 0.3 to 0.4 dB of S21 (design
+       note 35). Each pair's ground reaches its pin through a route that
+       larlna.spice carries at its estimated inductance.
+     - every row of signoff/larlna.toml at every corner with the pairs and
+       every bond in place
+     - met: K as L1; S21 10.02 dB, NF 3.47 dB at
+       slow_hot_fast_rc

@@ -31,7 +31,7 @@ board's ground: a 0.2 nH coil and 0.1 nH of VSSIN's bond.
         │ LT ──[Lch ∥ RD]── COL                                  └─ Cout ─► OUT
  IN ─ Cin ─► B ── RB ── COL
  (50 ohm, 80 fF pad)   Q1A, Q1B npn13G2, E ──[Le]── VSSIN
- lna_esd at IN and SENSE (VCCL, VSS) and at OUT (VCC, VSS)
+ lna_esd at IN (VSSIN both rails), OUT (VSS both rails), SENSE (VCCL, VSS)
 ```
 
 The trim ladder is built from one unit rsil segment (w 1 um, l 158 um): a fixed
@@ -48,11 +48,14 @@ error.
 
 Both supplies are decoupled on chip by 14.7 pF that returns to VSS through an
 rsil of about 8 ohm, which damps the resonance of the bond wires with the
-bypass. Each damping resistor sits beside its capacitors and returns on every
-metal level to a VSS column on the core's right edge. IN, OUT and SENSE each
-carry a pair of the kit's 2 kV ESD diodes (lna_esd): IN's and SENSE's to VCCL
-and VSS, OUT's to VCC and VSS. On VCC, IN's pair carried the buffer's supply
-current back into the input and K fell below 1.
+bypass. The core has one VSS pin, on a column up its right edge, where both
+damping resistors return and the load returns: the buffer is an emitter
+follower, and any inductance between its collector's bypass and its load's
+ground gives its input a negative resistance. The VCC pin sits over Q2's
+collector. IN, OUT and SENSE each carry a pair of the kit's 2 kV ESD diodes
+(lna_esd): IN's with both rails on VSSIN and OUT's with both on VSS, since
+each pin sits at 0 V DC behind its coupling capacitor, and SENSE's on VCCL
+and VSS. A pair on a supply couples its pin to what that rail carries.
 
 The macro is three drawn cells and two coils, each cell drawn in Magic by a
 script in layout/ with its LEF abstract: the core (gain stage, buffer and trim
@@ -77,20 +80,20 @@ no row is simulated on a schematic.
 
 | row | limit | extracted | worst corner |
 |---|---|---|---|
-| S21, 2 to 6 GHz | at least 9 dB | 9.95 dB | slow_hot_fast_rc |
-| S11, 2 to 6 GHz | at most -9 dB | -11.6 dB | slow_hot |
+| S21, 2 to 6 GHz | at least 9 dB | 10.02 dB | slow_hot_fast_rc |
+| S11, 2 to 6 GHz | at most -9 dB | -12.3 dB | fast_cold |
 | NF at 4 GHz | at most 4.0 dB | 3.47 dB | slow_hot_fast_rc |
-| Rollett K, 0.1 to 30 GHz | above 1 | 5.58 | fast_cold |
+| Rollett K, 0.1 to 30 GHz | above 1 | 5.15 | fast_cold |
 | \|Delta\|, 0.1 to 30 GHz | below 1 | 0.973 | fast_cold |
 | Ic 1 us after the ramp | within 2 % | 0.00 % | all |
-| VCE of any npn13G2 | at most 1.4 V | 1.203 V | fast_cold |
+| VCE of any npn13G2 | at most 1.4 V | 1.195 V | fast_cold |
 | Ic after trim, 20 samples | within 5 % | 2.61 % | slow_hot |
 | supply power | at most 20 mW | 16.7 mW | tt only |
 | transient gain at 4 GHz, tt | at least 9 dB | 12.73 dB | tt only |
-| transient gain at 4 GHz | at least 9 dB | 10.20 dB | slow_hot_fast_rc |
-| IIP3 (stretch) | at least -12 dBm | -7.3 dBm | tt only |
+| transient gain at 4 GHz | at least 9 dB | 10.17 dB | slow_hot_fast_rc |
+| IIP3 (stretch) | at least -12 dBm | -7.4 dBm | tt only |
 | NF at 4 GHz (stretch) | under 3.5 dB | 2.40 dB | tt only |
-| model NF against transistors | within 0.5 dB | 0.059 dB | slow_hot_fast_rc |
+| model NF against transistors | within 0.5 dB | 0.058 dB | slow_hot |
 | model NF at 4 GHz (own row) | at most 4.0 dB | 3.41 dB | slow_hot_fast_rc |
 
 Every NF from .noise reads 0.2 to 0.3 dB high, because ngspice's VBIC places
@@ -98,35 +101,41 @@ the thermal noise of rbp across re; the model follows it. Magic ties each
 npn13G2's base to the head of the resistor on its base net, so that the
 head's contacts stand in the extracted base feed (1.60 ohm from Cin's plate,
 0.28 ohm of it drawn), which makes the extracted figures slightly
-pessimistic. The ESD pairs cost 0.3 dB of S21 and 0.09 dB of NF at
-slow_hot_fast_rc and 4.4 dB of S11 at slow_hot against the design before
-them (datasheet, section 7.2). Three budgets of the plan are missed, though
-the limits hold: S21 of 10.5 dB at every corner (9.95 dB at
-slow_hot_fast_rc, this run), the extracted base feed of 1 ohm (1.60 ohm) and
-the bypass returns of 0.05 nH (0.084 nH to the side pin by hand, about
-0.3 nH through the VSS column to the bench's pin).
+pessimistic. Three budgets of the plan are missed, though the limits hold:
+S21 of 10.5 dB at every corner (10.02 dB at slow_hot_fast_rc,
+this run), the extracted base feed of 1 ohm (1.60 ohm), and the bypass
+returns of 0.05 nH for each capacitor (the far capacitor of each bypass
+reaches its damping resistor across its neighbour's plate, 0.089 and
+0.11 nH by the 1 nH/mm rule, though each bypass closes on the VSS pin
+through about 0.015 and 0.05 nH; doc/current_density.rst, section 3.3).
 
 The configuration adds rows of its own, each met at every corner in the
 same run. sense_alone holds the tester's reading to within 0.5 % of RT times
-the collector current of Q1 (0.25 % worst, slow_hot_fast_rc). below_band_peak
-holds S21 below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.033 dB
-worst, slow_hot). The board rows hold K, Delta, S11 and S21 on a bench of
-their own with the source on the board's ground (K 5.58, S11 -11.6 dB, S21
-9.95 dB worst). The coil-tolerance rows hold S21 and NF with Le 10 % high
-and Lch 10 % low (9.23 dB and 3.53 dB worst, slow_hot_fast_rc), and the Le
-and Lch that those runs simulated (0.33 and 2.7 nH). The model rows compare
-the hybrid-pi model of larlna/model.py, fed by block simulations of the same
-netlist, with the noise deck.
+the collector current of Q1 (0.25 % worst). below_band_peak holds S21
+below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.013 dB
+worst). The board rows hold K, Delta, S11 and S21 at the worst bonding that
+the datasheet allows, VSS on 0.5 nH and VSSIN on 0.11 nH (K 8.29,
+S11 -12.1 dB, S21 9.73 dB worst). The coil-tolerance
+rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.31 dB
+and 3.53 dB worst, slow_hot_fast_rc), and the Le and Lch that those
+runs simulated (0.33 and 2.7 nH). The model rows compare the hybrid-pi model
+of larlna/model.py, fed by block simulations of the same netlist, with the
+noise deck. views_noise_parameters holds the NF at 50 ohm that each corner's
+Touchstone noise parameters give, read back by scikit-rf, to the noise
+deck's (0.00024 dB worst).
 
 Each drawn cell passes DRC, LVS and its LEF check in a configuration of its
 own, with one or more rows on the cell alone: signoff/larlna_core.toml (S21 of
-the core with its coils at code 8, 10.40 dB worst, slow_hot),
+the core with its coils at code 8, 10.43 dB worst, slow_hot),
 signoff/lna_sense.toml (the tap's resistance, 1.91 to 2.35 kohm) and
 signoff/lna_esd.toml (the pair's capacitance at its pad, 84.8 fF worst, and its
 clamping with 5 mA forced, 0.99 V worst). The datasheet, doc/datasheet.rst,
 gives every row with its source and run, the figures of every corner and the
-integration, protection and trim details. What is not yet met or built would
-be listed in signoff/pending, which is empty.
+integration, protection and trim details. What is not yet met or built is
+listed in signoff/pending, which `make test` prints: the returns of RE and of
+Q1's substrate ring, 0.25 nH each by hand, which the extraction joins to VSS
+and no bench carries (`make returns` runs them in copies: K moves by 0.06 or
+less, S21 by 0.02 dB or less).
 
 The main curves of the typical schematic at code 8 are shown below (`make
 plots`, schematic, tt, 1.5 V, 27 C).
@@ -154,26 +163,30 @@ VCC on chip would put the buffer and divider into the reading and fail the trim.
 Bring VCCL up with or before VCC: with VCC first, an open CODE pin that has
 followed VCC up gives code 15 for up to 200 ns once VCCL rises (11.0 mA in Q1
 for 97 ns at fast_cold, `make power-order`, extracted). IN, OUT and SENSE carry
-the kit's 2 kV ESD diodes, which add 80 to 85 fF each; the chip's supply clamps
-carry a discharge on from the rails.
+the kit's 2 kV ESD diodes, which add 80 to 85 fF each; IN's and OUT's clamp
+their pins at about 0.7 V either side of their grounds, and SENSE's lean on the
+chip's supply clamps.
+
 The source and the input pad refer to the board's ground, to which VSSIN is
-bonded through 0.1 nH; the load refers to VSS, as the next stage on the same
-chip does. Every bench feeds VCC and VCCL through 0.5 ohm and 1 nH of pad and
-wire, returns VSS to the board's ground through 0.2 nH and VSSIN through
-0.1 nH. Le counts the emitter's whole path from Q1's pin to the board's
-ground, 0.3 nH: a 0.2 nH coil and VSSIN's bond. With the source on the board's
-ground, K stays above 2.0 at fast_cold for a VSS return from 0 to 0.5 nH;
-with the load on the board's ground too, as on a test chip, K falls to -0.79
-at 0.1 nH (extracted, doc/crossings.rst).
+bonded; the load refers to VSS, as the next stage on the same chip does, and
+that stage's ground joins VSS at its pin. Each ground pin has a bond of its
+own: VSS on several ground pads in parallel, 0.2 nH and at most 0.5 nH, and
+VSSIN on its own pad, 0.1 nH and at most 0.11 nH, counted in Le. The row
+decks simulate the first figures, the board deck the second; both feed VCC
+and VCCL through 0.5 ohm and 1 nH of pad and wire. Le counts the emitter's
+whole path from Q1's pin to the board's ground, 0.3 nH: a 0.2 nH coil and
+VSSIN's bond. With both ports on the board's ground, as on a test chip, K
+falls below 1 (doc/crossings.rst).
 
 The core's pins E, COL and LT, at its bottom edge beside Q1, take the off-core
 coils Le (E to VSSIN) and Lch (LT to COL); the wire to E may add 0.03 nH at
-most. IN is on the core's left edge, OUT on its right edge, and VCC, VCCL and
-CODE0 to CODE3 on its top edge. The sense tap and the three ESD pairs abut
-the core at their pins (datasheet, section 8). VSS has
-three pins on TopMetal1, one at the bottom edge and one beside each bypass on
-the right edge; each wants a ground pad of its own, which keeps the bypass
-returns near 0.05 nH (doc/current_density.rst).
+most. IN is on the core's left edge and OUT on its right edge; VCCL and
+CODE0 to CODE3 are on its top edge. VCC lands from above on TopMetal1 over
+Q2's collector, and VSS on TopMetal1 over the column at the right edge, from
+y 177 to 208 um. The sense tap and the three ESD pairs abut the core at
+their pins, and each one's ground runs to its pin in at most 100 um (250 um
+for the sense tap's and SENSE's pair), as larlna.spice carries them
+(datasheet, section 8).
 
 ## 4. Use
 
@@ -184,9 +197,13 @@ is signed off; all four configurations in signoff/ end SIGNOFF PASS on this
 commit.
 
 ```
-make typical      # every bench at the typical corner, with its results
+make typical      # every bench at the typical corner, with its results (2.5 min on 8 cores)
 bash .ci/run      # the tests as CI runs them: pytest, then signoff run of every configuration
 ```
+
+`make typical` builds the netlists and layout and runs every bench of
+signoff/larlna.toml at tt at once, without mismatch samples, which stay in
+CI; on a fresh clone it took 2 min 36 s on 8 cores.
 
 `make layout` builds the GDS and LEF of the core, the sense tap and the ESD
 pair into build/layout from the layout scripts, and `make picture` the
@@ -195,9 +212,11 @@ CODE=5` runs one plain deck by hand at the typical corner with a given code
 from 0 to 15, on the cells' schematics. `make table` rebuilds the committed trim
 table larlna/trim_table.csv from the typical schematic, and `make plots` the
 committed curves doc/curves_tt.png, which needs matplotlib. `make crossings`,
-`make currents` and `make power-order` run the records kept outside CI
-(doc/crossings.rst, doc/current_density.rst), and `make supplies` each
-supply's current after trim against temperature and supply. `make views` writes
+`make currents`, `make power-order` and `make returns` run the records kept
+outside CI (doc/crossings.rst, doc/current_density.rst; `make returns` reruns
+the sparam and board decks with one ground return changed and solves the
+core's wiring resistance), and `make supplies` each supply's current after
+trim against temperature and supply. `make views` writes
 a Touchstone file with noise parameters and an NF sweep of the extracted
 layout at every corner into build/views, `make curves` draws
 doc/curves_corners.png from them (matplotlib), and `make sweeps` runs the
@@ -217,7 +236,7 @@ The repository holds the following.
 | layout/ | Magic scripts of the core's three leaves, the core, the sense tap and the ESD pair, the npn13G2 PCell step and the GDS finishing step |
 | benches/ | plain ngspice decks, their fixture and the configuration of the runs outside CI |
 | larlna/ | trim procedure, trimmed bench driver, trim table, hybrid-pi model and its bench, views and sweeps benches |
-| scripts/ | generators of the trim table, the curves, the layout picture, the sweeps record and the datasheet tables |
+| scripts/ | generators of the trim table, the curves, the layout picture, the sweeps record and the datasheet tables; the return cases and the wiring resistance of make returns |
 | signoff/ | sign-off configurations of the macro and of each drawn cell, locked limits and pending list |
 | tests/ | unit tests, their cases and the planted faults |
 | doc/ | datasheet, design review, design notes, crossings, current densities, sweeps, curves and layout picture |
