@@ -19,14 +19,16 @@ and the next stage's ground wire from OUT to the VSS pin).
     python3 scripts/return_cases.py RUN_DIR [JOBS]
 """
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT     = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from larlna.bench import BenchError, simulate  # noqa: E402
+
 BENCHES  = ("sparam", "board")
 FIGURES  = ("k_min", "delta_max", "s21_min_db", "s11_max_db")
 
@@ -97,7 +99,7 @@ def moved_return(cells, name, kind, henry, index):
 
 
 def case_deck(deck_path, number, edits, deck_lines):
-    """Write the edited copy of a composed deck and its netlist; return its path."""
+    """Write the edited netlist of a case; return its folder and deck text."""
     deck = deck_path.read_text()
     cells_path = deck_path.parent / "cells.spice"
     if not cells_path.is_file():
@@ -124,26 +126,16 @@ def case_deck(deck_path, number, edits, deck_lines):
             added.append(line)
     if added:
         deck = deck.replace("\n.control", "\n" + "\n".join(added) + "\n.control", 1)
-    path = folder / deck_path.name
-    path.write_text(deck)
-    return path
+    return folder, deck
 
 
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def run(path):
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(ROOT / "build" / "spice"))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, env=env,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (path.parent / (path.stem + ".log")).write_text(result.stdout)
-    if result.returncode != 0:
-        raise CaseError(f"ngspice exit {result.returncode} on {path}")
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", result.stdout))
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise CaseError(f"{path}: no {', '.join(missing)}")
-    return {name: float(figures[name]) for name in FIGURES}
+def run(case):
+    """Figures of one case's deck, run by the bench driver's simulate."""
+    folder, deck, stem = case
+    return simulate(deck, stem, folder, FIGURES)
 
 
 def composed_decks(run_dir):
@@ -172,12 +164,13 @@ def main(argv):
 
     try:
         decks = composed_decks(run_dir)
-        work = [(number, name, bench, corner, case_deck(path, number, edits, extra))
+        work = [(number, name, bench, corner,
+                 (*case_deck(path, number, edits, extra), path.stem))
                 for number, (name, edits, extra) in enumerate(CASES)
                 for bench, corner, path in decks]
         with ThreadPoolExecutor(jobs) as pool:
             results = list(pool.map(lambda item: run(item[4]), work))
-    except (CaseError, OSError) as failure:
+    except (CaseError, BenchError, OSError) as failure:
         print(f"return_cases: {failure}", file=sys.stderr)
         return 1
 
