@@ -13,8 +13,8 @@
 *
 * Places of the supply ports, as the extraction keeps them: VCC over Q2's
 * collector, VCCL on the trim's VCCL bus at the core's top edge, VSS on the
-* right edge beside the buffer's damping resistor, where both bypasses
-* return.
+* right edge from the buffer's damping resistor to the trim's strap, where
+* both bypasses return.
 
 .param bit0 = {code - 2*floor(code/2)}
 .param bit1 = {floor(code/2) - 2*floor(code/4)}
