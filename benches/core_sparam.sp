@@ -14,18 +14,19 @@ LGROUND VSS        0          0.2n
 LVSSIN  VSSIN      0          0.1n
 
 * ---------------------------------------------------------------------------
-* Code 8 through 1 kohm
+* Code 8 and PD low through 1 kohm
 * ---------------------------------------------------------------------------
 VCODE3  CODE3_SOURCE 0 dc {vlogic}
 RCODE3  CODE3_SOURCE CODE3 1k
 RCODE2  CODE2 0 1k
 RCODE1  CODE1 0 1k
 RCODE0  CODE0 0 1k
+RPD     PD    0 1k
 
 * ---------------------------------------------------------------------------
 * Core, off-core coils and pads
 * ---------------------------------------------------------------------------
-XCORE   IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3  larlna_core
+XCORE   IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3 PD  larlna_core
 XLE     E  VSSIN                                             coil l=0.2n
 XLCH    LT COL                                               coil l=3n
 CPADIN  IN  0   80f

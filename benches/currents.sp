@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=0
 .param code_open=0
+.param power_down=0
+.param pd_edge=1
 .param vcc_delay=0
 .param lground=0.2n
 .param lvssin=0.1n

@@ -2,7 +2,9 @@
 * fixture.inc  supplies, code drivers and pads around larlna
 * ---------------------------------------------------------------------------
 * The deck sets code (0 to 15), power_up (1 for a run from zero, else 0),
-* code_open (1 leaves the CODE pins open, else 0), vcc_delay (the start of
+* code_open (1 leaves the CODE and PD pins open, else 0), power_down (PD's
+* level at the start, 1 for power-down), pd_edge (when PD turns over; past
+* the run's end for none), vcc_delay (the start of
 * VCC's ramp), lground and lvssin (the bonds of VSS and VSSIN) and le_scale
 * and lch_scale (the coils' tolerance). Its VCCL feed, source and load stay
 * in the deck.
@@ -41,6 +43,13 @@ RCODE2  CODE2_SOURCE CODE2 {code_open ? 1e15 : 1k}
 RCODE3  CODE3_SOURCE CODE3 {code_open ? 1e15 : 1k}
 
 * ---------------------------------------------------------------------------
+* PD driver through 1 kohm, turning over at pd_edge in 1 ns
+* ---------------------------------------------------------------------------
+VPD     PD_SOURCE 0 dc {vlogic*power_down}
++       pwl(0 {vlogic*power_down} {pd_edge} {vlogic*power_down} {pd_edge+1n} {vlogic*(1-power_down)})
+RPD     PD_SOURCE PD {code_open ? 1e15 : 1k}
+
+* ---------------------------------------------------------------------------
 * Macro and pads
 * ---------------------------------------------------------------------------
 * The core comes with the cells: its schematic in hand runs, its extracted
@@ -48,7 +57,7 @@ RCODE3  CODE3_SOURCE CODE3 {code_open ? 1e15 : 1k}
 .include spice/coil.spice
 .include spice/larlna.spice
 
-XDUT    IN OUT VCC VCCL VSS VSSIN SENSE CODE0 CODE1 CODE2 CODE3  larlna
+XDUT    IN OUT VCC VCCL VSS VSSIN SENSE CODE0 CODE1 CODE2 CODE3 PD  larlna
 CPADIN  IN  0   80f
 CLOAD   OUT VSS 100f
 

@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=1
 .param code_open=1
+.param power_down=0
+.param pd_edge=1
 .param vccl_first=1
 .param vcc_delay={1u*vccl_first}
 .param lground=0.2n
@@ -48,13 +50,14 @@ RLOAD   OUT VSS 50
 * both; the peaks span the whole run, the ramps' inrush included.
 .control
 save i(VVCC) i(VVCCL) v(VCC) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.E2)
+save v(XDUT.XCORE.XBUFFER.VCCB)
 save v(CODE0) v(CODE1) v(CODE2) v(CODE3)
 save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 save @q.xdut.xcore.xbuffer.xq2.qnpn13g2[ic]
 tran 50p 2.01u 0 50p uic
 
 let vce_q1 = v(XDUT.COL) - v(XDUT.E)
-let vce_q2 = v(VCC) - v(XDUT.XCORE.XBUFFER.E2)
+let vce_q2 = v(XDUT.XCORE.XBUFFER.VCCB) - v(XDUT.XCORE.XBUFFER.E2)
 let ic_q1  = @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 let ic_q2  = @q.xdut.xcore.xbuffer.xq2.qnpn13g2[ic]
 let i_vcc  = -i(VVCC)

@@ -3,6 +3,8 @@
 .param code=8
 .param power_up=1
 .param code_open=0
+.param power_down=0
+.param pd_edge=1
 .param vcc_delay=0
 .param lground=0.2n
 .param lvssin=0.1n
@@ -34,11 +36,12 @@ RLOAD   OUT VSS 50
 * against 350 s. The peak VCE is the greater of the two runs'.
 .control
 save v(VCC_SOURCE) i(VVCC) i(LVCC) i(LVCCL) v(VCC) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.E2)
+save v(XDUT.XCORE.XBUFFER.VCCB)
 save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 tran 50p 100n 0 50p uic
 
 let vce_q1 = v(XDUT.COL) - v(XDUT.E)
-let vce_q2 = v(VCC) - v(XDUT.XCORE.XBUFFER.E2)
+let vce_q2 = v(XDUT.XCORE.XBUFFER.VCCB) - v(XDUT.XCORE.XBUFFER.E2)
 meas tran ramp_q1_max MAX vce_q1
 meas tran ramp_q2_max MAX vce_q2
 set ramp_q1 = $&ramp_q1_max
@@ -47,7 +50,7 @@ set ramp_q2 = $&ramp_q2_max
 tran 50p 2.01u 0 1n uic
 
 let vce_q1 = v(XDUT.COL) - v(XDUT.E)
-let vce_q2 = v(VCC) - v(XDUT.XCORE.XBUFFER.E2)
+let vce_q2 = v(XDUT.XCORE.XBUFFER.VCCB) - v(XDUT.XCORE.XBUFFER.E2)
 let ic_q1  = @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] + @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
 let supply_power = -v(VCC_SOURCE)*i(VVCC)
 

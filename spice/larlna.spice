@@ -40,8 +40,8 @@
 * SENSE's pair from the core's top edge down to the VSS pin, 250 um. The
 * extraction of the cells sees none of them.
 
-.subckt larlna IN OUT VCC VCCL VSS VSSIN SENSE CODE0 CODE1 CODE2 CODE3
-XCORE     IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3   larlna_core
+.subckt larlna IN OUT VCC VCCL VSS VSSIN SENSE CODE0 CODE1 CODE2 CODE3 PD
+XCORE     IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3 PD  larlna_core
 XSENSE    VCCL SENSE SENSE_GROUND                                lna_sense
 XESDIN    IN    IN_GROUND  IN_GROUND                             lna_esd
 XESDOUT   OUT   OUT_GROUND OUT_GROUND                            lna_esd
