@@ -40,6 +40,14 @@ proc place {cell name x y} {
     select clear
 }
 
+# The child's origin, not its lower-left corner, at x y
+proc place_origin {cell name x y} {
+    box $x $y $x $y
+    getcell $cell child 0 0 parent ${x}um ${y}um
+    identify $name
+    select clear
+}
+
 # ---------------------------------------------------------------------------
 # Floorplan
 # ---------------------------------------------------------------------------
@@ -49,7 +57,7 @@ set bar_top     6.0      ;# VSS bar, Metal1, y 0 to 6
 set row_y       7.0      ;# stage and buffer bottom edges
 set stage_x     0.0
 set buffer_x    103.5    ;# after the COL riser at x 100.5 to 102.5
-set trim_x      81.0     ;# trim LADB (x 10 to 16) over stage LADB (x 91 to 97)
+set trim_x      81.0     ;# trim origin; its fixed switch reaches left to x 3.5
 set trim_y      206.0    ;# 4 um over the buffer's top edge (195)
 set edge_x      259.0    ;# right edge, after the VSS column
 set column_x    249.0    ;# VSS column, x 249 to the edge
@@ -67,7 +75,7 @@ load larlna_core
 
 place lna_stage  XSTAGE  $stage_x  $row_y
 place lna_buffer XBUFFER $buffer_x $row_y
-place lna_trim   XTRIM   $trim_x   $trim_y
+place_origin lna_trim XTRIM $trim_x $trim_y
 
 # ---------------------------------------------------------------------------
 # VSS
@@ -166,18 +174,22 @@ via via5 [expr {$strap_x1 + 1.0}] [expr {$strap_y1 + 0.6}] [expr {$edge_x - 0.6}
 # ---------------------------------------------------------------------------
 # LADB, trim to stage
 # ---------------------------------------------------------------------------
-# Stage LADB leaves on Metal2 at its top edge (y 52.2); rise to Metal5 at
-# once and run up into the trim's Metal5 exit, 6 um wide for 9.5 mA.
+# The stage's LADB column reaches its top edge (y 52.2) on Metal2 to
+# TopMetal1, and the trim's LADB strap its bottom edge on Metal5 and
+# TopMetal1 (trim y 0 to 8, x 9.4 to 46.6). A riser of Metal5 and TopMetal1,
+# 29 um wide (no metal may be wider than 30 um without slits), joins them:
+# 0.08 ohm for 9.5 mA, TopVia1 bands at both ends, the upper one below the
+# trim, whose strap has its own.
 
-set ladb_x1 91.0
+set ladb_x1 68.0
 set ladb_x2 97.0
 set stage_top [expr {$row_y + 52.2}]
-rect metal2 $ladb_x1 $stage_top $ladb_x2 [expr {$stage_top + 3.2}]
-foreach type {via2 via3 via4} {
-    via $type [expr {$ladb_x1 + 0.2}] [expr {$stage_top + 0.2}] \
-              [expr {$ladb_x2 - 0.2}] [expr {$stage_top + 3.0}]
+set riser_top [expr {$trim_y + 8.0}]
+foreach layer {metal5 metal6} {
+    rect $layer $ladb_x1 $stage_top $ladb_x2 $riser_top
 }
-rect metal5 $ladb_x1 $stage_top $ladb_x2 [expr {$trim_y + 8.0}]
+via via5 [expr {$ladb_x1 + 0.4}] [expr {$stage_top + 0.4}] [expr {$ladb_x2 - 0.4}] [expr {$stage_top + 8.0}]
+via via5 [expr {$ladb_x1 + 0.4}] [expr {$trim_y - 8.0}]    [expr {$ladb_x2 - 0.4}] [expr {$trim_y - 0.4}]
 
 # ---------------------------------------------------------------------------
 # COL, stage to buffer
@@ -244,6 +256,9 @@ foreach bit {0 1 2 3} {
     set x [expr {$trim_x + 99.85 + 4.0 * $bit}]
     pin CODE$bit metal2 $x [expr {$top - 3.81}] [expr {$x + 0.3}] $top
 }
+# PD beside CODE3, at the trim's PD pin
+set x [expr {$trim_x + 115.85}]
+pin PD    metal2 $x [expr {$top - 3.81}] [expr {$x + 0.3}] $top
 
 # Inner net that a bench probes, labelled here under its flat name so that
 # it keeps that name whatever the extraction makes of the buffer's own label

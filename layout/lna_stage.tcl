@@ -65,8 +65,11 @@ set bus_x1    77.0   ;# COL bus on Metal3
 set bus_x2    83.0
 set col_y1    13.0   ;# COL to the right edge on Metal5
 set col_y2    19.0
-set ladb_x1   91.0   ;# LADB strap on Metal2
+set ladb_x1   91.0   ;# LADB pin on Metal2
 set ladb_x2   97.0
+set column_x1 84.0   ;# LADB column, Metal3 to TopMetal1, clear of COL's bus
+set column_x2 99.5   ;# 1 um short of the core's COL riser
+set column_y  20.0   ;# Metal5 and TopMetal1 from 1 um over COL's Metal5
 
 # ---------------------------------------------------------------------------
 # Devices
@@ -254,7 +257,27 @@ set rc_r [expr {$rc_x + 5.93}]
 
 rect metal2 $rc_l 0 $rc_r [expr {$rc_y - 3.055}]                          ;# LT
 rect metal2 [expr {$rd_x + 1.055}] [expr {$rd_y - 0.43}] $rc_l [expr {$rd_y + 0.43}]
-rect metal2 $ladb_x1 [expr {$rc_y + 3.055}] $ladb_x2 $height              ;# LADB
+
+# RC carries the ladder's 9.5 mA: Metal1 past each head across RC's width
+# with Via1 all along, a cut space clear of the generator's own Via1 rows
+rect metal1 $rc_l [expr {$rc_y - 5.0}]   $rc_r [expr {$rc_y - 3.095}]
+rect via1   [expr {$rc_l + 0.1}] [expr {$rc_y - 4.9}]  [expr {$rc_r - 0.1}] [expr {$rc_y - 3.52}]
+rect metal1 $rc_l [expr {$rc_y + 3.095}] $rc_r [expr {$rc_y + 5.5}]
+rect via1   [expr {$rc_l + 0.1}] [expr {$rc_y + 3.52}] [expr {$rc_r - 0.1}] [expr {$rc_y + 5.4}]
+
+# LADB: Metal2 on RC's width and Metal3 on the column's up to the top edge;
+# Metal4 to TopMetal1 from over COL's Metal5 up, which keeps COL's
+# crossing over LADB on Metal5 over Metal3
+set ladb_y1 [expr {$rc_y + 3.055}]
+rect metal2 $rc_l      $ladb_y1  $rc_r      $height
+rect metal3 $column_x1 $ladb_y1  $column_x2 $height
+rect metal4 $column_x1 $column_y $column_x2 $height
+rect metal5 $column_x1 $column_y $column_x2 $height
+rect metal6 $column_x1 $column_y $column_x2 $height
+rect via2   [expr {$rc_l + 0.1}]      [expr {$ladb_y1 + 0.5}]  [expr {$column_x2 - 0.1}] [expr {$height - 0.1}]
+rect via3   [expr {$column_x1 + 0.1}] [expr {$column_y + 0.1}] [expr {$column_x2 - 0.1}] [expr {$height - 0.1}]
+rect via4   [expr {$column_x1 + 0.1}] [expr {$column_y + 0.1}] [expr {$column_x2 - 0.1}] [expr {$height - 0.1}]
+rect via5   [expr {$column_x1 + 0.5}] [expr {$column_y + 0.5}] [expr {$column_x2 - 0.5}] [expr {$height - 0.5}]
 
 # ---------------------------------------------------------------------------
 # Ports and labels
