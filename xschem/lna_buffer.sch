@@ -128,15 +128,15 @@ C {devices/lab_pin.sym} 1500 250 0 1 {name=p1202 lab=VSS}
 T {about 8 ohm in series with the bypass:} 1460 270 0 0 0.2 0.2 {}
 T {damps the VCCB resonance to Q near 1} 1460 286 0 0 0.2 0.2 {}
 T {power-down: the header cuts Q2's collector and the divider at VCC} 0 400 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=SH
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 500 0 0 {name=SHA
 l=0.45u
-w=600u
-ng=80
+w=300u
+ng=40
 m=1
-as=116.2p
-ad=114p
-ps=646u
-pd=630.4u
+as=59.25p
+ad=57p
+ps=330.8u
+pd=315.2u
 model=sg13_hv_pmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -147,8 +147,29 @@ N 320 470 320 450 {lab=VCC}
 C {devices/lab_pin.sym} 320 450 0 1 {name=p3003 lab=VCC}
 N 320 500 400 500 {lab=VCC}
 C {devices/lab_pin.sym} 400 500 0 1 {name=p3004 lab=VCC}
-T {Ron about 17 ohm: no RF current, the bypass} 260 570 0 0 0.2 0.2 {}
-T {sits on VCCB; off, Q2 sees no VCE} 260 586 0 0 0.2 0.2 {}
+T {header, two rows of 40 fingers: Ron about} 260 570 0 0 0.2 0.2 {}
+T {17 ohm; the bypass sits on VCCB, so no RF} 260 586 0 0 0.2 0.2 {}
+T {current passes it; off, Q2 sees no VCE} 260 602 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 800 0 0 {name=SHB
+l=0.45u
+w=300u
+ng=40
+m=1
+as=59.25p
+ad=57p
+ps=330.8u
+pd=315.2u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 320 830 320 850 {lab=VCCB}
+C {devices/lab_pin.sym} 320 850 0 1 {name=p3051 lab=VCCB}
+C {devices/lab_pin.sym} 280 800 0 0 {name=p3052 lab=GB}
+N 320 770 320 750 {lab=VCC}
+C {devices/lab_pin.sym} 320 750 0 1 {name=p3053 lab=VCC}
+N 320 800 400 800 {lab=VCC}
+C {devices/lab_pin.sym} 400 800 0 1 {name=p3054 lab=VCC}
+T {second row of SHA} 260 870 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 500 0 0 {name=PG
 l=1u
 w=0.5u
