@@ -18,6 +18,8 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/larlna_core.spice
 BENCHES  := sparam noise board startup amplify linearity trim model views
 SPICE    := spice/coil.spice spice/larlna.spice
 
+OUTSIDE  := benches/outside.toml
+
 BENCH ?= sparam
 CODE  ?= 8
 
@@ -26,6 +28,7 @@ DRAWN    := lna_stage lna_buffer lna_trim
 PLACED   := larlna_core lna_sense lna_esd
 
 .PHONY: all netlists layout picture table plots typical hand crossings returns supplies power-order \
+        trim-record \
         currents views curves sweeps datasheet test clean
 
 # ---------------------------------------------------------------------------
@@ -83,10 +86,16 @@ build/spice/.spiceinit: Makefile
 	    'osdi $(OSDI)/psp103.osdi' 'osdi $(OSDI)/r3_cmc.osdi' 'osdi $(OSDI)/mosvar.osdi' \
 	    'setcs sourcepath = ( $$sourcepath $(MODELS) $(CURDIR) )' > $@
 
-# The committed table is larlna/trim_table.csv; signoff compares it with this one.
-build/trim_table.csv: $(NETLISTS) $(SPICE) benches/tester.sp benches/fixture.inc \
-                      scripts/make_trim_table.py build/spice/.spiceinit
-	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) scripts/make_trim_table.py build/trim_table $@
+# The committed table is larlna/trim_table.csv; signoff compares it with this
+# one. It comes from the core as signoff extracts it, at tt, with the
+# schematic's ratios beside.
+TABLE_RUN := build/signoff/table
+
+build/trim_table.csv: $(NETLISTS) $(SPICE) $(PLACED:%=build/layout/%.gds) benches/tester.sp \
+                      benches/fixture.inc benches/outside.toml scripts/make_trim_table.py
+	signoff sim $(OUTSIDE) table --corner tt --samples 0 --out $(TABLE_RUN) > build/trim_table.log 2>&1 \
+	    || { tail -20 build/trim_table.log; exit 1; }
+	cp $(TABLE_RUN)/spec/table/tt/trim_table.csv $@
 
 table: build/trim_table.csv
 	cp build/trim_table.csv larlna/trim_table.csv
@@ -122,7 +131,6 @@ hand: netlists build/spice/.spiceinit
 # Records outside CI
 # ---------------------------------------------------------------------------
 CROSSINGS := fast_hot_low fast_slow_rc slow_fast_rc_cold_high
-OUTSIDE   := benches/outside.toml
 
 # The shortest benches at the crossings of the ranges; then, at fast_cold, the
 # VSS return swept with the source on the board's ground and both ports on
@@ -156,6 +164,22 @@ returns: all
 	    | tee build/returns.txt
 	$(PYTHON) scripts/path_resistance.py $(RETURN_RUN)/spec/sparam/tt/cells.spice \
 	    | tee -a build/returns.txt
+
+# The trim over 100 fixed-seed samples at each process corner of the trim row,
+# on the extracted core, one corner after the other on JOBS cores; the picked
+# codes, the range left and the spread go to doc/trim_record.rst.
+TRIM_CORNERS := tt slow_hot fast_cold slow_hot_fast_rc
+TRIM_RECORD  := build/signoff/trim_record
+TRIM_SAMPLES := 100
+
+trim-record: all
+	rm -rf $(TRIM_RECORD)
+	@for corner in $(TRIM_CORNERS); do \
+	    signoff sim signoff/larlna.toml trim --corner $$corner --samples $(TRIM_SAMPLES) \
+	        -j $(JOBS) --out $(TRIM_RECORD)/$$corner > build/trim_record_$$corner.txt 2>&1 \
+	        || { tail -20 build/trim_record_$$corner.txt; exit 1; }; \
+	done
+	$(PYTHON) scripts/trim_record.py $(TRIM_RECORD) doc/trim_record.rst $(TRIM_SAMPLES) $(TRIM_CORNERS)
 
 # Each supply's current after trim at tt, at -20, 27 and 85 C and at 1.4, 1.5
 # and 1.6 V, on the extracted leaves; make datasheet tabulates the run.

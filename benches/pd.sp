@@ -90,12 +90,12 @@ sp lin 41 2G 6G
 let s21_db = db(s_2_1)
 meas sp s21_max MAX s21_db from=2G to=6G
 
-let vcc_current  = 1e6*abs($vcc_pd)
-let vccl_current = 1e6*abs($vccl_pd)
+let vcc_current  = 1e9*abs($vcc_pd)
+let vccl_current = 1e9*abs($vccl_pd)
 let in_volts     = abs($in_pd)
 let isolation    = -s21_max
-echo "vcc_ua = $&vcc_current"
-echo "vccl_ua = $&vccl_current"
+echo "vcc_na = $&vcc_current"
+echo "vccl_na = $&vccl_current"
 echo "in_v = $&in_volts"
 echo "isolation_db = $&isolation"
 echo "ic_err_pct = $ic_err_pct"

@@ -118,10 +118,15 @@ def _within(value: float, low: float, high: float) -> bool:
 
 # ---- table -----------------------------------------------------------------
 
+TABLE_HEADERS = (["code", "ratio"], ["code", "ratio", "schematic"])
+
+
 def load_table(path) -> tuple[float, ...]:
     """Read the trim table CSV: '#' comments, header 'code,ratio', codes 0 to 15.
 
-    A missing or unreadable file raises OSError; bad contents raise TrimError.
+    A third column 'schematic' may stand beside the ratio, for the reader; the
+    procedure uses the ratio alone. A missing or unreadable file raises
+    OSError; bad contents raise TrimError.
     """
     # utf-8-sig: tolerate a byte-order mark from a spreadsheet
     text = Path(path).read_text(encoding="utf-8-sig")
@@ -129,15 +134,16 @@ def load_table(path) -> tuple[float, ...]:
              if line.strip() and not line.startswith("#")]
     rows = [[cell.strip() for cell in row] for row in csv.reader(lines)]
 
-    if not rows or rows[0] != ["code", "ratio"]:
-        raise TrimError(f"{path}: header is not 'code,ratio'")
+    if not rows or rows[0] not in TABLE_HEADERS:
+        raise TrimError(f"{path}: header is not 'code,ratio' or 'code,ratio,schematic'")
+    fields = len(rows[0])
 
     ratios = []
     for index, row in enumerate(rows[1:]):
-        if len(row) != 2:
+        if len(row) != fields:
             raise TrimError(f"{path}: row of code {index} has {len(row)} fields")
 
-        code_text, ratio_text = row
+        code_text, ratio_text = row[:2]
         if code_text != str(CODE_LOWEST + index):
             raise TrimError(f"{path}: code {code_text!r} where "
                             f"{CODE_LOWEST + index} is due")

@@ -259,6 +259,19 @@ def test_load_table_bad(tmp_path, name):
         load_table(path)
 
 
+def test_load_table_schematic_beside(tmp_path):
+    rows = [(code, f"{ratio},{float(ratio) * 1.01:.3f}") for code, ratio in GOOD_ROWS]
+    path = write_table(tmp_path / "beside.csv", rows, header="code,ratio,schematic")
+    assert load_table(path) == pytest.approx([float(r) for _, r in GOOD_ROWS], rel=1e-12)
+
+
+def test_load_table_short_row_beside(tmp_path):
+    rows = [(code, f"{ratio},1.0") for code, ratio in GOOD_ROWS[:7]] + GOOD_ROWS[7:]
+    path = write_table(tmp_path / "short.csv", rows, header="code,ratio,schematic")
+    with pytest.raises(TrimError):
+        load_table(path)
+
+
 def test_load_table_bad_header(tmp_path):
     path = write_table(tmp_path / "header.csv", GOOD_ROWS, header="code,gain")
     with pytest.raises(TrimError):
