@@ -87,5 +87,15 @@ let value = v(xdut.xcore.xtrim.n2)
 echo "n2_v = $&value"
 let value = v(xdut.xcore.xtrim.n3)
 echo "n3_v = $&value"
+let value = v(xdut.xcore.xtrim.nf)
+echo "nf_v = $&value"
+
+* Header of the buffer: its drop and the whole of VCC's current
+let value = v(VCC)
+echo "vcc_v = $&value"
+let value = v(xdut.xcore.xbuffer.vccb)
+echo "vccb_v = $&value"
+let value = i(LVCC)
+echo "vcc_a = $&value"
 .endc
 .end

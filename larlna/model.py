@@ -51,10 +51,11 @@ SPOT_HZ      = 4e9
 
 # Trim ladder: unit counts of the fixed branch and of bits 0 to 3; bit 0
 # is two units in series, the others units in parallel
-LADDER_FIXED_UNITS  = 9
+LADDER_FIXED_UNITS  = 10
 LADDER_BIT_UNITS    = (2, 1, 2, 4)
 LADDER_BIT_SERIES   = (True, False, False, False)
 SWITCH_WIDTH_WEIGHT = (1, 2, 4, 8)      # switch widths, in units of bit 0's
+FIXED_WIDTH_WEIGHT  = 16                # fixed-branch switch, SFA and SFB
 
 
 class ModelError(ValueError):
@@ -156,8 +157,10 @@ class Ladder:
     unit:      Resistor
     code:      int
     switch_on: tuple        # ohm per bit 0 to 3, None for an open switch
+    fixed_on:  float        # ohm of the fixed branch's switch
 
     def __post_init__(self):
+        _checked(self.fixed_on, "fixed switch")
         if not (isinstance(self.code, int) and 0 <= self.code <= 15):
             raise ModelError(f"code {self.code!r} is not 0 to 15")
         if len(self.switch_on) != 4:
@@ -171,7 +174,7 @@ class Ladder:
 
     def resistance(self):
         """DC resistance from VCCL to LADB."""
-        conductance = LADDER_FIXED_UNITS / self.unit.r
+        conductance = 1.0 / (self.fixed_on + self.unit.r / LADDER_FIXED_UNITS)
         for bit, units in enumerate(LADDER_BIT_UNITS):
             if (self.code >> bit) & 1:
                 branch = self.unit.r * units if LADDER_BIT_SERIES[bit] else self.unit.r / units
@@ -179,15 +182,17 @@ class Ladder:
         return 1.0 / conductance
 
 
-def scaled_switches(measured):
-    """Every switch's on-resistance from those measured, as 1 / width.
+def scaled_switches(measured, fixed_on):
+    """Every bit switch's on-resistance from those measured, as 1 / width.
 
-    The four switches share gate drive and length, with widths 1, 2, 4, 8.
+    The five switches share gate drive and length, with widths 1, 2, 4, 8
+    and 16 (the fixed branch's, always on, which alone may be known).
     """
-    known = [(bit, ohm) for bit, ohm in enumerate(measured) if ohm is not None]
-    if not known:
-        raise ModelError("no switch on to scale the others from")
-    unit = sum(ohm * SWITCH_WIDTH_WEIGHT[bit] for bit, ohm in known) / len(known)
+    _checked(fixed_on, "fixed switch")
+    known = [(SWITCH_WIDTH_WEIGHT[bit], ohm) for bit, ohm in enumerate(measured)
+             if ohm is not None]
+    known.append((FIXED_WIDTH_WEIGHT, fixed_on))
+    unit = sum(ohm * weight for weight, ohm in known) / len(known)
     return tuple(unit / weight for weight in SWITCH_WIDTH_WEIGHT)
 
 
@@ -201,7 +206,7 @@ class Macro:
     rb:         Resistor        # collector to base of Q1
     rc:         Resistor        # LADB to LT
     rd:         Resistor        # across Lch
-    rtop:       Resistor        # divider, VCC to B2
+    rtop:       Resistor        # divider, VCCB to B2
     rbot:       Resistor        # divider, B2 to VSS
     re:         Resistor        # follower emitter to VSS
     rdamp_vcc:  Resistor
@@ -216,6 +221,7 @@ class Macro:
     lch:        Coil
     le:         Coil
     temp_k:     float           # ambient
+    header_on:  float = 1e-3    # ohm of the buffer's header, VCC to VCCB
     ground_h:   float = 0.2e-9  # VSS return of the fixture
     vssin_h:    float = VSSIN_H # VSSIN return of the fixture, Le's own
     parasitics: tuple = ()      # (net, net, farad) between model nets
@@ -227,6 +233,7 @@ class Macro:
         _checked(self.ground_h, "ground_h", positive=False)
         _checked(self.vssin_h, "vssin_h")
         _checked(self.base_feed, "base_feed", positive=False)
+        _checked(self.header_on, "header_on")
         for net_a, net_b, farad in self.parasitics + self.protection:
             _checked(farad, f"capacitance {net_a} to {net_b}", positive=False)
 
@@ -382,10 +389,11 @@ def stamp_capacitor(net, a, b, c, temp_k):
 
 
 def stamp_ladder(net, ladder, temp_k):
-    """Fixed branch VCCL to LADB and bits through their PMOS to VCCL."""
+    """Fixed branch and bits, each through its PMOS from VCCL, to LADB."""
     unit = ladder.unit
+    net.resistor("vccl", "xtrim_nf", ladder.fixed_on, temp_k)
     for _ in range(LADDER_FIXED_UNITS):
-        stamp_resistor(net, "vccl", "ladb", unit, temp_k)
+        stamp_resistor(net, "xtrim_nf", "ladb", unit, temp_k)
 
     for bit, units in enumerate(LADDER_BIT_UNITS):
         rail = f"xtrim_n{bit}"
@@ -434,14 +442,15 @@ def macro_network(macro, frequency):
     stamp_resistor(net, "xtrim_dampl", "vss", macro.rdamp_vccl, t)
     stamp_resistor(net, "vccl", "sense", macro.rtap, t)
 
-    # Follower buffer and VCC bypass
-    stamp_transistor(net, "q2", macro.q2, "vcc", "xbuffer_b2", "xbuffer_e2")
+    # Follower buffer behind its header, and its bypass
+    net.resistor("vcc", "xbuffer_vccb", macro.header_on, t)
+    stamp_transistor(net, "q2", macro.q2, "xbuffer_vccb", "xbuffer_b2", "xbuffer_e2")
     stamp_capacitor(net, "xbuffer_b2", "col", macro.cc, t)
-    stamp_resistor(net, "vcc", "xbuffer_b2", macro.rtop, t)
+    stamp_resistor(net, "xbuffer_vccb", "xbuffer_b2", macro.rtop, t)
     stamp_resistor(net, "xbuffer_b2", "vss", macro.rbot, t)
     stamp_resistor(net, "xbuffer_e2", "vss", macro.re, t)
     stamp_capacitor(net, "xbuffer_e2", "out", macro.cout, t)
-    stamp_capacitor(net, "vcc", "xbuffer_dampv", macro.cbyp_vcc, t)
+    stamp_capacitor(net, "xbuffer_vccb", "xbuffer_dampv", macro.cbyp_vcc, t)
     stamp_resistor(net, "xbuffer_dampv", "vss", macro.rdamp_vcc, t)
 
     # Extracted capacitances

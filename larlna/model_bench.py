@@ -45,21 +45,22 @@ TRANSISTORS   = ("q1a", "q1b", "q2")
 OP_DEVICE     = ("ic", "ib", "gm", "gpi", "gx", "cbe", "cbc", "cbep", "cbcp")
 OP_MODEL      = ("rbx", "rcx", "rci", "re", "rbp", "cbeo", "cbco", "xrbx", "xrcx", "xre", "tnom")
 OP_CIRCUIT    = ("rsub", "csub", "rise")
-OP_NODES      = ("vccl_v", "ladb_v", "col_v", "n0_v", "n1_v", "n2_v", "n3_v")
+OP_NODES      = ("vccl_v", "ladb_v", "col_v", "n0_v", "n1_v", "n2_v", "n3_v", "nf_v",
+                 "vcc_v", "vccb_v", "vcc_a")
 OP_FIGURES    = tuple(f"{q}_{p}" for q in TRANSISTORS for p in OP_DEVICE + OP_MODEL + OP_CIRCUIT) \
                 + OP_NODES
 
 # Nets that the model keeps; a capacitance to any other net goes to VSS
 MODEL_NETS = {"in", "out", "vcc", "vccl", "vss", "e", "col", "lt", "ladb", "sense",
-              "xstage_b", "xbuffer_b2", "xbuffer_e2", "xbuffer_dampv", "xtrim_dampl",
-              "xtrim_n0", "xtrim_n1", "xtrim_n2", "xtrim_n3"}
+              "xstage_b", "xbuffer_b2", "xbuffer_e2", "xbuffer_dampv", "xbuffer_vccb",
+              "xtrim_dampl", "xtrim_n0", "xtrim_n1", "xtrim_n2", "xtrim_n3", "xtrim_nf"}
 
 # Passive elements by kit model and the nets they join
 PASSIVES = {
     ("rppd", frozenset({"col", "xstage_b"})):          "rb",
     ("rppd", frozenset({"col", "lt"})):                "rd",
     ("rsil", frozenset({"ladb", "lt"})):               "rc",
-    ("rppd", frozenset({"vcc", "xbuffer_b2"})):        "rtop",
+    ("rppd", frozenset({"xbuffer_vccb", "xbuffer_b2"})): "rtop",
     ("rppd", frozenset({"xbuffer_b2", "vss"})):        "rbot",
     ("rsil", frozenset({"xbuffer_e2", "vss"})):        "re",
     ("rsil", frozenset({"xbuffer_dampv", "vss"})):     "rdamp_vcc",
@@ -68,7 +69,7 @@ PASSIVES = {
     ("cap_cmim", frozenset({"xstage_b", "in"})):       "cin",
     ("cap_cmim", frozenset({"xbuffer_b2", "col"})):    "cc",
     ("cap_cmim", frozenset({"xbuffer_e2", "out"})):    "cout",
-    ("cap_cmim", frozenset({"vcc", "xbuffer_dampv"})): "cbyp_vcc",
+    ("cap_cmim", frozenset({"xbuffer_vccb", "xbuffer_dampv"})): "cbyp_vcc",
     ("cap_cmim", frozenset({"vccl", "xtrim_dampl"})):  "cbyp_vccl",
     ("coil", frozenset({"lt", "col"})):                "lch",
     ("coil", frozenset({"e", "vssin"})):               "le",
@@ -475,6 +476,22 @@ def transistor(op, name, ambient_k):
         ic=value("ic"), ib=value("ib"), temp_k=junction_k)
 
 
+def fixed_resistance(op, unit_ohm):
+    """On-resistance of the fixed branch's switch, from NF's voltage."""
+    current = (op["nf_v"] - op["ladb_v"]) / (unit_ohm / model.LADDER_FIXED_UNITS)
+    if current <= 0:
+        raise model.ModelError("the fixed branch carries no current")
+    return (op["vccl_v"] - op["nf_v"]) / current
+
+
+def header_resistance(op):
+    """On-resistance of the buffer's header, from its drop and VCC's current."""
+    drop = op["vcc_v"] - op["vccb_v"]
+    if op["vcc_a"] <= 0 or drop <= 0:
+        raise model.ModelError("the header carries no current")
+    return drop / op["vcc_a"]
+
+
 def switch_resistances(op, unit_ohm, code):
     """On-resistance of each switch that is on, from the ladder's node voltages."""
     switches = []
@@ -549,7 +566,9 @@ class Blocks:
             cin=capacitor(passives, "cin"), cc=capacitor(passives, "cc"),
             cout=capacitor(passives, "cout"), cbyp_vcc=capacitor(passives, "cbyp_vcc", 2),
             cbyp_vccl=capacitor(passives, "cbyp_vccl", 2),
-            ladder=model.Ladder(unit, self.code, switch_resistances(op, unit.r, self.code)),
+            ladder=model.Ladder(unit, self.code, switch_resistances(op, unit.r, self.code),
+                                fixed_resistance(op, unit.r)),
+            header_on=header_resistance(op),
             lch=coil(passives, "lch"), le=coil(passives, "le"),
             temp_k=self.ambient_k, ground_h=self.ground_h, vssin_h=self.vssin_h,
             parasitics=self.parasitics, base_feed=self.base_feed,
@@ -571,7 +590,8 @@ class Blocks:
         """The ladder at any code, each switch scaled from those on here."""
         unit = resistor(self.passives, "unit")
         measured = switch_resistances(self.op, unit.r, self.code)
-        return model.Ladder(unit, code, model.scaled_switches(measured))
+        fixed = fixed_resistance(self.op, unit.r)
+        return model.Ladder(unit, code, model.scaled_switches(measured, fixed), fixed)
 
 
 def simulate_blocks(part, code, header_text=None):

@@ -186,10 +186,12 @@ def test_a_garbled_operating_point_value_fails(value):
                                    lambda: model.Capacitor(0.0),
                                    lambda: model.Coil("3n", 0.1),
                                    lambda: model.Ladder(model.Resistor(1e3), 8,
-                                                        (None, None, None, None)),
+                                                        (None, None, None, None), 1.0),
                                    lambda: model.Ladder(model.Resistor(1e3), 16,
-                                                        (1.0, 1.0, 1.0, 1.0)),
-                                   lambda: model.scaled_switches((None,) * 4)])
+                                                        (1.0, 1.0, 1.0, 1.0), 1.0),
+                                   lambda: model.Ladder(model.Resistor(1e3), 0,
+                                                        (None, None, None, None), 0.0),
+                                   lambda: model.scaled_switches((None,) * 4, 0.0)])
 def test_a_bad_element_value_fails(build):
     with pytest.raises(model.ModelError):
         build()
@@ -258,7 +260,7 @@ def test_a_core_extracted_with_resistance_gives_every_element():
     assert elements["rb"][0][2][:2] == ["col", "xstage_b"]
 
 
-FEED = """.subckt larlna_core IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3
+FEED = """.subckt larlna_core IN OUT VCC VCCL VSS E COL LT CODE0 CODE1 CODE2 CODE3 PD
 X1 xstage_b__w1 IN cap_cmim l=50u w=50u
 X2 COL xstage_b E VSS npn13g2 nx=8
 X3 COL xstage_b__w3 E VSS npn13g2 nx=8
@@ -403,15 +405,15 @@ def test_a_pi_resistor_is_read_back_from_its_admittances():
 
 def test_the_trim_ratios_of_an_ideal_stage_follow_the_ladder():
     unit = model.Resistor(1000.0)
-    switches = model.scaled_switches((None, None, None, 5.0))
+    switches = model.scaled_switches((None, None, None, 5.0), 2.5)
     bias = model.BiasPoint(vccl=1.5, vcol=0.8, ic=7e-3, beta=1e12, slope=0.0, r_series=0.0)
 
     def ladder_at(code):
-        return model.Ladder(unit, code, switches)
+        return model.Ladder(unit, code, switches, 2.5)
 
     ratios = model.trim_ratios(bias, ladder_at)
     for code in (0, 5, 8, 15):
         expected = ladder_at(8).resistance() / ladder_at(code).resistance()
         assert ratios[code] == pytest.approx(expected, rel=1e-9)
     assert switches == pytest.approx((40.0, 20.0, 10.0, 5.0))
-    assert ladder_at(0).resistance() == pytest.approx(1000.0 / 9)
+    assert ladder_at(0).resistance() == pytest.approx(2.5 + 1000.0 / 10)
