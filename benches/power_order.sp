@@ -1,4 +1,4 @@
-* power_order  supplies up one after the other, CODE pins open
+* power_order  supplies up one after the other, CODE and PD pins open
 .include benches/typical.inc
 .param code=8
 .param power_up=1
@@ -23,17 +23,19 @@ RVCCL   VCCL_SOURCE VCCL_WIRE 0.5
 LVCCL   VCCL_WIRE   VCCL      1n
 
 * ---------------------------------------------------------------------------
-* Open CODE pins, each leaking toward the higher supply
+* Open CODE and PD pins, each leaking toward the higher supply
 * ---------------------------------------------------------------------------
 * 10 Mohm, 0.16 uA at most: an undefined pin would follow the first supply
 * up, so the pins must be held low by the macro itself. With VCC first the
 * pins sit at VCC when VCCL ramps, and the ladder runs at code 15 until the
 * pull-downs, which VCCL turns on, take them low; q1_excess_ns gives how long.
+* An open PD, held low the same way, leaves the part running.
 BLEAK   LEAK 0 v = max(v(VCC_SOURCE), v(VCCL_SOURCE))
 RLEAK0  LEAK CODE0 10meg
 RLEAK1  LEAK CODE1 10meg
 RLEAK2  LEAK CODE2 10meg
 RLEAK3  LEAK CODE3 10meg
+RLEAKPD LEAK PD    10meg
 
 * ---------------------------------------------------------------------------
 * 50 ohm source on the board's ground, load on VSS
