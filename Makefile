@@ -181,13 +181,14 @@ trim-record: all
 	done
 	$(PYTHON) scripts/trim_record.py $(TRIM_RECORD) doc/trim_record.rst $(TRIM_SAMPLES) $(TRIM_CORNERS)
 
-# Each supply's current after trim at tt, at -20, 27 and 85 C and at 1.4, 1.5
-# and 1.6 V, on the extracted leaves; make datasheet tabulates the run.
+# Each supply's current after trim at tt, running and in power-down, at -20,
+# 27 and 85 C and at 1.4, 1.5 and 1.6 V, on the extracted leaves; make
+# datasheet tabulates the run.
 SUPPLY_RUN := build/supplies
 
 supplies: all
-	signoff sim $(OUTSIDE) startup --corner tt --at temp=-20,27,85 --at vdd=1.4,1.5,1.6 \
-	    -j 4 --out $(SUPPLY_RUN) 2>&1 | tee build/supplies.txt
+	signoff sim $(OUTSIDE) startup pd --corner tt --at temp=-20,27,85 --at vdd=1.4,1.5,1.6 \
+	    -j $(JOBS) --out $(SUPPLY_RUN) 2>&1 | tee build/supplies.txt
 
 # Supplies up one after the other with the CODE pins open, VCCL first and
 # then VCC first, at every corner on the extracted leaves.

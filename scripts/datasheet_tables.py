@@ -8,7 +8,8 @@ its locked limits), the figures of their last runs
 (build/signoff/NAME/spec/values.csv), the printed figures of each bench at
 each corner (build/signoff/larlna/spec/BENCH/CORNER/command.log), those
 of the supply-current run of make supplies
-(build/supplies/spec/startup/tt_temp_T_vdd_V/command.log) and those of the
+(build/supplies/spec/BENCH/tt_temp_T_vdd_V/command.log, BENCH startup and pd)
+and those of the
 views run of make views (build/signoff/views/spec/views/CORNER/command.log).
 Each table replaces the block between its two markers in the datasheet:
 
@@ -40,10 +41,22 @@ CONFIGS = (
     ("lna_esd",     "ESD pair alone, estimated", "signoff/lna_esd.toml"),
 )
 
-# Supply currents after trim at tt
+# Supply currents after trim at tt, running and in power-down
 SUPPLY_RUNS   = ROOT / "build" / "supplies" / "spec" / "startup"
+PD_RUNS       = ROOT / "build" / "supplies" / "spec" / "pd"
 SUPPLY_TEMPS  = (-20, 27, 85)
 SUPPLY_VOLTS  = (1.4, 1.5, 1.6)
+
+# Power-down figures per corner: (figure, heading, format)
+PD_FIGURES = (
+    ("trim_code",    "trimmed code",                         "{:.0f}"),
+    ("vcc_na",       "VCC in power-down (nA)",               "{:.3f}"),
+    ("vccl_na",      "VCCL in power-down (nA)",              "{:.2f}"),
+    ("isolation_db", "isolation IN to OUT, 2 to 6 GHz (dB)", "{:.1f}"),
+    ("ic_err_pct",   "Ic 1 us after PD falls, error (%)",    "{:.3f}"),
+    ("ic_final_ma",  "Ic after wake-up (mA)",                "{:.3f}"),
+    ("vce_max_v",    "VCE max over PD's edges (V)",          "{:.3f}"),
+)
 
 # Noise parameters of the views at 2, 4 and 6 GHz
 VIEW_RUNS     = ROOT / "build" / "signoff" / "views" / "spec" / "views"
@@ -214,6 +227,39 @@ def supplies():
     return grid(headings, lines)
 
 
+def power_down():
+    """Power-down figures of every corner, from the sign-off run."""
+    logs = {corner: printed("pd", corner) for corner in CORNERS}
+    lines = []
+    for figure, heading, form in PD_FIGURES:
+        cells = []
+        for corner in CORNERS:
+            if figure not in logs[corner]:
+                raise TableError(f"pd printed no {figure} at {corner}")
+            cells.append(form.format(logs[corner][figure]))
+        lines.append((heading, *cells))
+    return grid(("figure", *CORNERS), lines)
+
+
+def power_down_supplies():
+    """Each supply's current in power-down at tt, against temperature and supply."""
+    lines = []
+    for temp in SUPPLY_TEMPS:
+        cells = {}
+        for volts in SUPPLY_VOLTS:
+            figures = printed("pd", f"tt_temp_{temp:.1f}_vdd_{volts:.1f}", PD_RUNS)
+            for supply in ("vcc_na", "vccl_na"):
+                if supply not in figures:
+                    raise TableError(f"the supply run printed no {supply} in power-down "
+                                     f"at {temp} C, {volts} V")
+                cells[(supply, volts)] = f"{figures[supply]:.3f}"
+        lines.append((f"{temp}", *(cells[("vcc_na", v)] for v in SUPPLY_VOLTS),
+                      *(cells[("vccl_na", v)] for v in SUPPLY_VOLTS)))
+    headings = ("temp (C)", *(f"VCC at {v} V (nA)" for v in SUPPLY_VOLTS),
+                *(f"VCCL at {v} V (nA)" for v in SUPPLY_VOLTS))
+    return grid(headings, lines)
+
+
 def noise_parameters():
     """NFmin, optimum source and Rn at 2, 4 and 6 GHz, at tt and the worst corner."""
     logs = {corner: printed("views", corner, VIEW_RUNS) for corner in CORNERS}
@@ -235,6 +281,7 @@ def noise_parameters():
 
 
 TABLES = {"characteristics": characteristics, "corners": corners, "supplies": supplies,
+          "power_down": power_down, "power_down_supplies": power_down_supplies,
           "noise_parameters": noise_parameters}
 
 
