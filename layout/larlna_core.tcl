@@ -7,7 +7,7 @@
 # between them, a VSS bar along the bottom edge, where E, COL and LT leave
 # for the coils, and a VSS column up the right edge. The one VSS pin sits on
 # the column where both bypasses return, beside the buffer's damping
-# resistor; the one VCC pin sits over Q2's collector.
+# resistor; the one VCC pin sits on the buffer's supply header.
 # Coordinates in um, origin at the lower-left corner.
 
 snap internal
@@ -192,24 +192,6 @@ rect metal5 100.5 $col_y1 102.5 $col_y2
 rect metal5 100.5 [expr {$row_y + 102.0}] [expr {$buffer_x + 1.0}] $col_y2
 
 # ---------------------------------------------------------------------------
-# VCC, buffer to trim
-# ---------------------------------------------------------------------------
-# The trim's VCC column (Metal3, x 148 to 153) steps up to TopMetal1 in the
-# gap and lands on the buffer's TopMetal1 strap (y 191 to 195).
-
-set vcc_x1   [expr {$trim_x + 148.0}]
-set vcc_x2   [expr {$trim_x + 153.0}]
-set gap_y1   [expr {$row_y + 195.0}]
-rect metal3 $vcc_x1 [expr {$gap_y1 + 0.5}] $vcc_x2 [expr {$trim_y + 1.0}]
-foreach type {via3 via4} {
-    via $type [expr {$vcc_x1 + 0.2}] [expr {$gap_y1 + 0.7}] \
-              [expr {$vcc_x2 - 0.2}] [expr {$trim_y - 0.7}]
-}
-via  via5   [expr {$vcc_x1 + 0.5}] [expr {$gap_y1 + 1.0}] \
-            [expr {$vcc_x2 - 0.5}] [expr {$trim_y - 1.0}]
-rect metal6 $vcc_x1 [expr {$gap_y1 - 3.0}] $vcc_x2 [expr {$trim_y - 0.6}]
-
-# ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 # Coil pins run from the stage's bottom edge across the VSS bar to the core
@@ -227,12 +209,12 @@ set top [expr {$trim_y + 216.0}]
 # Ports in the schematic's order
 pin IN    metal5 0.0    [expr {$row_y + 20.0}] 1.0     [expr {$row_y + 32.0}]
 pin OUT   metal5 [expr {$edge_x - 1.0}] $out_y1 $edge_x $out_y2
-# VCC over Q2's collector, on the buffer's TopMetal1 between the collector
-# stack and CBYP1's plate: the extraction puts Q2's collector at the port,
-# so the port sits where the collector does; the supply lands from above
-set collector_x [expr {$buffer_x + 44.0}]
-set collector_y [expr {$row_y + 117.4}]
-pin VCC   metal6 $collector_x $collector_y [expr {$collector_x + 11.3}] [expr {$collector_y + 5.1}]
+# VCC on the buffer's TopMetal1 plate over the header's sources (buffer x
+# 0.5 to 30.3, y 62.5 to 95), where the supply enters; the header feeds
+# Q2's collector (VCCB)
+set header_x [expr {$buffer_x + 0.5}]
+set header_y [expr {$row_y + 62.5}]
+pin VCC   metal6 $header_x $header_y [expr {$header_x + 29.8}] [expr {$header_y + 32.5}]
 pin VCCL  metal6 $trim_x [expr {$top - 6.0}] [expr {$trim_x + 90.0}] $top
 # VSS on the column's TopMetal1 from the buffer's damping resistor up to the
 # trim's strap, so that both bypasses return onto the pin
@@ -245,12 +227,17 @@ foreach bit {0 1 2 3} {
     pin CODE$bit metal2 $x [expr {$top - 3.81}] [expr {$x + 0.3}] $top
 }
 
-# Inner net that a bench probes, labelled here under its flat name so that
-# it keeps that name whatever the extraction makes of the buffer's own label
+# Inner nets that a bench probes, labelled here under their flat names so
+# that they keep them whatever the extraction makes of the buffer's own
+# labels
 set e2_x [expr {$buffer_x + 56.0}]
 set e2_y [expr {$row_y + 115.6}]
 rect  metal3 $e2_x $e2_y [expr {$e2_x + 1.0}] [expr {$e2_y + 1.4}]
 label XBUFFER_E2 c metal3
+set vccb_x [expr {$buffer_x + 45.0}]
+set vccb_y [expr {$row_y + 118.2}]
+rect  metal3 $vccb_x $vccb_y [expr {$vccb_x + 1.0}] [expr {$vccb_y + 1.4}]
+label XBUFFER_VCCB c metal3
 
 # ---------------------------------------------------------------------------
 # Write
