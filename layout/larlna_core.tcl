@@ -192,6 +192,20 @@ via via5 [expr {$ladb_x1 + 0.4}] [expr {$stage_top + 0.4}] [expr {$ladb_x2 - 0.4
 via via5 [expr {$ladb_x1 + 0.4}] [expr {$trim_y - 8.0}]    [expr {$ladb_x2 - 0.4}] [expr {$trim_y - 0.4}]
 
 # ---------------------------------------------------------------------------
+# PDB, trim to buffer
+# ---------------------------------------------------------------------------
+# Logic only: from the trim's bottom edge (trim x -4.5 to -3.9) down on
+# Metal3 under the LADB riser, then right onto the buffer's PDB track at its
+# left edge (buffer y 64.2 to 64.9), under COL's Metal5 riser.
+
+set pdb_x1 [expr {$trim_x - 4.5}]
+set pdb_x2 [expr {$trim_x - 3.9}]
+set pdb_y1 [expr {$row_y + 64.2}]
+set pdb_y2 [expr {$row_y + 64.9}]
+rect metal3 $pdb_x1 $pdb_y1 $pdb_x2 [expr {$trim_y + 0.5}]
+rect metal3 $pdb_x1 $pdb_y1 [expr {$buffer_x + 1.0}] $pdb_y2
+
+# ---------------------------------------------------------------------------
 # COL, stage to buffer
 # ---------------------------------------------------------------------------
 # RF current only: the DC path of Q1 is the off-core choke at the bottom
