@@ -106,6 +106,32 @@ proc pull_down {name x track target} {
     via via2 [expr {$target - 0.12}] [expr {$t1 + 0.03}] [expr {$target + 0.12}] [expr {$t2 - 0.03}]
 }
 
+# Inverter at gate x: input pad and Via1 over the PMOS gate, sources to the
+# tap strips, NMOS source to VSS or to FOOT; the output's Metal2 column is
+# left to the caller
+proc inverter {name_p name_n gx foot} {
+    global pmos_y nmos_y ntap_y ptap_y foot_track
+    lassign $ntap_y n1 n2
+    lassign $ptap_y p1 p2
+    device sg13_hv_pmos $name_p [expr {$gx - 1.46}] [expr {$pmos_y - 0.87}] \
+        w 0.5 l 1 nf 1 m 1 viagate 0
+    device sg13_hv_nmos $name_n [expr {$gx - 0.275 - 0.565}] [expr {$nmos_y - 0.775}] \
+        w 1 l 0.45 nf 1 m 1 botc 0 viagate 0
+
+    rect metal1 [expr {$gx - 0.48}] [expr {$nmos_y + 0.545}] [expr {$gx - 0.07}] [expr {$pmos_y - 0.39}]
+    rect metal1 [expr {$gx - 0.25}] [expr {$pmos_y + 0.39}] [expr {$gx + 0.25}] [expr {$pmos_y + 1.05}]
+    via via1 [expr {$gx - 0.12}] [expr {$pmos_y + 0.75}] [expr {$gx + 0.12}] [expr {$pmos_y + 0.99}]
+
+    rect metal1 [expr {$gx + 0.67}] $pmos_y [expr {$gx + 0.84}] [expr {$n1 + 0.2}]
+    rect metal2 [expr {$gx + 0.59}] [expr {$pmos_y - 0.22}] [expr {$gx + 0.79}] [expr {$pmos_y + 0.6}]
+    if {$foot} {
+        lassign $foot_track f1 f2
+        rect via2 [expr {$gx + 0.04}] [expr {$f1 + 0.06}] [expr {$gx + 0.24}] [expr {$f2 - 0.06}]
+    } else {
+        rect metal1 [expr {$gx - 0.01}] [expr {$p2 - 0.2}] [expr {$gx + 0.29}] $nmos_y
+    }
+}
+
 # Throwaway cell: the first gencell of a session draws nothing
 device rsil throw 0 0 w 1 l 2 m 1 nx 1 bar 0 guard 0
 select cell throw
@@ -373,9 +399,9 @@ set switch_right [expr {$xs - $switch_gap}]
 # ---------------------------------------------------------------------------
 # SFA in the switch row, SFB under it turned over: both drain halves face
 # one Metal3 NF plate, which runs right past the GF and PDB risers onto the
-# NF track (7.5 mA at fast_cold, on Metal3 alone). Both sources reach the
-# VCCL plate through Via3 over their straps. The gate straps join on a
-# Metal1 bar at the right end.
+# NF track (7.5 mA at fast_cold; Metal4 doubles both, below). Both sources
+# reach VCCL Metal4 strips through Via3 over their straps. The gate straps
+# join on a Metal1 bar at the right end.
 
 set wf [switch_row SFA $fixed_x $switch_y 80 1]
 switch_row SFB $fixed_x $fixed_y 80 -1
@@ -511,32 +537,6 @@ rect hvpsd  $tap_x1 $p1 $tap_x2 $p2
 rect hvpsc  [expr {$tap_x1 + 0.2}] [expr {$p1 + 0.2}] [expr {$tap_x2 - 0.2}] [expr {$p2 - 0.2}]
 rect metal1 $tap_x1 [expr {$p1 - 0.05}] [lindex $vss_column 1] [expr {$p2 + 0.05}]
 
-# Inverter at gate x: input pad and Via1 over the PMOS gate, sources to the
-# tap strips, NMOS source to VSS or to FOOT; the output's Metal2 column is
-# left to the caller
-proc inverter {name_p name_n gx foot} {
-    global pmos_y nmos_y ntap_y ptap_y foot_track
-    lassign $ntap_y n1 n2
-    lassign $ptap_y p1 p2
-    device sg13_hv_pmos $name_p [expr {$gx - 1.46}] [expr {$pmos_y - 0.87}] \
-        w 0.5 l 1 nf 1 m 1 viagate 0
-    device sg13_hv_nmos $name_n [expr {$gx - 0.275 - 0.565}] [expr {$nmos_y - 0.775}] \
-        w 1 l 0.45 nf 1 m 1 botc 0 viagate 0
-
-    rect metal1 [expr {$gx - 0.48}] [expr {$nmos_y + 0.545}] [expr {$gx - 0.07}] [expr {$pmos_y - 0.39}]
-    rect metal1 [expr {$gx - 0.25}] [expr {$pmos_y + 0.39}] [expr {$gx + 0.25}] [expr {$pmos_y + 1.05}]
-    via via1 [expr {$gx - 0.12}] [expr {$pmos_y + 0.75}] [expr {$gx + 0.12}] [expr {$pmos_y + 0.99}]
-
-    rect metal1 [expr {$gx + 0.67}] $pmos_y [expr {$gx + 0.84}] [expr {$n1 + 0.2}]
-    rect metal2 [expr {$gx + 0.59}] [expr {$pmos_y - 0.22}] [expr {$gx + 0.79}] [expr {$pmos_y + 0.6}]
-    if {$foot} {
-        lassign $foot_track f1 f2
-        rect via2 [expr {$gx + 0.04}] [expr {$f1 + 0.06}] [expr {$gx + 0.24}] [expr {$f2 - 0.06}]
-    } else {
-        rect metal1 [expr {$gx - 0.01}] [expr {$p2 - 0.2}] [expr {$gx + 0.29}] $nmos_y
-    }
-}
-
 foreach bit {0 1 2 3} {
     set gx [expr {$inverter_x + $bit * $inverter_pitch}]
     inverter P$bit N$bit $gx 1
@@ -584,24 +584,27 @@ foreach type {via2 via3} {
 rect metal3 [expr {$ox - 0.2}] $h1 [expr {$ox + 0.2}] $h2
 rect metal4 [lindex $gf_x 0] $h1 [expr {$ox + 0.2}] $h2
 
-# Pull-ups in the PMOS row: gate pad up to the PDB track, source right and
-# up to the ntap strip, drain down on Metal2 to its gate track
+# Pull-ups in the PMOS row
 foreach bit {0 1 2 3} {
     set gx [expr {$logic_x + (2 + $bit) * $inverter_pitch}]
     device sg13_hv_pmos PU$bit [expr {$gx - 1.185}] [expr {$pmos_y - 0.87}] \
         w 0.5 l 0.45 nf 1 m 1 viagate 0
+
+    # Gate pad up to the PDB track
     rect metal1 [expr {$gx - 0.205}] [expr {$pmos_y + 0.39}] [expr {$gx + 0.205}] [expr {$pmos_y + 1.05}]
     via via1 [expr {$gx - 0.12}] [expr {$pmos_y + 0.75}] [expr {$gx + 0.12}] [expr {$pmos_y + 0.99}]
     rect metal2 [expr {$gx - 0.15}] [expr {$pmos_y + 0.69}] [expr {$gx + 0.15}] $d2
+    via via2 [expr {$gx - 0.12}] [expr {$d1 + 0.03}] [expr {$gx + 0.12}] [expr {$d2 - 0.03}]
 
     # Grow the generator's lower gate Metal1 and source Metal2 to the minimum area
     rect metal1 [expr {$gx - 0.205}] [expr {$pmos_y - 0.75}] [expr {$gx + 0.205}] [expr {$pmos_y - 0.39}]
     rect metal2 [expr {$gx + 0.315}] [expr {$pmos_y - 0.55}] [expr {$gx + 0.515}] [expr {$pmos_y + 0.22}]
-    via via2 [expr {$gx - 0.12}] [expr {$d1 + 0.03}] [expr {$gx + 0.12}] [expr {$d2 - 0.03}]
 
+    # Source right, clear of the gate pad, and up to the ntap strip
     rect metal1 [expr {$gx + 0.265}] [expr {$pmos_y - 0.18}] [expr {$gx + 1.0}] [expr {$pmos_y + 0.18}]
     rect metal1 [expr {$gx + 0.7}] $pmos_y [expr {$gx + 1.0}] [expr {$n1 + 0.2}]
 
+    # Drain down to its gate track
     lassign $gate_track($bit) t1 t2
     set ox [expr {$gx - 0.415}]
     rect metal2 [expr {$ox - 0.1}] $t1 [expr {$ox + 0.1}] [expr {$pmos_y + 0.22}]
