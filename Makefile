@@ -15,7 +15,7 @@ KLAYOUT  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 LEAVES   := lna_stage lna_buffer lna_trim lna_sense lna_esd
 NETLISTS := $(LEAVES:%=build/xschem/%.spice) build/xschem/larlna_core.spice
-BENCHES  := sparam noise board startup amplify linearity trim model views
+BENCHES  := sparam noise board startup amplify linearity trim model views pd
 SPICE    := spice/coil.spice spice/larlna.spice
 
 OUTSIDE  := benches/outside.toml

@@ -156,16 +156,14 @@ set rail_y1 $trim_y
 set rail_y2 [expr {$trim_y + 2.0}]
 rect metal1 [expr {$trim_x + 153.0}] $rail_y1 $column_x $rail_y2
 
-# Trim's bypass strap (trim y 2 to 16.75) on to the column; Metal3 clear
-# of the trim's VCC column, which ends at the trim's edge
+# Trim's bypass strap (trim y 2 to 16.75) on to the column, every level
 set strap_y1 [expr {$trim_y + 2.0}]
 set strap_y2 [expr {$trim_y + 16.75}]
 set strap_x1 [expr {$trim_x + 153.0}]
-foreach layer {metal1 metal2 metal4 metal5} {
+foreach layer {metal1 metal2 metal3 metal4 metal5} {
     rect $layer $strap_x1 $strap_y1 $column_x $strap_y2
 }
 rect metal6 $strap_x1 $strap_y1 $column_x [expr {$strap_y2 - 0.4}]
-rect metal3 [expr {$strap_x1 + 0.7}] $strap_y1 $column_x $strap_y2
 foreach type {via1 via2 via3 via4} {
     via $type [expr {$strap_x1 + 0.8}] [expr {$strap_y1 + 0.3}] [expr {$edge_x - 0.3}] [expr {$strap_y2 - 0.3}]
 }

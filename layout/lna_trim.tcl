@@ -217,7 +217,6 @@ array set code_track {
 }
 
 set vss_column    {145.0 147.0}     ;# Metal2, inverter ptap to VSS rail
-set vcc_column    {148.0 153.0}     ;# Metal3 feed-through, top edge to bottom edge
 
 set cap_x         63.0              ;# right edge 134.2, nearer the VSS pin
 set cap_y         {12.0 85.2}
@@ -672,15 +671,10 @@ foreach type {via1 via2 via3 via4} {
 }
 via via5 [expr {$d1 + 0.2}] 210.6 [expr {$d1 + 1.2}] 211.6
 
-# VSS column to the rail; the VCC column only passes through, for the core's
-# top-edge VCC pin
+# VSS column to the rail
 lassign $vss_column v1 v2
 rect metal2 $v1 0.0 $v2 [expr {$p2 + 0.05}]
 via via1 [expr {$v1 + 0.3}] [expr {$p1 + 0.1}] [expr {$v2 - 0.3}] [expr {$p2 - 0.1}]
-lassign $vcc_column c1 c2
-rect metal3 $c1 0.0 $c2 $height
-pin VCC metal3 $c1 [expr {$height - 2.0}] $c2 $height
-pin VCC metal3 $c1 0.0 $c2 2.0
 pin VSS metal2 0.0 0.0 8.0 2.0
 
 # ---------------------------------------------------------------------------
@@ -716,21 +710,17 @@ foreach type {via1 via2 via3 via4} {
 }
 rect metal5 [expr {$cap_x + $cap_size - 0.2}] [expr {$damp_top - 0.255}] $pad_x2 $pad_y2
 
-# VSS end: the strap from x 135.6 to the cell edge on Metal1, 2, 4, 5 and
-# TopMetal1, and on Metal3 0.7 um short of the VCC column (wide Metal3
-# space 0.6); 0.02 ohm a level
+# VSS end: the strap from x 135.6 to the cell edge on every level; 0.02 ohm
+# a level
 lassign $strap_y s1 s2
-lassign $vcc_column c1 c2
 set strap_x1 $pad_x1
 rect metal2 $damp_x [expr {$damp_y - 0.3}] [expr {$damp_x + 4.0}] [expr {$damp_y + 0.3}]
-foreach layer {metal1 metal2 metal4 metal5} {
+foreach layer {metal1 metal2 metal3 metal4 metal5} {
     rect $layer $strap_x1 $s1 $width $s2
 }
 rect metal6 $strap_x1 $s1 $width [expr {$s2 - 0.4}]
-rect metal3 $strap_x1 $s1 [expr {$c1 - 0.7}] $s2
-via via1 [expr {$strap_x1 + 0.3}] [expr {$s1 + 0.3}] [expr {$width - 0.3}] [expr {$damp_y - 0.4}]
-foreach type {via2 via3} {
-    via $type [expr {$strap_x1 + 0.3}] [expr {$s1 + 0.3}] [expr {$c1 - 1.0}] [expr {$damp_y - 0.4}]
+foreach type {via1 via2 via3} {
+    via $type [expr {$strap_x1 + 0.3}] [expr {$s1 + 0.3}] [expr {$width - 0.3}] [expr {$damp_y - 0.4}]
 }
 via via4 [expr {$strap_x1 + 0.3}] [expr {$s1 + 0.3}] [expr {$width - 0.3}] [expr {$damp_y - 0.4}]
 via via5 [expr {$strap_x1 + 0.8}] [expr {$s1 + 0.8}] [expr {$width - 0.8}] [expr {$s2 - 1.4}]

@@ -8,10 +8,12 @@ tt (make table): the core is the one that signoff extracted with its wire
 and via resistance. Each code is read in the tester's own deck
 (benches/tester.sp), so the table holds the wiring, RC, the coil and switch
 resistance and the VBE shift. The same readings on the schematic's cells
-(build/xschem) stand beside each ratio, for the reader. Writes
-trim_table.csv into $SIGNOFF_DIR and prints its main figures.
+(build/xschem) stand beside each ratio, for the reader. The 32 decks run
+TABLE_JOBS at a time (8 unless set), one ngspice each. Writes trim_table.csv
+into $SIGNOFF_DIR and prints its main figures.
 """
 
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -25,9 +27,12 @@ CELLS = ("larlna_core", "lna_sense", "lna_esd")
 CODES = range(16)
 
 
-def currents(part):
-    """Ic of Q1 at every code, in the tester's deck."""
-    return [part.run("tester", code, part.tester_header)["ic_a"] for code in CODES]
+def currents(parts, jobs):
+    """Ic of Q1 at every code of each part, in the tester's deck."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        runs = [[pool.submit(part.run, "tester", code, part.tester_header) for code in CODES]
+                for part in parts]
+        return [[run.result()["ic_a"] for run in part_runs] for part_runs in runs]
 
 
 def main():
@@ -44,10 +49,11 @@ def main():
     schematic.write_text("".join((ROOT / "build/xschem" / f"{cell}.spice").read_text()
                                  for cell in CELLS))
     try:
+        jobs = int(os.environ.get("TABLE_JOBS", "8"))
         trim_header(header)
-        extracted = currents(Part(header, netlist, workdir / "extracted"))
-        drawn = currents(Part(header, str(schematic), workdir / "schematic"))
-    except (BenchError, OSError) as failure:
+        extracted, drawn = currents((Part(header, netlist, workdir / "extracted"),
+                                     Part(header, str(schematic), workdir / "schematic")), jobs)
+    except (BenchError, OSError, ValueError) as failure:
         print(f"make_trim_table: {failure}", file=sys.stderr)
         return 1
 
