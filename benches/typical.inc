@@ -9,7 +9,7 @@
 .lib cornerRES.lib   res_typ
 .lib cornerCAP.lib   cap_typ
 .lib cornerDIO.lib   dio_tt
-.option reltol=1e-4 method=gear rshunt=1e12
+.option reltol=1e-4 method=gear rshunt=1e12 noopiter
 .temp 27
 .param vdd=1.5 vlogic=1.2
 

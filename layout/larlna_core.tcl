@@ -173,21 +173,18 @@ via via5 [expr {$strap_x1 + 1.0}] [expr {$strap_y1 + 0.6}] [expr {$edge_x - 0.6}
 # LADB, trim to stage
 # ---------------------------------------------------------------------------
 # The stage's LADB column reaches its top edge (y 52.2) on Metal2 to
-# TopMetal1, and the trim's LADB strap its bottom edge on Metal5 and
-# TopMetal1 (trim y 0 to 8, x 9.4 to 46.6). A riser of Metal5 and TopMetal1,
-# 29 um wide (no metal may be wider than 30 um without slits), joins them:
-# 0.08 ohm for 9.5 mA, TopVia1 bands at both ends, the upper one below the
-# trim, whose strap has its own.
+# TopMetal1 (x 84 to 99.5), and the trim's LADB strap its bottom edge on
+# Metal5 and TopMetal1 (trim x 9.4 to 46.6). A TopMetal1 riser, 12 um wide,
+# joins them: about 0.3 ohm for 9.5 mA. Keep it narrow and on TopMetal1
+# alone: LADB's capacitance to the substrate sits at the cold end of Lch, in
+# series resonance with it above the band, and a 29 um riser of Metal5 and
+# TopMetal1 cost 0.5 dB of S21.
 
-set ladb_x1 68.0
-set ladb_x2 97.0
+set ladb_x1 86.0
+set ladb_x2 98.0
 set stage_top [expr {$row_y + 52.2}]
 set riser_top [expr {$trim_y + 8.0}]
-foreach layer {metal5 metal6} {
-    rect $layer $ladb_x1 $stage_top $ladb_x2 $riser_top
-}
-via via5 [expr {$ladb_x1 + 0.4}] [expr {$stage_top + 0.4}] [expr {$ladb_x2 - 0.4}] [expr {$stage_top + 8.0}]
-via via5 [expr {$ladb_x1 + 0.4}] [expr {$trim_y - 8.0}]    [expr {$ladb_x2 - 0.4}] [expr {$trim_y - 0.4}]
+rect metal6 $ladb_x1 $stage_top $ladb_x2 $riser_top
 
 # ---------------------------------------------------------------------------
 # PDB, trim to buffer

@@ -10,8 +10,9 @@
 # left edge, Q2 with its ptap ring between them, RE standing right of Q2
 # with its E2 end at the emitter. The supply header fills the lower left:
 # SHA and SHB in one VCC well under the VCC port, their gate inverter
-# below them with PDB on the left edge, and the VCCB column up their right
-# end into Q2's collector.
+# below them with PDB on the left edge, SHC and SHD in a second well under
+# the inverter, and the VCCB column up the rows' right end into Q2's
+# collector.
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -86,8 +87,8 @@ set cmim   {m 1 nx 1 wmax 75 lmax 75}
 
 #      name   generator         x      y       size
 device RE     sg13g2::rsil      66.0   60.35   w 8  l 112 {*}$rsil
-device RTOP   sg13g2::rppd      39.5   116.4   w 1  l 2.0 {*}$rppd
-device RBOT   sg13g2::rppd      37.0   105.7   w 1  l 18  {*}$rppd
+device RTOP   sg13g2::rppd      39.5   117.0   w 1  l 3.2 {*}$rppd
+device RBOT   sg13g2::rppd      37.0   105.7   w 0.62 l 18 {*}$rppd
 device RDAMP  sg13g2::rsil      148.5  186.0   w 4  l 4   {*}$rsil
 device CC     sg13g2::cap_cmim  10.0   106.0   w 16 l 16  {*}$cmim
 device COUT   sg13g2::cap_cmim  108.0  83.9    w 70 l 70  {*}$cmim
@@ -100,21 +101,21 @@ identify Q2
 select clear
 
 # Supply header and its inverter
-set header_x        2.5             ;# left end of both rows
+set header_x        2.5             ;# left end of every row
 set header_fingers  40
 set header_length   [expr {0.83 * $header_fingers + 1.54}]
-array set header_y  {A 74.0 B 86.0} ;# row centres
+array set header_y  {A 74.0 B 86.0 C 32.0 D 44.0} ;# row centres, C and D under the inverter
 set riser_x         {1.0 1.6}       ;# GB riser, Metal2
 set column_x        {33.0 41.0}     ;# VCCB column
 set drain_end       41.0            ;# drain straps' right end
-set plate           {0.5 62.5 30.3 95.0}    ;# VCC, Metal4 to TopMetal1, under 30 um (Slt.c)
+set plate           {0.5 27.5 30.3 95.0}    ;# VCC, Metal4 to TopMetal1, under 30 um (Slt.c)
 set inverter_x      8.0             ;# PG and NG gate
 set nmos_y          57.5
 set pmos_y          61.5
 set pdb_y           {64.2 64.9}     ;# PDB track, Metal3, from the left edge
 set gb_y            {59.3 59.9}     ;# GB, Metal2, output to the riser
 
-foreach half {A B} {
+foreach half {A B C D} {
     device SH$half sg13g2::sg13_hv_pmos [expr {$header_x + $header_length / 2.0}] \
         $header_y($half) w 7.5 l 0.45 nf $header_fingers m 1
 }
@@ -145,12 +146,11 @@ rect m1     56.9   113.17 57.4   119.88
 
 # Collector: Metal1 grown over the strip up to the ring for three Via1 rows
 # (66 cuts), stack to TopMetal1 over the ring, 0.7 um clear of the CBYP1
-# plate (wide Metal5 space 0.6); Metal2 left and down to RTOP's top end
+# plate (wide Metal5 space 0.6)
 rect m1     44.1   117.32 55.15  119.1
 via  via1   44.3   117.42 54.95  119.0
 rect m2     44.2   117.3  55.1   120.6
 rect m2     38.9   118.3  55.1   120.2
-rect m2     39.07  117.4  39.93  118.3
 stack 2 4   44.5   117.9  54.8   120.2
 via  via5   44.6   118.0  54.7   120.2
 
@@ -169,7 +169,7 @@ stack 3 4   55.8   114.5  71.8   119.8
 via  via5   57.5   115.0  71.3   119.3
 
 # ---------------------------------------------------------------------------
-# Supply header: SHA and SHB
+# Supply header: SHA to SHD
 # ---------------------------------------------------------------------------
 # Drawn as the trim's switches. Even diffusion strips are sources (VCC)
 # under a Metal3 strap in the upper half, odd strips drains (VCCB) under
@@ -183,7 +183,7 @@ set nf         $header_fingers
 lassign $riser_x r1 r2
 lassign $plate plate_x1 plate_y1 plate_x2 plate_y2
 
-foreach half {A B} {
+foreach half {A B C D} {
     set y  $header_y($half)
     set cx [expr {$row_left + $header_length / 2.0}]
 
@@ -225,12 +225,14 @@ foreach half {A B} {
     stack 1 3   [expr {$row_left + 1.0}] [expr {$y + 5.35}] [expr {$plate_x2 - 0.8}] [expr {$y + 5.85}]
 }
 
-# One well for both rows
-rect nwell  [expr {$row_left - 1.5}] [expr {$header_y(A) - 4.37}] \
-            [expr {$row_right + 1.5}] [expr {$header_y(B) + 6.9}]
+# One well for each pair of rows
+foreach {low high} {A B C D} {
+    rect nwell  [expr {$row_left - 1.5}] [expr {$header_y($low) - 4.37}] \
+                [expr {$row_right + 1.5}] [expr {$header_y($high) + 6.9}]
+}
 
-# GB riser from the inverter to the top strap of SHB
-rect m2     $r1 [lindex $gb_y 0] $r2 [expr {$header_y(B) + 4.17}]
+# GB riser from SHC's lower strap past the inverter to SHB's upper strap
+rect m2     $r1 [expr {$header_y(C) - 4.17}] $r2 [expr {$header_y(B) + 4.17}]
 
 # ---------------------------------------------------------------------------
 # Header gate inverter: PG and NG
@@ -298,7 +300,7 @@ via  via5   [expr {$plate_x1 + 0.5}] [expr {$plate_y1 + 0.5}] \
 # on the top edge. Keep the column wide: its resistance adds to the
 # header's
 lassign $column_x c1 c2
-set column_y1 [expr {$header_y(A) - 3.6}]
+set column_y1 [expr {$header_y(C) - 3.6}]
 set column_y2 [expr {$header_y(B) - 0.4}]
 rect m4     $c1 $column_y1 $c2 $column_y2
 via  via4   [expr {$c1 + 0.3}] [expr {$column_y1 + 0.3}] [expr {$c2 - 0.3}] [expr {$column_y2 - 0.3}]

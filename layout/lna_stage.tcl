@@ -45,7 +45,7 @@ set q_x       60.5   ;# Q1 origin x, first emitter
 set qa_y      10.96  ;# Q1A origin y, emitter band centre
 set qb_y      5.2    ;# Q1B origin y, mirrored; rings shared at qa_y - 5.76
 
-set cin_x     25.6   ;# CIN centre
+set cin_x     28.1   ;# CIN centre, right edge at 50.6 under the B stack
 set cin_y     26.1
 set rb_x      53.9   ;# RB centre, upright
 set rb_y1     10.01  ;# RB body's lower end, over the B stack
@@ -67,7 +67,7 @@ set col_y1    13.0   ;# COL to the right edge on Metal5
 set col_y2    19.0
 set ladb_x1   91.0   ;# LADB pin on Metal2
 set ladb_x2   97.0
-set column_x1 84.0   ;# LADB column, Metal3 to TopMetal1, clear of COL's bus
+set column_x1 90.0   ;# LADB column, Metal3 to TopMetal1; narrow, as LADB's area costs S21
 set column_x2 99.5   ;# 1 um short of the core's COL riser
 set column_y  20.0   ;# Metal5 and TopMetal1 from 1 um over COL's Metal5
 
@@ -92,7 +92,7 @@ getcell npn13G2_nx8 v child 0 0 parent ${q_x}um ${qb_y}um
 identify q1b
 
 # Raise the generator's 30 um MIM limit; the deck allows 5625 um2 (MIM.g)
-magic::gencell sg13g2::cap_cmim cin w 50 l 50  m 1 wmax 50 lmax 50
+magic::gencell sg13g2::cap_cmim cin w 45 l 45  m 1 wmax 50 lmax 50
 # Draw RB's heads without the generator's Via1: the B stack lies over the
 # lower head, which joins the base on Metal1 alone
 magic::gencell sg13g2::rppd     rb  w $rb_w l $rb_len m 1 nx 1 bar 0 guard 0 vias 0
@@ -283,6 +283,7 @@ rect via5   [expr {$column_x1 + 0.5}] [expr {$column_y + 0.5}] [expr {$column_x2
 # Ports and labels
 # ---------------------------------------------------------------------------
 
+rect metal5 0 20.0 [expr {$cin_x - 22.0}] 32.0
 pin IN   metal5 0                   20.0                 1.0                  32.0
 pin COL  metal5 [expr {$width - 1}] $col_y1              $width               $col_y2
 pin LT   metal2 $rc_l               0                    $rc_r                0.5

@@ -337,22 +337,24 @@ foreach {name top bottom} $units {
     incr position
 }
 
-# LADB strap: Metal3 up over the unit ends but clear of R0A's N0MID stack,
-# Metal4 over it, Metal5 and TopMetal1 down to the bottom edge, via arrays
-# all along (9.5 mA)
+# LADB strap: Metal3 up over the unit ends but clear of R0A's N0MID stack;
+# Metal4, Metal5 and TopMetal1 down to the bottom edge over its left 8 um
+# alone, where the core's riser lands (9.5 mA). Keep the upper levels short:
+# LADB's area to the substrate sits at the cold end of Lch and costs S21
 lassign $ladb_y l1 l2
 set a1 [expr {$array_x + $array_pitch - 0.6}]
 set a2 [expr {$array_x + ($array_last - 1) * $array_pitch + 0.6}]
+set land [expr {$a1 + 8.0}]
 rect metal3 $a1 $l1 $a2 $l2
 rect metal3 $a1 $l2 [expr {$r0a_x - 1.02}] $ladb_reach
 rect metal3 [expr {$r0a_x + 1.02}] $l2 $a2 $ladb_reach
-rect metal4 $a1 $l1 $a2 $l2
+rect metal4 $a1 $l1 $land $l2
 foreach layer {metal5 metal6} {
-    rect $layer $a1 0.0 $a2 $l2
+    rect $layer $a1 0.0 $land $l2
 }
-via via3 [expr {$a1 + 0.3}] [expr {$l1 + 0.3}] [expr {$a2 - 0.3}] [expr {$l2 - 0.3}]
-via via4 [expr {$a1 + 0.3}] [expr {$l1 + 0.3}] [expr {$a2 - 0.3}] [expr {$l2 - 0.3}]
-via via5 [expr {$a1 + 0.6}] 0.6 [expr {$a2 - 0.6}] [expr {$l2 - 0.6}]
+via via3 [expr {$a1 + 0.3}] [expr {$l1 + 0.3}] [expr {$land - 0.3}] [expr {$l2 - 0.3}]
+via via4 [expr {$a1 + 0.3}] [expr {$l1 + 0.3}] [expr {$land - 0.3}] [expr {$l2 - 0.3}]
+via via5 [expr {$a1 + 0.6}] 0.6 [expr {$land - 0.6}] [expr {$l2 - 0.6}]
 lassign $ladb_exit_x e1 e2
 pin LADB metal5 $e1 0.0 $e2 $l2
 

@@ -29,7 +29,7 @@ C {devices/lab_pin.sym} 400 0 0 1 {name=p8 lab=VSS}
 T {Nx 6: 1 mA an emitter at 6 mA} 260 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RTOP
 w=1e-6
-l=2.0e-6
+l=3.2e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -39,9 +39,9 @@ N 600 -30 600 -50 {lab=VCCB}
 C {devices/lab_pin.sym} 600 -50 0 1 {name=p9 lab=VCCB}
 N 600 30 600 50 {lab=B2}
 C {devices/lab_pin.sym} 600 50 0 1 {name=p10 lab=B2}
-T {divider top, about 0.6 kohm: B2 as before behind SH} 560 70 0 0 0.2 0.2 {}
+T {divider top, about 0.9 kohm} 560 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 900 0 0 0 {name=RBOT
-w=1e-6
+w=0.62e-6
 l=18e-6
 model=rppd
 body=VSS
@@ -52,8 +52,8 @@ N 900 -30 900 -50 {lab=B2}
 C {devices/lab_pin.sym} 900 -50 0 1 {name=p11 lab=B2}
 N 900 30 900 50 {lab=VSS}
 C {devices/lab_pin.sym} 900 50 0 1 {name=p12 lab=VSS}
-T {divider bottom, about 4.75 kohm:} 860 70 0 0 0.2 0.2 {}
-T {ratio 0.84, Thevenin 0.76 kohm} 860 86 0 0 0.2 0.2 {}
+T {divider bottom, w 0.62: about 7.6 kohm, so that B2} 860 70 0 0 0.2 0.2 {}
+T {sits 30 mV over its old place behind the header; Thevenin 0.8 kohm} 860 86 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=CC
 model=cap_cmim
 w=16e-6
@@ -147,9 +147,9 @@ N 320 470 320 450 {lab=VCC}
 C {devices/lab_pin.sym} 320 450 0 1 {name=p3003 lab=VCC}
 N 320 500 400 500 {lab=VCC}
 C {devices/lab_pin.sym} 400 500 0 1 {name=p3004 lab=VCC}
-T {header, two rows of 40 fingers: Ron about} 260 570 0 0 0.2 0.2 {}
-T {17 ohm; the bypass sits on VCCB, so no RF} 260 586 0 0 0.2 0.2 {}
-T {current passes it; off, Q2 sees no VCE} 260 602 0 0 0.2 0.2 {}
+T {header, four rows of 40 fingers: Ron about} 260 570 0 0 0.2 0.2 {}
+T {10 ohm; more Ron lifts S21 below the band} 260 586 0 0 0.2 0.2 {}
+T {over the band. Off, Q2 sees no VCE} 260 602 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 800 0 0 {name=SHB
 l=0.45u
 w=300u
@@ -211,3 +211,43 @@ C {devices/lab_pin.sym} 720 670 0 1 {name=p3203 lab=GB}
 N 720 720 800 720 {lab=VSS}
 C {devices/lab_pin.sym} 800 720 0 1 {name=p3204 lab=VSS}
 T {turns SH on in 20 ns} 660 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1100 0 0 {name=SHC
+l=0.45u
+w=300u
+ng=40
+m=1
+as=59.25p
+ad=57p
+ps=330.8u
+pd=315.2u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 320 1130 320 1150 {lab=VCCB}
+C {devices/lab_pin.sym} 320 1150 0 1 {name=p3301 lab=VCCB}
+C {devices/lab_pin.sym} 280 1100 0 0 {name=p3302 lab=GB}
+N 320 1070 320 1050 {lab=VCC}
+C {devices/lab_pin.sym} 320 1050 0 1 {name=p3303 lab=VCC}
+N 320 1100 400 1100 {lab=VCC}
+C {devices/lab_pin.sym} 400 1100 0 1 {name=p3304 lab=VCC}
+T {third row of SHA} 260 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 1400 0 0 {name=SHD
+l=0.45u
+w=300u
+ng=40
+m=1
+as=59.25p
+ad=57p
+ps=330.8u
+pd=315.2u
+model=sg13_hv_pmos
+spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+N 320 1430 320 1450 {lab=VCCB}
+C {devices/lab_pin.sym} 320 1450 0 1 {name=p3351 lab=VCCB}
+C {devices/lab_pin.sym} 280 1400 0 0 {name=p3352 lab=GB}
+N 320 1370 320 1350 {lab=VCC}
+C {devices/lab_pin.sym} 320 1350 0 1 {name=p3353 lab=VCC}
+N 320 1400 400 1400 {lab=VCC}
+C {devices/lab_pin.sym} 400 1400 0 1 {name=p3354 lab=VCC}
+T {fourth row of SHA} 260 1470 0 0 0.2 0.2 {}

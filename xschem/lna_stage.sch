@@ -87,12 +87,13 @@ T {about 590 ohm across the choke:} 1160 70 0 0 0.2 0.2 {}
 T {damps the collector resonance} 1160 86 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 200 0 0 {name=CIN
 model=cap_cmim
-w=50e-6
-l=50e-6
+w=45e-6
+l=45e-6
 m=1
 spiceprefix=X}
 N 300 170 300 150 {lab=B}
 C {devices/lab_pin.sym} 300 150 0 1 {name=p17 lab=B}
 N 300 230 300 250 {lab=IN}
 C {devices/lab_pin.sym} 300 250 0 1 {name=p18 lab=IN}
-T {3.8 pF, bottom plate on the pad side} 260 270 0 0 0.2 0.2 {}
+T {3.0 pF, bottom plate on the pad side; not larger:} 260 270 0 0 0.2 0.2 {}
+T {more lifts S21 below the band over the band} 260 286 0 0 0.2 0.2 {}
