@@ -31,7 +31,8 @@ VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 * First run: the part runs at the code, PD rises at 100 ns, and each supply's
 * current is averaged over the last microsecond of 5 us in power-down. Second
 * run: from the power-down state, PD falls at 100 ns; Q1's current 1 us later
-* against its value 3 us later. Peak VCE over both runs, Q2's from its own
+* against its value 3 us later, and the time from PD's edge until it first
+* reaches 98 % of that value. Peak VCE over both runs, Q2's from its own
 * collector VCCB behind the header. Last, S21 in power-down from 2 to 6 GHz.
 .control
 save i(LVCC) i(LVCCL) v(IN) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.VCCB)
@@ -66,6 +67,8 @@ meas tran up_q1_max MAX vce_q1
 meas tran up_q2_max MAX vce_q2
 meas tran ic_1us    FIND ic_q1 AT=1.1u
 meas tran ic_final  FIND ic_q1 AT=3.1u
+let ic_settled = 0.98*ic_final
+meas tran ic_98     WHEN ic_q1=$&ic_settled RISE=1
 
 let vce_max = up_q1_max
 if up_q2_max > vce_max
@@ -79,8 +82,10 @@ if $down_q2 > vce_max
 end
 let ic_err      = 100*abs(ic_1us/ic_final - 1)
 let ic_final_ma = 1e3*ic_final
+let wake        = 1e9*(ic_98 - 100n)
 set ic_err_pct  = $&ic_err
 set ic_ma       = $&ic_final_ma
+set wake_ns     = $&wake
 set vce_peak    = $&vce_max
 
 * Power-down from the operating point: PD high from the start
@@ -100,6 +105,7 @@ echo "in_v = $&in_volts"
 echo "isolation_db = $&isolation"
 echo "ic_err_pct = $ic_err_pct"
 echo "ic_final_ma = $ic_ma"
+echo "wake_ns = $wake_ns"
 echo "vce_max_v = $vce_peak"
 .endc
 .end

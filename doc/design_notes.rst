@@ -473,3 +473,91 @@ ramp, and the whole 2 us at 1 ns; the tester caps at 1 ns, the tone decks
 at 2 ps. Each was checked against the old cap on the same composed deck:
 the start-up and tester figures at tt agree to the printed digits, and the
 gain and IIP3 at tt, fast_cold and slow_hot_fast_rc move 0.0035 dB or less.
+
+37. The trim centred on the schematic
+=====================================
+
+The trim table came from the schematic, and on the core extracted with
+resistance the ladder's supply path added 8.3 ohm to about 80 ohm at code
+8: 5 ohm from the units' lower ends along the trim's LADB strap, its 6 um
+Metal5 exit and the core's riser to RC, 1.4 ohm from the VCCL pin to the
+units' upper ends and 1.3 ohm from RC to LT. The typical part trimmed to
+code 10 and every slow part to code 15 (design review, L2). The fixed branch
+now has a tenth unit and its own switch, SFA and SFB (1200 um, about 8.5
+ohm), the supply path was cut to 2.8 ohm, and ``make table`` takes the
+table from the core that signoff extracts, with the schematic's ratios
+beside it. The typical part reads 6.93 mA at code 8 and trims to code 8.
+
+38. RC's end contacts
+=====================
+
+Magic counts RC's poly contacts and its Via1 as wiring: they took 1.19 and
+1.77 ohm, the upper end fed by a 6 um strap on a 12 um end. Metal1 past
+each end, Via1 across RC's width and a strap of RC's full width bring each
+end to about 0.6 ohm; the poly contacts, about 15 ohm a cut, set the floor.
+
+39. Plates over 30 um and overlapping TopVia1
+=============================================
+
+A 31.8 um VCC plate in the buffer failed Slt.c on Metal4, Metal5 and
+TopMetal1: the kit asks for slits past 30 um. The plates stay under 30 um.
+The core's TopVia1 band over the LADB riser overlapped the trim's own array
+and gave TV1.a and TV1.b errors, since the two cut grids do not line up;
+the core's band stopped below the trim, and the riser later lost it (note
+41).
+
+40. LADB's area costs S21
+=========================
+
+The first cut of the supply path widened LADB: a 29 um riser on Metal5 and
+TopMetal1, the stage's column stacked to TopMetal1 and the trim's strap
+stacked along its length. LADB's capacitance to VSS rose from 37 to 99 fF,
+and S21 fell 0.6 to 1.05 dB at every corner, to 8.97 dB at
+slow_hot_fast_rc. LADB is Lch's cold end, where the ladder, about 70 ohm,
+is all that holds it; a copy of the composed deck with LADB's capacitance
+removed gained 0.53 dB. The riser is now 12 um of TopMetal1 alone, and
+the stage's column and the trim's strap are stacked only where the riser
+lands: 61 fF, and the ladder's wiring still 2.8 ohm in all.
+
+41. The buffer's header and the gain below the band
+===================================================
+
+The header puts its on-resistance in series with VCC, so Q2's collector and
+its bypass no longer see the bond wire's parallel resonance near 1.3 GHz,
+which had held the gain there down. With a 20 ohm header S21 below 2 GHz
+rose over the band's top by 0.12 dB at tt and 0.135 dB at slow_hot (row
+below_band_peak, at most 0.1); with the header shorted in a copy, 0.02.
+Shortening RTOP to set B2 behind the header's drop cost 0.3 dB of S21
+instead, as the divider's lower Thevenin resistance loads B2. The header is
+now four rows (about 10 ohm), RTOP is back at 3.2 um with RBOT 0.62 um wide,
+so that B2 sits about 30 mV over its old place, and Cin is 45 um (3.0 pF),
+which raises the input's corner: the excess is 0.09 dB at worst
+(slow_hot) and S21 9.88 dB at slow_hot_fast_rc. Each step was tried in a
+copy of the composed decks before it was drawn.
+
+42. VCCB's label and the collector
+==================================
+
+VCCB was first labelled on the header's drain strap at its column. The rc
+extraction puts a port's or label's node where the label sits, so Q2's
+collector joined the column's far end and the column's resistance stood
+on the wrong side of Q2. The label sits on Q2's collector stack, as E2 sits
+on its emitter's, and the header's resistance with its wiring lies between
+VCC and the collector.
+
+43. A singular first step at slow_cold
+======================================
+
+With Q2's collector behind the header, the operating point's first Newton
+step at slow_cold met a singular matrix inside Q2 (its internal collector
+and substrate nodes); gmin stepping then converged, but the bench driver
+fails any run whose log shows a singular matrix. ``noopiter`` starts the
+operating point at gmin stepping in every configuration; the solution is
+the same one.
+
+44. A fault that no longer applied
+==================================
+
+The core's LADB fault dropped a Via4 from the old riser's stack, which the
+new riser does not have. The planted slip is now a riser drawn 1 um short
+of the trim (ladb_riser_short), which LVS still catches.

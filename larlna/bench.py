@@ -45,7 +45,7 @@ FIGURES = {
     "power_order": ("vccl_ma", "vcc_ma", "q1_ic_ma", "q2_ic_ma", "vccl_peak_ma",
                     "vcc_peak_ma", "q1_peak_ma", "q1_excess_ns", "vce_max_v", "code_open_v"),
     "pd":         ("vcc_na", "vccl_na", "in_v", "isolation_db", "ic_err_pct", "ic_final_ma",
-                   "vce_max_v"),
+                   "wake_ns", "vce_max_v"),
 }
 
 TRIM_VDD  = 1.5

@@ -55,6 +55,7 @@ PD_FIGURES = (
     ("isolation_db", "isolation IN to OUT, 2 to 6 GHz (dB)", "{:.1f}"),
     ("ic_err_pct",   "Ic 1 us after PD falls, error (%)",    "{:.3f}"),
     ("ic_final_ma",  "Ic after wake-up (mA)",                "{:.3f}"),
+    ("wake_ns",      "Ic within 2 % after PD falls (ns)",    "{:.0f}"),
     ("vce_max_v",    "VCE max over PD's edges (V)",          "{:.3f}"),
 )
 
