@@ -19,10 +19,14 @@ carry 3.5 mA per emitter.
 ========
 
 The currents below come from ``make currents`` (benches/currents.sp through
-the bench driver), on the schematic of the core, at every corner at the code
-that trim picks for it. The worst is fast_cold at code 4 for every path but
-the bit branches. The contacts, vias and widths are those drawn by the layout
-scripts (``layout/*.tcl``), as counted in their GDS.
+the bench driver), on the schematic of the core, at the five corners and the
+three crossings of benches/outside.toml, each at the code that trim picks
+for it from the committed table. The worst is fast_cold (code 3) for the
+buffer and the fixed branch, and the crossing of ss bipolars with bcs
+passives at 1.6 V and -20 C (code 5) for Q1's paths. The contacts, vias and
+widths are those drawn by the layout scripts (``layout/*.tcl``), as counted
+in their GDS; where a count was not made again after the power-down change,
+the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -33,67 +37,83 @@ scripts (``layout/*.tcl``), as counted in their GDS.
      - contacts or emitters
      - vias and metal
    * - RC, LADB to LT
-     - 8.83 mA
-     - fast_cold
+     - 8.77 mA
+     - slow_fast_rc_cold_high
      - 35 contacts an end (10.5 mA)
-     - 29 Via1 an end; LT on Metal2 11.9 um wide, LADB on Metal2 6 um wide
+     - Via1 across RC's width at both ends, past Metal1; LT on Metal2 11.9 um
+       wide, LADB on Metal2 of RC's width
    * - Q1 collectors to COL
-     - 8.83 mA (4.42 mA a half)
-     - fast_cold
+     - 8.75 mA (4.38 mA a half)
+     - slow_fast_rc_cold_high
      - 16 emitters (0.55 mA each)
      - 108 Via1 a collector strip, 324 Via2 (Q1A) and 96 Via2 (Q1B); Metal2 straps 4.9 and
        3.8 um, Metal3 bus 6 um with Metal4
    * - Q1 emitters to E
-     - 8.83 mA
-     - fast_cold
+     - 8.77 mA
+     - slow_fast_rc_cold_high
      - 16 emitters
      - 64 Via1 and 108 Via2 a half; Metal3 plate 14.8 um wide
    * - RFIX unit
-     - 0.81 mA
+     - 0.75 mA
      - fast_cold
      - 3 contacts an end (0.9 mA)
-     - 8 Via1 an end; Metal1 and Metal2 0.96 um wide
-   * - ladder total, VCCL to LADB
-     - 8.83 mA
+     - Via1 past each end; Metal1 and Metal2 1.2 um wide (cuts not counted again)
+   * - fixed branch, SFA and SFB to the ten units
+     - 7.49 mA
      - fast_cold
-     - 9 RFIX units and the branches
-     - TopMetal1 6 um, 40 TopVia1, 176 Via4, 81 Via3; LADB 99 Via3 and 99 Via4, Metal5 6 um
+     - 10 units, 30 contacts an end
+     - 160 fingers, Via2 on every strip; NF on a Metal3 plate with Metal4 over
+       it and a Metal3 track (cuts not counted again)
+   * - ladder total, VCCL to LADB
+     - 8.77 mA
+     - slow_fast_rc_cold_high
+     - 10 RFIX units and the branches
+     - VCCL on TopMetal1 over the switch row; LADB riser 12 um of TopMetal1,
+       stacked at both ends
    * - bit 3 branch and switch
-     - 2.04 mA
+     - 2.03 mA
      - tt (code 8)
      - 4 units, 12 contacts an end
-     - 287 Via2 on the fingers, Metal3 strap 3.2 um; N3 track 1.5 um
+     - 287 Via2 on the fingers, Metal3 strap 3.2 um with Metal4; N3 track with Metal4
    * - bit 2 branch and switch
-     - 1.52 mA
-     - fast_cold
+     - 1.43 mA
+     - slow_fast_rc_cold_high
      - 2 units, 6 contacts an end
      - 147 Via2 on the fingers, Metal3 strap 3.2 um; N2 track 1.5 um
    * - bit 0 branch and switch
-     - 0.36 mA
-     - slow_fast_rc_cold_high
+     - 0.38 mA
+     - fast_cold
      - 2 units in series, 3 contacts an end
      - 42 Via2 on the fingers; N0 track 1.5 um
    * - RE, E2 to VSS
-     - 6.06 mA
+     - 6.58 mA
      - fast_cold
      - 23 contacts an end (6.9 mA)
      - 19 Via1 an end; Metal2 4 um into RE, 7.8 um out to the VSS strap
-   * - Q2 collector from VCC
-     - 6.06 mA
+   * - header SHA to SHD, VCC to VCCB
+     - 6.58 mA
      - fast_cold
-     - 6 emitters (1.0 mA each)
+     - 160 fingers of 7.5 um
+     - Via2 on every strip; drain straps of Metal3 3.2 um into the VCCB column,
+       about 126 Via3 a row, Via4 and TopVia1 over the column
+   * - Q2 collector from VCCB
+     - 6.58 mA
+     - fast_cold
+     - 6 emitters (1.1 mA each)
      - 66 Via1, Metal2 10.9 um; 110 cuts a level Via2 to Via4, 24 TopVia1
    * - core VSS pin
-     - 6.06 mA
+     - 6.58 mA
      - fast_cold
      - buffer VSS strap
      - Metal2 28 um wide to the VSS bar (6 um, Metal1 with upper levels), beside the
        pin on TopMetal1
 
 The bit 3 switch runs at tt and the slow corners, where trim picks codes of 8
-or more; at fast_cold it is off. Every path is within its limit. The bit 0
-switch's finger strips are 0.2 um of Metal2 each and would exceed 0.4 mA
-a strip only above 2 mA in the switch, which bit 0 never carries.
+or more; at fast_cold it is off. Every path is within its limit; RE has the
+least margin, 6.58 mA against 6.9 mA, since its divider now sets Q2 about
+30 mV higher behind the header (design notes, 41). The bit 0 switch's finger
+strips are 0.2 um of Metal2 each and would exceed 0.4 mA a strip only above
+2 mA in the switch, which bit 0 never carries.
 
 3. Wiring resistance and returns
 ================================

@@ -14,7 +14,8 @@ stage of each channel of a microwave imaging receiver. It amplifies 2 to
 6 GHz from a 50 ohm source into a 50 ohm load, runs from 1.4 to 1.6 V (1.5 V
 typical) over -20 to 85 C, and holds its noise figure at 4 GHz to at most
 4 dB at the worst corner. Its bias current is trimmed once in production by
-a 4-bit code.
+a 4-bit code, and a pin PD powers it down between frames or when its
+channel is unused.
 
 The gain stage Q1 is a common-emitter npn13G2 with collector-feedback
 self-bias, drawn as two halves of Nx 8 in parallel. RB, from collector to
@@ -24,30 +25,42 @@ the supply choke Lch, with RD across Lch; at DC Lch is a short, so the
 ladder sets the collector current. The emitter returns through the
 degeneration coil Le to VSSIN, a ground pin of its own, so that the current
 of the buffer and the bypasses on VSS stays out of the input loop. An
-emitter follower Q2 (Nx 6) on VCC, AC-coupled from the collector through Cc
-and biased by an rppd divider, drives OUT through Cout. Both supplies are
-decoupled on chip by 14.7 pF that returns to VSS through about 8 ohm, which
-damps the bond wires' resonance with the bypass. Both bypasses return at
+emitter follower Q2 (Nx 6), AC-coupled from the collector through Cc and
+biased by an rppd divider, drives OUT through Cout. Q2's collector and the
+divider hang on VCCB, which an sg13_hv PMOS header of four rows (about 10
+ohm) feeds from VCC. Both supplies are decoupled on chip by 14.7 pF that
+returns to VSS through about 8 ohm, which damps the bond wires' resonance
+with the bypass; VCC's bypass sits on VCCB, at Q2's collector. Both bypasses return at
 the core's one VSS pin, where the load returns too: an inductance between
 the follower's collector bypass and its load's ground would give its input
 a negative resistance.
 
-The trim ladder is a fixed branch of nine unit rsil segments and four binary
+The trim ladder is a fixed branch of ten unit rsil segments and four binary
 branches (two units in series, one unit, two and four in parallel), each
-switched at its rail end by an sg13_hv PMOS that four hv inverters on VCCL
-drive from the CODE pins. A higher code gives more current. A weak hv NMOS
-on each CODE pin, gated by VCCL, holds an open pin low, so that an open code
-is code 0, the ladder's least current. An rppd tap from VCCL to SENSE lets
+switched at its rail end by an sg13_hv PMOS: the fixed branch's (SFA and
+SFB, 1200 um, about 8.5 ohm) from PD, the binary ones from the CODE pins
+through four hv inverters on VCCL. A higher code gives more current. A weak
+hv NMOS on each CODE pin and on PD, gated by VCCL, holds an open pin low, so
+that an open code is code 0, the ladder's least current, and an open PD
+leaves the part running.
+
+Power-down takes every branch off its supply. PD, through two hv inverters
+on VCCL, turns off the fixed branch's switch; pull-ups hold the four bit
+switches' gates at VCCL while a footer opens the CODE inverters, so that no
+CODE level turns a branch on; and an inverter on VCC turns off the buffer's
+header, which cuts Q2's collector and its divider from VCC. No switch sits
+in an RF path. Q1 and Q2 are then off with no collector-emitter voltage to
+speak of (VCCB falls to VSS through the divider). An rppd tap from VCCL to SENSE lets
 the tester hold VCCL while it reads the bias current. IN, OUT and SENSE each
 carry a pair of the kit's 2 kV ESD diodes: IN's with both rails on VSSIN,
 OUT's with both on VSS, SENSE's on VCCL and VSS.
 
 ::
 
-     VCCL ──┬──────────────────────────  VCC ──────────┬──────────────┐
-            │ lna_sense: rppd ─► SENSE                 │              │
-       lna_trim (CODE[3:0], hv PMOS, rsil)             rppd divider   Q2 npn13G2
-            │ LADB                                     │   base ◄─ Cc ┤ COL
+     VCCL ──┬──────────────────────────  VCC ── header (PD) ── VCCB ──┬──────────────┐
+            │ lna_sense: rppd ─► SENSE                              │              │
+       lna_trim (CODE[3:0], PD, hv PMOS, rsil)                      rppd divider   Q2 npn13G2
+            │ LADB                                                  │   base ◄─ Cc ┤ COL
             RC (rsil)                                  │              E2 ── RE ── VSS
             │ LT ──[Lch ∥ RD]── COL                                   └─ Cout ─► OUT
      IN ─ Cin ─► B ── RB ── COL
@@ -58,10 +71,11 @@ The macro is three drawn cells and two coils. The core (larlna_core) holds
 the gain stage, the buffer and the trim ladder; the sense tap (lna_sense)
 and the ESD pair (lna_esd, placed three times) are cells of their own, and
 the coils Lch and Le lie outside all of them. spice/larlna.spice joins them.
-The macro holds no logic: the code is a static pin and the only digital
-parts are the four hv inverters, drawn at transistor level. The logic checks
-of the sign-off (reset test, synthesis flow and a logic fault) therefore do
-not apply.
+The macro holds no logic: the code and PD are static pins and the only
+digital parts are the hv inverters, pull-ups and footer of the trim and the
+header's inverter, drawn at transistor level. The logic checks of the
+sign-off (reset test, synthesis flow and a logic fault) therefore do not
+apply; the power-down rows and their planted fault stand for them.
 
 2. Pins
 =======
@@ -76,14 +90,15 @@ pin       direction  function                                     place
 ========  =========  ===========================================  ==============================================
 IN        input      RF input, AC-coupled on chip, from 50 ohm    core, left edge, y 27 to 39, Metal5
 OUT       output     RF output, AC-coupled on chip, into 50 ohm   core, right edge, y 75 to 105, Metal5
-VCC       supply     1.4 to 1.6 V: buffer and divider             core, over Q2's collector, x 147.5 to 158.8,
-                                                                  y 124.4 to 129.5, TopMetal1, from above
+VCC       supply     1.4 to 1.6 V: buffer, through its header     core, over the header, x 104 to 133.8,
+                                                                  y 69.5 to 102, TopMetal1, from above
 VCCL      supply     1.4 to 1.6 V: gain stage, ladder, inverters  core, top edge, x 81 to 171, TopMetal1
 VSS       ground     both supplies' ground, output, substrate     core, right edge, x 249 to 259, y 177 to 208,
                                                                   TopMetal1
 VSSIN     ground     return of Le alone, to the board's ground    off the cells: the far end of the Le coil
 SENSE     analog     bias-sense tap of VCCL, held by the tester   sense tap, right edge, y 10.5 to 14, TopMetal1
 CODE0..3  input      trim code, CODE0 least significant, static   core, top edge, x 181, 185, 189, 193, Metal2
+PD        input      power-down, high for power-down              core, top edge, x 196.85 to 197.15, Metal2
 E         coil       Q1 emitter, to Le                            core, bottom edge, x 59.6 to 74.4, Metal3
 COL       coil       Q1 collector, to Lch                         core, bottom edge, x 77 to 83, Metal3
 LT        coil       ladder side of Lch                           core, bottom edge, x 88.1 to 99.9, Metal2
@@ -92,7 +107,21 @@ LT        coil       ladder side of Lch                           core, bottom e
 The CODE pins take 1.2 V core logic (high level 1.08 to 1.32 V at the
 corners) or VCC-level logic. An open CODE pin reads 0: each is held low by
 a 0.3 um by 10 um hv NMOS gated by VCCL, which takes at most 1.9 uA from a
-driven pin (fast_cold).
+driven pin (fast_cold). PD takes the same logic levels and has the same
+pull-down: an open PD reads low, and the part runs.
+
+The macro's state for each level of PD and the CODE pins is given below.
+
+=====  ===========  ==========================================================
+PD     CODE0..3     state
+=====  ===========  ==========================================================
+low    n            running at code n: the fixed branch, the bits of n and
+                    the buffer on
+open   n            as PD low
+low    open         running at code 0, the ladder's least current
+high   any or open  powered down: every branch and the buffer's header off,
+                    each supply's current in nA (section 7.5)
+=====  ===========  ==========================================================
 
 3. Electrical characteristics
 =============================
@@ -298,32 +327,40 @@ raises TrimError: a missing, non-numeric, non-finite or negative reading (no
 part drives current back into the tester's supply, so a negative reading
 means a tester fault), or a bad RT, target, window or table. A tester
 program can therefore bin a TrimFailure as a failed part and keep TrimError
-for its own faults. The trim table, larlna/trim_table.csv, is Ic(code)/Ic(8),
-simulated on the typical schematic at 1.5 V and 27 C by
-scripts/make_trim_table.py (``make table``); the table below copies it.
+for its own faults. The trim table, larlna/trim_table.csv, is Ic(code)/Ic(8)
+of the core as signoff extracts it, with its wire and via resistance, at tt,
+1.5 V and 27 C, written by scripts/make_trim_table.py (``make table``) with
+the schematic's ratios beside it for the reader; the procedure uses the
+extracted ratio alone. The table below copies it.
 
-====  ========  ====  ========
-code  Ic/Ic(8)  code  Ic/Ic(8)
-====  ========  ====  ========
-0     0.7391    8     1.0000
-1     0.7729    9     1.0312
-2     0.8063    10    1.0622
-3     0.8393    11    1.0928
-4     0.8721    12    1.1232
-5     0.9045    13    1.1533
-6     0.9367    14    1.1831
-7     0.9685    15    1.2126
-====  ========  ====  ========
+.. begin table trim_table
 
-The largest step is 3.37 % of Ic(8), so the pick lands within half of it,
-1.7 %, of the target where the table holds. The sign-off's trim row holds the trimmed current
-within 5 % across 20 mismatch samples at each process corner (section 3).
+====  ========  =========  ====  ========  =========
+code  Ic/Ic(8)  schematic  code  Ic/Ic(8)  schematic
+====  ========  =========  ====  ========  =========
+0     0.7456    0.7430     8     1.0000    1.0000
+1     0.7784    0.7762     9     1.0302    1.0308
+2     0.8115    0.8092     10    1.0608    1.0612
+3     0.8436    0.8417     11    1.0904    1.0914
+4     0.8760    0.8740     12    1.1203    1.1213
+5     0.9075    0.9060     13    1.1493    1.1510
+6     0.9393    0.9376     14    1.1787    1.1804
+7     0.9701    0.9690     15    1.2071    1.2095
+====  ========  =========  ====  ========  =========
 
-On the core extracted with resistance the current at code 8 is about 6 %
-below the schematic's, which the wiring of the ladder's supply path takes.
-Trim picks code 10 at tt, 6 at fast_cold, 7 at slow_hot_fast_rc and 15, the
-end of the range, at the slow_hot process, where the spread before trim
-reaches 18.8 % of the 21 % that code 15 gives.
+.. end table trim_table
+
+The largest step is 3.32 % of Ic(8), so the pick lands within half of it,
+1.7 %, of the target where the table holds. The sign-off's trim row holds the
+trimmed current within 5 % across 20 mismatch samples at each process
+corner (section 3). The typical part reads 6.93 mA at code 8 and trims to
+code 8.
+
+``make trim-record`` runs the trim over 100 fixed-seed samples at each
+process corner on the extracted layout and writes the codes picked, the
+range left beyond them and the spread before and after trim to
+doc/trim_record.rst. At every process at least one step of range is left
+at both ends; the record gives each process's codes.
 
 7. Integration
 ==============
@@ -491,6 +528,39 @@ sense tap and SENSE's pair, VSS, to the    250 um       0.25 nH
 VSS pin
 =========================================  ===========  ==========
 
+
+7.5 Power-down
+--------------
+
+PD high switches off the ladder's fixed branch and every bit branch, and
+the buffer's header; PD low brings the part back at its trimmed code. The
+CODE pins may stay at the trimmed code in power-down. IN stays at VSSIN's
+0 V behind its ESD pair, whose two diodes both sit on VSSIN, so the window
+in which neither conducts is about 0.7 V either side of VSSIN whether the
+part is up or down, and a neighbouring channel's signal does not
+forward-bias them until it reaches that.
+
+The table below gives the power-down figures of every corner from the
+sign-off run of section 3 (the pd bench, benches/pd.sp, through the bench
+driver, on the extracted layout at the trimmed code). Each supply's current
+is the average over the fifth microsecond after PD rises, in the
+transient; the isolation is the least loss from IN to OUT with PD high
+from 2 to 6 GHz; the wake-up time runs from PD's falling edge until Q1's
+current first reaches 98 % of its value 3 us later, and the error is that
+current 1 us after the edge against the same value. VCE is the greatest
+over power-down and both edges.
+
+.. begin table power_down
+
+.. end table power_down
+
+The current of each supply in power-down at tt against temperature and
+supply is given below, from ``make supplies`` (the pd bench at the trimmed
+code, extracted layout).
+
+.. begin table power_down_supplies
+
+.. end table power_down_supplies
 
 8. Layout
 =========

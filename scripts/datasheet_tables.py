@@ -261,6 +261,20 @@ def power_down_supplies():
     return grid(headings, lines)
 
 
+def trim_table():
+    """The committed trim table, extracted ratio and the schematic's beside it."""
+    path = ROOT / "larlna" / "trim_table.csv"
+    rows = [line.split(",") for line in path.read_text().splitlines()
+            if line.strip() and not line.startswith("#")]
+    if not rows or rows[0] != ["code", "ratio", "schematic"] or len(rows) != 17:
+        raise TableError(f"{path} is not a table of 16 codes with the schematic beside")
+    body = rows[1:]
+    lines = [(low[0], f"{float(low[1]):.4f}", f"{float(low[2]):.4f}",
+              high[0], f"{float(high[1]):.4f}", f"{float(high[2]):.4f}")
+             for low, high in zip(body[:8], body[8:])]
+    return grid(("code", "Ic/Ic(8)", "schematic", "code", "Ic/Ic(8)", "schematic"), lines)
+
+
 def noise_parameters():
     """NFmin, optimum source and Rn at 2, 4 and 6 GHz, at tt and the worst corner."""
     logs = {corner: printed("views", corner, VIEW_RUNS) for corner in CORNERS}
@@ -283,6 +297,7 @@ def noise_parameters():
 
 TABLES = {"characteristics": characteristics, "corners": corners, "supplies": supplies,
           "power_down": power_down, "power_down_supplies": power_down_supplies,
+          "trim_table": trim_table,
           "noise_parameters": noise_parameters}
 
 

@@ -15,18 +15,19 @@ drawn as two halves of Nx 8 in parallel (Q1A and Q1B), which halve the base
 resistance of one Nx 10 for noise. RB, from collector to base, sets both the
 base bias and the wideband input match. The collector is fed from VCCL through
 the 4-bit trim ladder, RC and the supply choke Lch, so the ladder sets the
-collector current. An emitter follower Q2 (Nx 6) on VCC, AC-coupled from the
-collector, drives the 50 ohm output. The coils Lch (3 nH) and Le are lumped,
+collector current. An emitter follower Q2 (Nx 6), AC-coupled from the
+collector, drives the 50 ohm output; its collector and divider hang on VCCB,
+which a PMOS header of about 10 ohm feeds from VCC. The coils Lch (3 nH) and Le are lumped,
 with Q of 12 at 2.4 GHz, and lie outside the drawn core. Le returns to VSSIN,
 a ground pin of its own that keeps the input loop apart from the current of
 the buffer and the bypasses on VSS. Le counts 0.3 nH from Q1's emitter to the
 board's ground: a 0.2 nH coil and 0.1 nH of VSSIN's bond.
 
 ```
- VCCL ──┬─────────────────────────  VCC ──────────┬──────────────┐
-        │ lna_sense: rppd ─► SENSE                │              │
-   lna_trim (CODE[3:0], hv PMOS, rsil)            rppd divider   Q2 npn13G2 (EF)
-        │ LADB                                    │   base ◄─ Cc ─┤ COL
+ VCCL ──┬─────────────────────────  VCC ── header (PD) ── VCCB ──┬──────────────┐
+        │ lna_sense: rppd ─► SENSE                               │              │
+   lna_trim (CODE[3:0], PD, hv PMOS, rsil)                       rppd divider   Q2 npn13G2 (EF)
+        │ LADB                                                   │   base ◄─ Cc ─┤ COL
         RC (rsil)                                 │              E2 ── RE ── VSS
         │ LT ──[Lch ∥ RD]── COL                                  └─ Cout ─► OUT
  IN ─ Cin ─► B ── RB ── COL
@@ -35,24 +36,30 @@ board's ground: a 0.2 nH coil and 0.1 nH of VSSIN's bond.
 ```
 
 The trim ladder is built from one unit rsil segment (w 1 um, l 158 um): a fixed
-branch of nine units in parallel and four binary branches of two units in
+branch of ten units in parallel and four binary branches of two units in
 series, one unit, two and four in parallel, each switched at its rail end by an
-sg13_hv PMOS. Four hv inverters on VCCL drive the switch gates rail to rail from
-the CODE pins, and a higher code gives more current. A weak hv NMOS on each CODE
-pin, gated by VCCL, holds an open pin low, so an open code is code 0. At
-production trim the tester reads the bias-sense voltage across its reference
-resistor on VCCL at code 8, and the procedure in larlna/trim.py picks the code
-from the simulated trim table and verifies it with a second reading; a part
-whose reading lies outside the range fails, and only malformed input is an
-error.
+sg13_hv PMOS. Four hv inverters on VCCL drive the bit switches rail to rail
+from the CODE pins, and a higher code gives more current. A weak hv NMOS on each
+CODE pin and on PD, gated by VCCL, holds an open pin low, so an open code is
+code 0 and an open PD leaves the part running. At production trim the tester
+reads the bias-sense voltage across its reference resistor on VCCL at code 8,
+and the procedure in larlna/trim.py picks the code from the trim table of the
+extracted core and verifies it with a second reading; a part whose reading lies
+outside the range fails, and only malformed input is an error.
+
+PD high (1.2 V logic) powers the macro down: it turns off the fixed branch's
+switch, holds the bit switches off whatever the CODE pins read, and turns off
+the buffer's header, which cuts Q2's collector and divider from VCC. No switch
+sits in an RF path, and no npn13G2 keeps a collector-emitter voltage in
+power-down. Each supply then draws nanoamperes.
 
 Both supplies are decoupled on chip by 14.7 pF that returns to VSS through an
 rsil of about 8 ohm, which damps the resonance of the bond wires with the
 bypass. The core has one VSS pin, on a column up its right edge, where both
 damping resistors return and the load returns: the buffer is an emitter
 follower, and any inductance between its collector's bypass and its load's
-ground gives its input a negative resistance. The VCC pin sits over Q2's
-collector. IN, OUT and SENSE each carry a pair of the kit's 2 kV ESD diodes
+ground gives its input a negative resistance. The VCC pin sits over the
+buffer's header. IN, OUT and SENSE each carry a pair of the kit's 2 kV ESD diodes
 (lna_esd): IN's with both rails on VSSIN and OUT's with both on VSS, since
 each pin sits at 0 V DC behind its coupling capacitor, and SENSE's on VCCL
 and VSS. A pair on a supply couples its pin to what that rail carries.
@@ -150,12 +157,13 @@ The pins of the macro are listed below.
 |---|---|
 | IN | RF input, 50 ohm, DC-blocked on chip |
 | OUT | RF output, 50 ohm, DC-blocked on chip |
-| VCC | buffer and divider supply, 1.4 to 1.6 V |
+| VCC | buffer and divider supply through their header, 1.4 to 1.6 V |
 | VCCL | gain-stage supply through the trim ladder, and the code inverters' |
 | VSS | ground of the supplies, the output and the substrate |
 | VSSIN | return of Le alone, bonded to the board's ground |
 | SENSE | bias-sense test pin, left open in use |
 | CODE0 to CODE3 | trim code, CODE0 the least significant bit, 1.2 V or VCC-level logic; open reads 0 |
+| PD | power-down, high for power-down, 1.2 V or VCC-level logic; open reads 0, the part runs |
 
 Each macro's VCCL must have its own pad and join VCC off chip, after trim. The
 tester reads the gain stage's current through VCCL alone, so a wire from VCCL to
@@ -181,8 +189,8 @@ falls below 1 (doc/crossings.rst).
 The core's pins E, COL and LT, at its bottom edge beside Q1, take the off-core
 coils Le (E to VSSIN) and Lch (LT to COL); the wire to E may add 0.03 nH at
 most. IN is on the core's left edge and OUT on its right edge; VCCL and
-CODE0 to CODE3 are on its top edge. VCC lands from above on TopMetal1 over
-Q2's collector, and VSS on TopMetal1 over the column at the right edge, from
+CODE0 to CODE3 and PD are on its top edge. VCC lands from above on TopMetal1
+over the buffer's header, and VSS on TopMetal1 over the column at the right edge, from
 y 177 to 208 um. The sense tap and the three ESD pairs abut the core at
 their pins, and each one's ground runs to its pin in at most 100 um (250 um
 for the sense tap's and SENSE's pair), as larlna.spice carries them
@@ -197,26 +205,29 @@ is signed off; all four configurations in signoff/ end SIGNOFF PASS on this
 commit.
 
 ```
-make typical      # every bench at the typical corner, with its results (2.5 min on 8 cores)
+make typical      # every bench at the typical corner, with its results (10 min on 8 cores)
 bash .ci/run      # the tests as CI runs them: pytest, then signoff run of every configuration
 ```
 
 `make typical` builds the netlists and layout and runs every bench of
 signoff/larlna.toml at tt at once, without mismatch samples, which stay in
-CI; on a fresh clone it took 2 min 36 s on 8 cores.
+CI; in this work tree it took 9 min 55 s on 8 cores.
 
 `make layout` builds the GDS and LEF of the core, the sense tap and the ESD
 pair into build/layout from the layout scripts, and `make picture` the
 committed doc/larlna_core.png from the core's GDS. `make hand BENCH=noise
 CODE=5` runs one plain deck by hand at the typical corner with a given code
 from 0 to 15, on the cells' schematics. `make table` rebuilds the committed trim
-table larlna/trim_table.csv from the typical schematic, and `make plots` the
+table larlna/trim_table.csv from the core as signoff extracts it at tt, with the
+schematic's ratios beside, and `make trim-record` runs the trim over 100
+fixed-seed samples at each process on the extracted layout and writes
+doc/trim_record.rst; `make plots` draws the
 committed curves doc/curves_tt.png, which needs matplotlib. `make crossings`,
 `make currents`, `make power-order` and `make returns` run the records kept
 outside CI (doc/crossings.rst, doc/current_density.rst; `make returns` reruns
 the sparam and board decks with one ground return changed and solves the
 core's wiring resistance), and `make supplies` each supply's current after
-trim against temperature and supply. `make views` writes
+trim, running and in power-down, against temperature and supply. `make views` writes
 a Touchstone file with noise parameters and an NF sweep of the extracted
 layout at every corner into build/views, `make curves` draws
 doc/curves_corners.png from them (matplotlib), and `make sweeps` runs the
@@ -239,4 +250,4 @@ The repository holds the following.
 | scripts/ | generators of the trim table, the curves, the layout picture, the sweeps record and the datasheet tables; the return cases and the wiring resistance of make returns |
 | signoff/ | sign-off configurations of the macro and of each drawn cell, locked limits and pending list |
 | tests/ | unit tests, their cases and the planted faults |
-| doc/ | datasheet, design review, design notes, crossings, current densities, sweeps, curves and layout picture |
+| doc/ | datasheet, design review, design notes, crossings, current densities, sweeps, trim record, curves and layout picture |
