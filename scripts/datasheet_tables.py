@@ -47,16 +47,16 @@ PD_RUNS       = ROOT / "build" / "supplies" / "spec" / "pd"
 SUPPLY_TEMPS  = (-20, 27, 85)
 SUPPLY_VOLTS  = (1.4, 1.5, 1.6)
 
-# Power-down figures per corner: (figure, heading, format)
+# Power-down figures per corner: (bench, figure, heading, format)
 PD_FIGURES = (
-    ("trim_code",    "trimmed code",                         "{:.0f}"),
-    ("vcc_na",       "VCC in power-down (nA)",               "{:.3f}"),
-    ("vccl_na",      "VCCL in power-down (nA)",              "{:.2f}"),
-    ("isolation_db", "isolation IN to OUT, 2 to 6 GHz (dB)", "{:.1f}"),
-    ("ic_err_pct",   "Ic 1 us after PD falls, error (%)",    "{:.3f}"),
-    ("ic_final_ma",  "Ic after wake-up (mA)",                "{:.3f}"),
-    ("wake_ns",      "Ic within 2 % after PD falls (ns)",    "{:.0f}"),
-    ("vce_max_v",    "VCE max over PD's edges (V)",          "{:.3f}"),
+    ("pd", "trim_code",    "trimmed code",                         "{:.0f}"),
+    ("pd", "vcc_na",       "VCC in power-down (nA)",               "{:.3f}"),
+    ("pd", "vccl_na",      "VCCL in power-down (nA)",              "{:.2f}"),
+    ("pd", "isolation_db", "isolation IN to OUT, 2 to 6 GHz (dB)", "{:.1f}"),
+    ("pd", "ic_err_pct",   "Ic 1 us after PD falls, error (%)",    "{:.3f}"),
+    ("pd", "ic_final_ma",  "Ic after wake-up (mA)",                "{:.3f}"),
+    ("pd", "wake_ns",      "Ic within 2 % after PD falls (ns)",    "{:.0f}"),
+    ("pd", "vce_max_v",    "VCE max over PD's edges (V)",          "{:.3f}"),
 )
 
 # Noise parameters of the views at 2, 4 and 6 GHz
@@ -195,12 +195,12 @@ def characteristics():
                 lines)
 
 
-def corners():
-    """Printed figures of every corner, transistors and model side by side."""
+def corner_grid(items):
+    """Printed figures of every corner: items of (bench, figure, heading, format)."""
     logs = {(bench, corner): printed(bench, corner)
-            for bench in {item[0] for item in CORNER_FIGURES} for corner in CORNERS}
+            for bench in {item[0] for item in items} for corner in CORNERS}
     lines = []
-    for bench, figure, heading, form in CORNER_FIGURES:
+    for bench, figure, heading, form in items:
         cells = []
         for corner in CORNERS:
             if figure not in logs[(bench, corner)]:
@@ -210,55 +210,45 @@ def corners():
     return grid(("figure", *CORNERS), lines)
 
 
-def supplies():
-    """Each supply's current after trim at tt, against temperature and supply."""
-    lines = []
-    for temp in SUPPLY_TEMPS:
-        cells = {}
-        for volts in SUPPLY_VOLTS:
-            figures = printed("startup", f"tt_temp_{temp:.1f}_vdd_{volts:.1f}", SUPPLY_RUNS)
-            for supply in ("vcc_ma", "vccl_ma"):
-                if supply not in figures:
-                    raise TableError(f"the supply run printed no {supply} at {temp} C, {volts} V")
-                cells[(supply, volts)] = f"{figures[supply]:.2f}"
-        lines.append((f"{temp}", *(cells[("vcc_ma", v)] for v in SUPPLY_VOLTS),
-                      *(cells[("vccl_ma", v)] for v in SUPPLY_VOLTS)))
-    headings = ("temp (C)", *(f"VCC at {v} V (mA)" for v in SUPPLY_VOLTS),
-                *(f"VCCL at {v} V (mA)" for v in SUPPLY_VOLTS))
-    return grid(headings, lines)
+def corners():
+    """Printed figures of every corner, transistors and model side by side."""
+    return corner_grid(CORNER_FIGURES)
 
 
 def power_down():
     """Power-down figures of every corner, from the sign-off run."""
-    logs = {corner: printed("pd", corner) for corner in CORNERS}
-    lines = []
-    for figure, heading, form in PD_FIGURES:
-        cells = []
-        for corner in CORNERS:
-            if figure not in logs[corner]:
-                raise TableError(f"pd printed no {figure} at {corner}")
-            cells.append(form.format(logs[corner][figure]))
-        lines.append((heading, *cells))
-    return grid(("figure", *CORNERS), lines)
+    return corner_grid(PD_FIGURES)
 
 
-def power_down_supplies():
-    """Each supply's current in power-down at tt, against temperature and supply."""
+def supply_grid(bench, runs, unit, form):
+    """Each supply's current at tt from the supply run of one bench, against
+    temperature and supply: VCC's columns, then VCCL's."""
+    names = (f"vcc_{unit.lower()}", f"vccl_{unit.lower()}")
     lines = []
     for temp in SUPPLY_TEMPS:
         cells = {}
         for volts in SUPPLY_VOLTS:
-            figures = printed("pd", f"tt_temp_{temp:.1f}_vdd_{volts:.1f}", PD_RUNS)
-            for supply in ("vcc_na", "vccl_na"):
+            figures = printed(bench, f"tt_temp_{temp:.1f}_vdd_{volts:.1f}", runs)
+            for supply in names:
                 if supply not in figures:
-                    raise TableError(f"the supply run printed no {supply} in power-down "
+                    raise TableError(f"the supply run printed no {supply} of {bench} "
                                      f"at {temp} C, {volts} V")
-                cells[(supply, volts)] = f"{figures[supply]:.3f}"
-        lines.append((f"{temp}", *(cells[("vcc_na", v)] for v in SUPPLY_VOLTS),
-                      *(cells[("vccl_na", v)] for v in SUPPLY_VOLTS)))
-    headings = ("temp (C)", *(f"VCC at {v} V (nA)" for v in SUPPLY_VOLTS),
-                *(f"VCCL at {v} V (nA)" for v in SUPPLY_VOLTS))
+                cells[(supply, volts)] = form.format(figures[supply])
+        lines.append((f"{temp}", *(cells[(names[0], v)] for v in SUPPLY_VOLTS),
+                      *(cells[(names[1], v)] for v in SUPPLY_VOLTS)))
+    headings = ("temp (C)", *(f"VCC at {v} V ({unit})" for v in SUPPLY_VOLTS),
+                *(f"VCCL at {v} V ({unit})" for v in SUPPLY_VOLTS))
     return grid(headings, lines)
+
+
+def supplies():
+    """Each supply's current after trim at tt, against temperature and supply."""
+    return supply_grid("startup", SUPPLY_RUNS, "mA", "{:.2f}")
+
+
+def power_down_supplies():
+    """Each supply's current in power-down at tt, against temperature and supply."""
+    return supply_grid("pd", PD_RUNS, "nA", "{:.3f}")
 
 
 def trim_table():
