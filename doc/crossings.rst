@@ -9,6 +9,11 @@ larlna crossings of the ranges
 1. Crossings
 ============
 
+This record was made on the design before power-down: before the trim was
+centred on the drawn core, the fixed branch got its switch and the buffer
+its header. It has not been run again since; the rows of the sign-off, at
+the five corners, are the current figures (datasheet, section 3).
+
 The crossings are the combinations of process, supply and temperature that
 the ranges allow beyond the five locked corners. Each runs the sparam, noise
 and startup benches once, at the code that trim picks for its process at
