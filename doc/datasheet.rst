@@ -660,7 +660,7 @@ verify reading absorbs.
 =======================
 
 The sign-off of the macro and of each drawn cell ends SIGNOFF PASS in the
-run that section 3 quotes. Four planted faults, each a patch that the
+run that section 3 quotes. Five planted faults, each a patch that the
 sign-off applies to a copy, are caught:
 
 ====================  ================================  ==================
@@ -668,10 +668,14 @@ fault                 slip                              caught by
 ====================  ================================  ==================
 emitter_coil_decade   Le's coil written as 2n for 0.2n  row s21
 coils_exchanged       Lch and Le values exchanged       row model_nf_4g
-ladb_via_missing      a Via4 dropped from the LADB      LVS of the core
-                      riser of the core script
+ladb_riser_short      the LADB riser of the core        LVS of the core
+                      script stops 1 um below the trim
 base_feed_single_via  Q1's base fed by one Via1, one    row nf
                       TopVia1 and a strap from one end
+footer_gate_on_vccl   the CODE inverters' footer gated  row pd_vccl
+                      from VCCL, so a CODE pin held
+                      high keeps its bit switch on in
+                      power-down
 ====================  ================================  ==================
 
 The crossings of the ranges (fast and hot at 1.4 V, fast transistors with

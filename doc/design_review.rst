@@ -184,16 +184,16 @@ below gives those findings.
      - Once the core is drawn, a fault in a leaf's schematic no longer
        reaches the simulated netlist.
      - serious
-     - The circuit fault patches spice/larlna.spice (Le written as 3n);
-       the layout fault patches layout/larlna_core.tcl (a Via4 left out of
-       the LADB riser).
+     - The circuit fault patches spice/larlna.spice (Le written as 2n);
+       the layout fault patches layout/larlna_core.tcl (the LADB riser
+       drawn 1 um short of the trim).
      - the faults check of both configurations
-     - met: emitter_coil_decade fails s21, ladb_via_missing fails lvs
+     - met: emitter_coil_decade fails s21, ladb_riser_short fails lvs
    * - H3
      - RC, RFIX and RE carry more than the contacts at their ends allow.
      - serious
      - RC w 12 um (35 contacts), RE w 8 um (23 contacts), the fixed branch
-       nine units of 3 contacts; straps and vias sized to the current table.
+       ten units of 3 contacts; straps and vias sized to the current table.
      - doc/current_density.rst from ``make currents``
      - met on every path (schematic currents, drawn contacts and vias)
    * - H4
