@@ -91,7 +91,7 @@ build/spice/.spiceinit: Makefile
 # schematic's ratios beside.
 TABLE_RUN := build/signoff/table
 
-build/trim_table.csv: $(NETLISTS) $(SPICE) $(PLACED:%=build/layout/%.gds) benches/tester.sp \
+build/trim_table.csv: $(NETLISTS) $(SPICE) $(PLACED:%=build/layout/%.gds) benches/table.sp benches/tester.inc \
                       benches/fixture.inc benches/outside.toml scripts/make_trim_table.py
 	signoff sim $(OUTSIDE) table --corner tt --samples 0 --out $(TABLE_RUN) > build/trim_table.log 2>&1 \
 	    || { tail -20 build/trim_table.log; exit 1; }

@@ -561,3 +561,15 @@ the same one.
 The core's LADB fault dropped a Via4 from the old riser's stack, which the
 new riser does not have. The planted slip is now a riser drawn 1 um short
 of the trim (ladb_riser_short), which LVS still catches.
+
+45. A trim table that two extractions did not repeat
+====================================================
+
+The table was read at the end of the tester's transient at the sign-off's
+reltol. Two extractions of one layout, whose nets Magic numbers
+differently, read Ic about 1e-6 apart, enough to change the committed
+table's sixth decimal at two codes, and the sign-off's rebuilt check
+failed. The table's deck (benches/table.sp) reads the operating point of
+the same tester circuit instead; two extractions agree there to 1e-10,
+and the ratios moved by at most 2e-6. A tighter reltol made some codes
+fail gmin stepping, so the sign-off's is kept.

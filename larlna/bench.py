@@ -40,6 +40,7 @@ FIGURES = {
     "amplify":    ("gain_db",),
     "linearity":  ("iip3_dbm",),
     "tester":     ("bias_sense_v", "ic_a", "sense_v"),
+    "table":      ("ic_a",),
     "currents":   ("rc_ma", "re_ma", "rfix_unit_ma", "bit0_ma", "bit1_ma", "bit2_ma",
                    "bit3_ma", "q1_ic_ma", "q1_ie_ma", "q2_ic_ma", "q2_ie_ma"),
     "power_order": ("vccl_ma", "vcc_ma", "q1_ic_ma", "q2_ic_ma", "vccl_peak_ma",

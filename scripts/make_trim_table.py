@@ -5,11 +5,12 @@
 
 Run by signoff as the command bench ``table`` of benches/outside.toml, at
 tt (make table): the core is the one that signoff extracted with its wire
-and via resistance. Each code is read in the tester's own deck
-(benches/tester.sp), so the table holds the wiring, RC, the coil and switch
-resistance and the VBE shift. The same readings on the schematic's cells
-(build/xschem) stand beside each ratio, for the reader. The 32 decks run
-TABLE_JOBS at a time (8 unless set), one ngspice each. Writes trim_table.csv
+and via resistance. Each code is read at the operating point of the
+tester's circuit (benches/table.sp, around benches/tester.inc), so the table
+holds the wiring, RC, the coil and switch resistance and the VBE shift. The
+same readings on the schematic's cells (build/xschem) stand beside each
+ratio, for the reader. The 32 decks run TABLE_JOBS at a time (8 unless
+set), one ngspice each. Writes trim_table.csv
 into $SIGNOFF_DIR and prints its main figures.
 """
 
@@ -28,9 +29,9 @@ CODES = range(16)
 
 
 def currents(parts, jobs):
-    """Ic of Q1 at every code of each part, in the tester's deck."""
+    """Ic of Q1 at every code of each part, at the tester's operating point."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        runs = [[pool.submit(part.run, "tester", code, part.tester_header) for code in CODES]
+        runs = [[pool.submit(part.run, "table", code, part.tester_header) for code in CODES]
                 for part in parts]
         return [[run.result()["ic_a"] for run in part_runs] for part_runs in runs]
 

@@ -21,6 +21,13 @@ SCALES = ("le_scale", "lch_scale")
 
 # The elements that drive IN in each deck, with the node they return to
 SOURCE_LINE = re.compile(r"(?im)^(VPORT1|VSIGNAL|VTONE1|RSOURCE\s+IN)\s+(\S+)\s+(\S+)")
+INCLUDE_LINE = re.compile(r"(?im)^\.include\s+(benches/\S+)\s*$")
+
+
+def with_includes(deck):
+    """A deck's text with the benches' own includes written in."""
+    text = (BENCHES / deck).read_text()
+    return INCLUDE_LINE.sub(lambda match: (ROOT / match.group(1)).read_text(), text)
 
 CELLS = [ROOT / "build" / "xschem" / f"{cell}.spice"
          for cell in ("larlna_core", "lna_sense", "lna_esd")]
@@ -71,7 +78,7 @@ def test_the_input_pad_sits_on_the_board():
 
 @pytest.mark.parametrize("deck", FIXTURE_DECKS)
 def test_every_source_returns_to_the_board(deck):
-    text = (BENCHES / deck).read_text()
+    text = with_includes(deck)
     sources = SOURCE_LINE.findall(text)
     assert sources, f"{deck} drives IN from nothing"
     for name, plus, minus in sources:
