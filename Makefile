@@ -158,9 +158,9 @@ crossings: all
 RETURN_RUN := build/signoff/returns
 
 returns: all
-	signoff sim signoff/larlna.toml sparam board --samples 0 -j 8 --out $(RETURN_RUN) \
+	signoff sim signoff/larlna.toml sparam board --samples 0 -j $(JOBS) --out $(RETURN_RUN) \
 	    > build/returns_sim.txt 2>&1 || { tail -20 build/returns_sim.txt; exit 1; }
-	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) scripts/return_cases.py $(RETURN_RUN) 8 \
+	SPICE_USERINIT_DIR=$(CURDIR)/build/spice $(PYTHON) scripts/return_cases.py $(RETURN_RUN) $(JOBS) \
 	    | tee build/returns.txt
 	$(PYTHON) scripts/path_resistance.py $(RETURN_RUN)/spec/sparam/tt/cells.spice \
 	    | tee -a build/returns.txt

@@ -27,8 +27,9 @@ LVCCL   VCCL_WIRE   VCCL      1n
 * ---------------------------------------------------------------------------
 * 10 Mohm, 0.16 uA at most: an undefined pin would follow the first supply
 * up, so the pins must be held low by the macro itself. With VCC first the
-* pins sit at VCC when VCCL ramps, and the ladder runs at code 15 until the
-* pull-downs, which VCCL turns on, take them low; q1_excess_ns gives how long.
+* pins sit at VCC when VCCL ramps: the CODE pins ask for code 15 and PD for
+* power-down until the pull-downs, which VCCL turns on, take them low;
+* q1_excess_ns gives how long Q1 runs over 110 % of its settled current.
 * An open PD, held low the same way, leaves the part running.
 BLEAK   LEAK 0 v = max(v(VCC_SOURCE), v(VCCL_SOURCE))
 RLEAK0  LEAK CODE0 10meg

@@ -302,10 +302,10 @@ the substrate, leaves K at 3.47 or more and moves S21 by 0.18 dB or less.
 The currents below come from ``make power-order`` (benches/power_order.sp
 through the bench driver) on the extracted layout of every cell, at the five
 corners and the three crossings of benches/outside.toml. Each run ramps one
-supply from zero in 10 ns, the other 1 us later, with the CODE pins open;
-each open pin leaks through 10 Mohm toward the higher supply, as an undriven
-net would. The settled figures are read 1 us after each ramp; the peaks
-span the whole run and hold each supply's bypass inrush.
+supply from zero in 10 ns, the other 1 us later, with the CODE pins and PD
+open; each open pin leaks through 10 Mohm toward the higher supply, as an
+undriven net would. The settled figures are read 1 us after each ramp; the
+peaks span the whole run and hold each supply's bypass inrush.
 
 .. list-table::
    :header-rows: 1
@@ -317,27 +317,28 @@ span the whole run and hold each supply's bypass inrush.
      - peak, Q1's collectors (RC)
      - time over 110 % of settled
    * - VCCL first
-     - 3.5 to 7.0 mA (fast_cold)
-     - 2.9 to 6.2 mA (fast_cold)
-     - 9.06 mA (fast_cold)
-     - 7.05 mA (fast_cold)
+     - 3.60 to 7.46 mA (fast_cold)
+     - 3.06 to 6.50 mA (fast_cold)
+     - 7.47 mA (fast_cold)
+     - 7.60 mA (fast_cold)
      - none
    * - VCC first
      - as VCCL first
      - as VCCL first
-     - 13.00 mA (fast_cold)
-     - 11.00 mA (fast_cold); 10.51 mA at the crossing of ss bipolars with
-       bcs passives at 1.6 V and -20 C
-     - 97 to 197 ns
+     - 7.46 mA (fast_cold)
+     - 7.45 mA (fast_cold)
+     - none
 
-In either order the ladder settles at code 0, with every open CODE pin under
-0.06 V. With VCCL first, no path exceeds its current in the trimmed part.
-With VCC first, an open CODE pin that has followed VCC up gives code 15 from
-the moment VCCL ramps until the pull-downs, which VCCL turns on, take the pin
-low; Q1's collectors and RC then carry up to 11.00 mA for 97 ns at
-fast_cold, against the 10.5 mA that RC's 35 contacts an end are rated for.
-That rating is a lifetime average over 11 years at 105 C, which such a pulse
-at each power-up does not approach; the datasheet prescribes VCCL with or
-before VCC (in use they are one supply, joined off chip). The greatest
-collector-to-emitter voltage in these runs is 1.225 V, at that crossing.
-The peaks on VCCL hold the bypass's inrush, which does not pass RC.
+In either order the ladder settles at the trimmed part's current with every
+open pin under 0.06 V, so an open CODE pin reads 0 and an open PD leaves the
+part running. With VCCL first no path exceeds its settled current by more
+than 2.2 %. With VCC first the open CODE pins and PD have followed VCC up
+when VCCL ramps: PD holds the part powered down, every branch off, until
+the pull-downs that VCCL turns on take all the pins low together, so the
+code-15 pulse that the design before power-down showed (11.0 mA for 97 ns)
+does not occur. Both orders keep Q1's collectors well under the 10.5 mA
+that RC's 35 contacts an end are rated for. The greatest
+collector-to-emitter voltage in these runs is 1.169 V, at fast_cold with
+VCC first. A PD driven low with open CODE pins, VCC first, was not run; the
+datasheet keeps VCCL with or before VCC (in use they are one supply,
+joined off chip).

@@ -374,16 +374,20 @@ VCC would move it by tens of percent (row sense_alone). In use the two are
 one supply and rise together, the case of the start-up row. In use SENSE is
 left open.
 
-Bring VCCL up with or before VCC. The trim inverters sit on VCCL, so the
-ladder follows the code whenever it has a supply, and an open CODE pin is
-code 0. With VCCL first and the CODE pins open, no path carries more than in
-the trimmed part (7.05 mA peak in Q1 at fast_cold). With VCC first, an open
-CODE pin that has followed VCC up gives code 15 from VCCL's ramp until the
-pull-downs take it low: up to 11.00 mA in Q1 and RC for 97 ns at fast_cold,
-against RC's lifetime rating of 10.5 mA (``make power-order``, extracted;
-the current-density record, section 4). A driven CODE pin sets its code in
-either order. An unpowered macro draws nothing from a driven CODE pin: the
-pull-downs and the inverters' gates are off with VCCL down.
+Bring VCCL up with or before VCC. The trim inverters and the pull-downs
+sit on VCCL, so the ladder follows the code whenever it has a supply, an
+open CODE pin is code 0 and an open PD leaves the part running. With the
+CODE pins and PD open, ``make power-order`` (extracted, every corner and
+crossing) finds no path above the trimmed part's current by more than
+2.2 % in either order: 7.60 mA peak in Q1 at fast_cold with VCCL first,
+against RC's lifetime rating of 10.5 mA. With VCC first the open pins have
+followed VCC up when VCCL ramps, and PD holds every branch off until the
+pull-downs take all the pins low together (the current-density record,
+section 4). A PD driven low with open CODE pins and VCC first was not run;
+it would leave the CODE pins at code 15 until the pull-downs act. A driven
+CODE pin sets its code in either order. An unpowered macro draws nothing
+from a driven CODE pin or PD: the pull-downs and the inverters' gates are
+off with VCCL down.
 
 The table below gives each supply's current after trim at tt, from ``make
 supplies``: the start-up bench at the code that the trim picks for the tt

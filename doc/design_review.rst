@@ -38,7 +38,7 @@ lna_esd.toml), unless they name another run.
      - startup.vce_max_v at every corner; the crossing of ss bipolars with
        bcs passives at 1.6 V and -20 C
      - met (1.195 V worst, fast_cold, sign-off run); 1.223 V at the
-       crossing (``make crossings``, extracted); 1.225 V in ``make
+       crossing (``make crossings``, extracted); 1.169 V in ``make
        power-order``
    * - R2
      - A drawn core judged under kind models runs no DRC or LVS, so a core
@@ -299,13 +299,14 @@ findings.
      - The inverters sit on VCCL with their well, and a weak hv NMOS on
        each CODE pin, gated by VCCL, holds an open pin low (code 0); the
        datasheet gives the power-up order.
-     - ``make power-order``: both supply orders with the CODE pins open at
-       every corner, extracted
-     - met with VCCL up first: an open CODE settles at code 0 in either
-       order at every corner; with VCCL first Q1 peaks at 7.05 mA, with VCC first an
-       open pin that followed VCC up gives 11.00 mA for 97 ns at fast_cold
-       (current-density record, section 4); the datasheet prescribes VCCL
-       with or before VCC
+     - ``make power-order``: both supply orders with the CODE pins and PD
+       open at every corner and crossing, extracted
+     - met: an open CODE pin settles at code 0 and an open PD low in either
+       order at every corner; Q1 peaks at 7.60 mA (fast_cold, VCCL first),
+       and with VCC first PD, having followed VCC up, holds every branch off
+       until the pull-downs act, so Q1 stays at its settled current
+       (current-density record, section 4); the datasheet keeps VCCL with
+       or before VCC
    * - J7
      - An open or shorted part raises TrimError, which the procedure keeps
        for bad input.

@@ -23,7 +23,7 @@ import numpy
 
 # Selectors: (kit model, size text, pattern of the first net) -> instance
 DEVICES = {
-    "cin":          ("cap_cmim", "l=50u w=50u",   r"xstage_b"),
+    "cin":          ("cap_cmim", "l=45u w=45u",   r"xstage_b"),
     "cc":           ("cap_cmim", "l=16u w=16u",   r"xbuffer_b2"),
     "cout":         ("cap_cmim", "l=70u w=70u",   r"xbuffer_e2"),
     "rdamp_vcc":    ("rsil",     "l=4u w=4u",     r"xbuffer_dampv"),
@@ -31,7 +31,7 @@ DEVICES = {
     "re":           ("rsil",     "l=0.112m w=8u", r"xbuffer_e2"),
 }
 PAIRS = {
-    "cbyp_vcc":     ("cap_cmim", "l=70u w=70u",   r"VCC\b|VCC__"),
+    "cbyp_vcc":     ("cap_cmim", "l=70u w=70u",   r"xbuffer_vccb\b|xbuffer_vccb__"),
     "cbyp_vccl":    ("cap_cmim", "l=70u w=70u",   r"VCCL\b|VCCL__"),
 }
 
@@ -43,8 +43,8 @@ PATHS = [
     ("Cc's plate to Q2's base",                    ("cc", 0),         ("xbuffer_b2", None)),
     ("Cout's plate to Q2's emitter",               ("cout", 0),       ("xbuffer_e2", None)),
     ("COL pin to Cc's plate",                      ("COL", None),     ("cc", 1)),
-    ("VCC pin to bypass capacitor 1's top plate",  ("VCC", None),     ("cbyp_vcc.0", 0)),
-    ("VCC pin to bypass capacitor 2's top plate",  ("VCC", None),     ("cbyp_vcc.1", 0)),
+    ("Q2's collector to bypass capacitor 1's top plate", ("xbuffer_vccb", None), ("cbyp_vcc.0", 0)),
+    ("Q2's collector to bypass capacitor 2's top plate", ("xbuffer_vccb", None), ("cbyp_vcc.1", 0)),
     ("VCC bypass: capacitor 1's plate to RDAMP",   ("cbyp_vcc.0", 1), ("rdamp_vcc", 0)),
     ("VCC bypass: capacitor 2's plate to RDAMP",   ("cbyp_vcc.1", 1), ("rdamp_vcc", 0)),
     ("VCC bypass: RDAMP to the VSS pin",           ("rdamp_vcc", 1),  ("VSS", None)),
@@ -163,9 +163,9 @@ def main(argv):
           "(python3 scripts/path_resistance.py)")
     print(f"netlist: {argv[1]}")
     print()
-    print(f"{'path':<44} {'ohm':>7}  ends")
+    print(f"{'path':<50} {'ohm':>7}  ends")
     for name, net_a, net_b, ohm in rows:
-        print(f"{name:<44} {ohm:>7.3f}  {net_a} to {net_b}")
+        print(f"{name:<50} {ohm:>7.3f}  {net_a} to {net_b}")
     return 0
 
 

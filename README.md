@@ -168,9 +168,11 @@ The pins of the macro are listed below.
 Each macro's VCCL must have its own pad and join VCC off chip, after trim. The
 tester reads the gain stage's current through VCCL alone, so a wire from VCCL to
 VCC on chip would put the buffer and divider into the reading and fail the trim.
-Bring VCCL up with or before VCC: with VCC first, an open CODE pin that has
-followed VCC up gives code 15 for up to 200 ns once VCCL rises (11.0 mA in Q1
-for 97 ns at fast_cold, `make power-order`, extracted). IN, OUT and SENSE carry
+Bring VCCL up with or before VCC. With the CODE pins and PD open either order
+is safe: with VCC first, PD has followed VCC up and holds the part powered
+down until the pull-downs take every pin low, and Q1 never exceeds its
+settled current by more than 2.2 % (7.60 mA at most, fast_cold, `make
+power-order`, extracted). IN, OUT and SENSE carry
 the kit's 2 kV ESD diodes, which add 80 to 85 fF each; IN's and OUT's clamp
 their pins at about 0.7 V either side of their grounds, and SENSE's lean on the
 chip's supply clamps.
