@@ -34,7 +34,7 @@ PLACED   := larlna_core lna_sense lna_esd
 # ---------------------------------------------------------------------------
 # Build
 # ---------------------------------------------------------------------------
-all: netlists layout build/trim_table.csv
+all: netlists layout build/trim_table.csv build/spice/.spiceinit
 
 netlists: $(NETLISTS)
 

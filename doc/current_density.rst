@@ -146,17 +146,17 @@ included, since Magic puts them in the path.
    * - Cin's plate to Q1's bases, tied at RB's lower terminal
      - 1.60 ohm
      - RB, 14 contacts (about 1.07 ohm)
-   * - Cc's plate to Q2's base, tied at RTOP's lower terminal
-     - 10.1 ohm
-     - RTOP, 3 contacts and its Via1 (about 9.5 ohm)
+   * - Cc's plate to Q2's base, tied at RBOT's upper terminal
+     - 24.5 ohm
+     - RBOT, 0.62 um wide, its contacts and Via1 (most of it)
    * - Cout's plate to Q2's emitter
      - 0.19 ohm
      - none
    * - COL pin to Cc's plate
      - 4.40 ohm
      - none; the 2 um Metal5 riser from the stage to the buffer
-   * - VCC pin to the bypass capacitors' top plates
-     - 0.012 and 0.055 ohm
+   * - Q2's collector (VCCB) to the bypass capacitors' top plates
+     - 0.38 and 0.42 ohm
      - none
    * - VCC bypass: each capacitor to the damping resistor
      - 1.62 and 1.71 ohm
@@ -176,12 +176,16 @@ included, since Magic puts them in the path.
 
 Without the damping resistors' contacts, each bypass has 0.25 to 0.35 ohm
 of wiring from its capacitors to the resistor and 0.08 to 0.09 ohm on to
-the VSS pin. The VCC pin sits over Q2's collector, 0.01 to 0.06 ohm from the
-bypass capacitors; drawn at the core's top edge it was 4.4 ohm away, which
-the extraction put between Q2's collector and its bypass (design review,
-L5). Q2's base is tied to RTOP's head in the same way as Q1's to RB's;
-moving it onto Cc's plate in an edited copy of the netlist raised S21 at
-slow_hot_fast_rc by 0.11 dB (design note 23).
+the VSS pin. The VCC bypass sits on VCCB, behind the header, 0.38 to 0.42
+ohm from Q2's collector; the VCC pin lands on the header over it. Drawn at
+the core's top edge, the VCC pin was 4.4 ohm from the bypass, which the
+extraction put between Q2's collector and its bypass (design review, L5).
+Q2's base is tied to the head of a divider resistor in the same way as
+Q1's to RB's: before the header it was RTOP's (10.1 ohm from Cc's plate),
+and with the header's divider it is RBOT's, 0.62 um wide, whose head stands
+in most of the 24.5 ohm. Moving the tie onto Cc's plate in an edited copy
+of the netlist raised S21 at slow_hot_fast_rc by 0.11 dB on the core before
+the header (design note 23); that edit was not run again.
 
 3.2 Straps estimated by hand
 ----------------------------
@@ -211,8 +215,9 @@ The straps that Magic does not extract are listed below.
        Metal3 4.5 um, Q1B strap Metal2 3.8 um; COL bus Metal3 with Metal4
      - 108 Via1 a strip, 324 Via2 (Q1A) and 96 Via2 (Q1B)
      - 0.26 ohm
-   * - Q2's collector from VCC
-     - strip to CBYP1's top plate and the VCC strap on TopMetal1
+   * - Q2's collector from VCCB
+     - strip to CBYP1's top plate and the VCCB column; counted before the
+       header and not counted again
      - 66 Via1, 110 cuts at each of Via2 to Via4, 24 TopVia1
      - 0.50 ohm
    * - Q2's base to Cc
@@ -288,13 +293,14 @@ in the open list, signoff/pending.
 
 ``make returns`` runs each of these returns, and the landed core's cases,
 in edited copies of the composed sparam and board decks at every corner
-(scripts/return_cases.py; build/returns.txt). With every return of the
-table put in series at once (VCC 0.015 nH, VCCL 0.05 nH, RE and Q1's ring
-0.25 nH each) K is 5.25 or more and S21 moves by 0.04 to 0.07 dB. RE's
-return alone moves K by 0.05 or less and S21 by 0.02 dB or less, Q1's ring
-K by 0.06 or less; the load's 0.08 nH moves S21 by 0.03 dB or less. A
+(scripts/return_cases.py; build/returns.txt), on the design with the
+power-down switches. With every return of the table put in series at once
+(VCC 0.015 nH, VCCL 0.05 nH, RE and Q1's ring 0.25 nH each) K is 4.03 or
+more and S21 moves by 0.03 to 0.06 dB. RE's return alone moves K by 0.07 or
+less and S21 by 0.01 dB or less, Q1's ring K by 0.04 or less and S21 by
+under 0.005 dB; the load's 0.08 nH moves S21 by 0.03 dB or less. A
 substrate path of 20 ohm from VSSIN to VSS under IN's ESD pair, which taps
-the substrate, leaves K at 3.47 or more and moves S21 by 0.18 dB or less.
+the substrate, leaves K at 3.07 or more and moves S21 by 0.22 dB or less.
 
 4. Supply order
 ===============
