@@ -9,11 +9,6 @@ larlna crossings of the ranges
 1. Crossings
 ============
 
-This record was made on the design before power-down: before the trim was
-centred on the drawn core, the fixed branch got its switch and the buffer
-its header. It has not been run again since; the rows of the sign-off, at
-the five corners, are the current figures (datasheet, section 3).
-
 The crossings are the combinations of process, supply and temperature that
 the ranges allow beyond the five locked corners. Each runs the sparam, noise
 and startup benches once, at the code that trim picks for its process at
@@ -32,15 +27,15 @@ table below lists the crossings.
    * - fast_hot_low
      - ff, bcs, bcs
      - 1.4 V, 85 C
-     - 6
+     - 4
    * - fast_slow_rc
      - ff, bcs, wcs
      - 1.4 V, 85 C
-     - 14
+     - 11
    * - slow_fast_rc_cold_high
      - ss, wcs, bcs
      - 1.6 V, -20 C
-     - 7
+     - 6 (5 with the coils at tolerance)
 
 The figures of each run are given below, with nominal coils first and with
 Le 10 % high and Lch 10 % low second where the bench runs both.
@@ -56,32 +51,38 @@ Le 10 % high and Lch 10 % low second where the bench runs both.
      - VCE max
      - power
    * - fast_hot_low
-     - 11.30, 10.58 dB
-     - -14.5, -16.1 dB
-     - 7.30, 7.09
-     - 2.84, 2.89 dB
-     - 1.054 V
-     - 13.6 mW
+     - 11.14, 10.46 dB
+     - -13.2, -14.2 dB
+     - 6.26, 6.07
+     - 3.02, 3.10 dB
+     - 0.946 V
+     - 13.7 mW
    * - fast_slow_rc
-     - 11.84, 11.06 dB
-     - -14.8, -13.7 dB
-     - 7.21, 6.92
-     - 2.56, 2.60 dB
-     - 1.062 V
+     - 11.82, 10.96 dB
+     - -13.1, -12.4 dB
+     - 6.19, 5.93
+     - 2.72, 2.78 dB
+     - 0.953 V
      - 12.4 mW
    * - slow_fast_rc_cold_high
-     - 11.98, 11.25 dB
-     - -12.8, -14.5 dB
-     - 5.51, 5.42
-     - 2.39, 2.44 dB
-     - 1.223 V
-     - 23.2 mW
+     - 11.84, 11.09 dB
+     - -11.9, -13.8 dB
+     - 4.89, 4.85
+     - 2.50, 2.59 dB
+     - 1.105 V
+     - 23.7 mW
 
 Every row of the specification holds at each crossing. The power row is the
-specification's at the typical corner alone; the 23.2 mW of the cold, high
+specification's at the typical corner alone; the 23.7 mW of the cold, high
 supply crossing is printed as missed by ``signoff sim``, which applies every
 row at the corners it is given, and it is no limit there. The start-up
-current settled within 0.00 % at each crossing. These figures, and those of
+current settled within 0.00 % at each crossing.
+
+The project's own row below_band_peak holds at each crossing with nominal
+coils (0.083 dB worst, fast_slow_rc). With Le 10 % high and Lch 10 % low
+it does not: S21 below 2 GHz rises over the band's greatest by 0.104 dB at
+fast_slow_rc and 0.101 dB at slow_fast_rc_cold_high, against 0.1 dB
+(0.064 dB at fast_hot_low). The open list, signoff/pending, holds it. These figures, and those of
 the sections below, come from the extracted layout of every drawn cell: the
 core with its wire and via resistance, the sense tap with its capacitance and
 the three ESD pairs on the project's netlist of their drawing.
@@ -105,39 +106,39 @@ The figures come from the extracted layout.
      - S21 min
      - S11 max
    * - 0 nH
-     - 2.72
-     - 0.973
-     - 13.50 dB
-     - -12.7 dB
+     - 2.28
+     - 0.969
+     - 13.38 dB
+     - -12.4 dB
    * - 0.1 nH
-     - 3.80
-     - 0.973
-     - 13.33 dB
-     - -12.8 dB
-   * - 0.2 nH
-     - 5.16
-     - 0.973
-     - 13.19 dB
-     - -12.6 dB
-   * - 0.3 nH
-     - 6.64
-     - 0.973
-     - 13.09 dB
+     - 3.09
+     - 0.969
+     - 13.21 dB
      - -12.5 dB
+   * - 0.2 nH
+     - 4.06
+     - 0.969
+     - 13.07 dB
+     - -12.4 dB
+   * - 0.3 nH
+     - 5.11
+     - 0.969
+     - 12.96 dB
+     - -12.2 dB
    * - 0.4 nH
-     - 7.93
-     - 0.973
-     - 13.00 dB
-     - -12.3 dB
+     - 6.14
+     - 0.969
+     - 12.87 dB
+     - -12.0 dB
    * - 0.5 nH
-     - 8.76
-     - 0.973
-     - 12.93 dB
-     - -12.1 dB
+     - 7.02
+     - 0.969
+     - 12.79 dB
+     - -11.8 dB
 
 The run also took the steps of 0.05 nH between these, which lie between
 their neighbours. K rises with the VSS return across the sweep and is least,
-2.72, with none at all; the input loop returns through VSSIN alone.
+2.28, with none at all; the input loop returns through VSSIN alone.
 
 3. Both ports on the board's ground
 ===================================
@@ -146,9 +147,9 @@ On a test chip the load too returns to the board's ground, so the output
 current flows back to VSS through the VSS return, in the loop of every
 current on VSS. With both ports on the board's ground and 0.1 nH of VSS
 return (``signoff sim benches/outside.toml both_ports --corner fast_cold
---at lground=0.1n``), the extracted layout gives K of -0.54, so the macro is
-not unconditionally stable there, with a greatest Delta magnitude of 0.973,
-S21 13.77 dB and S11 -12.3 dB in band. The macro is specified with the load
+--at lground=0.1n``), the extracted layout gives K of -0.49, so the macro is
+not unconditionally stable there, with a greatest Delta magnitude of 0.969,
+S21 13.65 dB and S11 -12.0 dB in band. The macro is specified with the load
 on VSS, as the next stage on the same chip; a test chip needs its own output
 return.
 
@@ -170,20 +171,23 @@ given below; every row of the specification holds.
      - worst
      - where
    * - S21 min
-     - 10.58 dB
+     - 10.39 dB
      - slow_hot_fast_rc
    * - S11 max
-     - -11.0 dB
-     - fast_cold
+     - -10.6 dB
+     - slow_fast_rc_cold_high
    * - K min
-     - 5.23
+     - 4.11
      - fast_cold
    * - Delta max
-     - 0.973
+     - 0.969
      - fast_cold
    * - NF at 4 GHz
-     - 3.42 dB
+     - 3.57 dB
      - slow_hot_fast_rc
+   * - below_band_peak
+     - 0.065 dB
+     - slow_hot
 
 The run prints the rows that hold the simulated coils at 0.33 and 2.7 nH as
 missed, since it simulated 0.27 and 3.3 nH, which confirms that the scales
