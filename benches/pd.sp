@@ -34,11 +34,13 @@ VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 * against its value 3 us later, and the time from PD's edge until it first
 * reaches 98 % of that value. Peak VCE over both runs, Q2's from its own
 * collector VCCB behind the header. Last, S21 in power-down from 2 to 6 GHz.
+* The step is capped at 10 ns, with PD's edges as breakpoints; a 1 ns cap
+* took three times as long and moved no figure by more than 0.2 %.
 .control
 save i(LVCC) i(LVCCL) v(IN) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.VCCB)
 save v(XDUT.XCORE.XBUFFER.E2)
 save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
-tran 100p 5.1u 0 1n
+tran 100p 5.1u 0 10n
 
 let vce_q1 = v(XDUT.COL) - v(XDUT.E)
 let vce_q2 = v(XDUT.XCORE.XBUFFER.VCCB) - v(XDUT.XCORE.XBUFFER.E2)
@@ -58,7 +60,7 @@ reset
 save i(LVCC) i(LVCCL) v(IN) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.VCCB)
 save v(XDUT.XCORE.XBUFFER.E2)
 save @q.xdut.xcore.xstage.xq1a.qnpn13g2[ic] @q.xdut.xcore.xstage.xq1b.qnpn13g2[ic]
-tran 100p 3.1u 0 1n
+tran 100p 3.1u 0 10n
 
 let vce_q1 = v(XDUT.COL) - v(XDUT.E)
 let vce_q2 = v(XDUT.XCORE.XBUFFER.VCCB) - v(XDUT.XCORE.XBUFFER.E2)

@@ -177,36 +177,41 @@ the rows marked stretch gate nothing.
 ========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
 row                       limit                                  typical     worst       worst at                      source                     run                       about
 ========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
-amplify_tt                at least 9 dB                          12.73 dB    12.73 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
-amplify                   at least 9 dB                          12.73 dB    10.17 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
-s21                       at least 9 dB                          12.30 dB    10.02 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
-s11                       at most -9 dB                          -14.74 dB   -12.35 dB   fast_cold                     extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
-nf                        at most 4 dB                           2.400 dB    3.470 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
-stability_k               at least 1                             5.931       5.149       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
-stability_delta           at most 1                              0.9539      0.9727      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
+amplify_tt                at least 9 dB                          12.43 dB    12.43 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
+amplify                   at least 9 dB                          12.43 dB    9.884 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
+s21                       at least 9 dB                          12.28 dB    9.879 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
+s11                       at most -9 dB                          -13.83 dB   -11.93 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
+nf                        at most 4 dB                           2.524 dB    3.651 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
+stability_k               at least 1                             5.156       4.057       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
+stability_delta           at most 1                              0.9494      0.9693      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
 startup                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
-vce                       at most 1.4 V                          1.143 V     1.195 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
-trim                      at most 5 %                            1.868 %     2.614 %     slow_hot, 20 samples          extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
-trim_spread               none (stretch)                         7.456 %     18.81 %     slow_hot, 20 samples          extracted layout           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
-power                     at most 20 mW                          16.69 mW    16.69 mW    tt                            extracted layout           signoff/larlna.toml       supply power at the end of the start-up transient
-model_nf                  at most 0.5 dB                         0.0447 dB   0.0584 dB   slow_hot                      model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
-iip3                      at least -12 dBm (stretch)             -7.415 dBm  -7.415 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
-nf_stretch                at most 3.5 dB (stretch)               2.400 dB    2.400 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
-sense_alone               at most 0.5 %                          0.1387 %    0.2457 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
-below_band_peak           at most 0.1 dB                         0 dB        0.0134 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
-views_noise_parameters    at most 0.1 dB                         0.0001 dB   0.0002 dB   slow_hot_fast_rc              extracted layout           signoff/larlna.toml       greatest gap, 1 to 9 GHz, between NF at 50 ohm from the Touchstone noise parameters and the noise deck
-board_k                   at least 1                             8.952       8.287       slow_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, at the worst bonding
-board_delta               at most 1                              0.9539      0.9727      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, at the worst bonding
-board_s11                 at most -9 dB                          -14.26 dB   -12.12 dB   fast_cold                     extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, at the worst bonding
-board_s21                 at least 9 dB                          11.95 dB    9.728 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, at the worst bonding
-coil_tolerance_s21        at least 9 dB                          11.53 dB    9.308 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
-coil_tolerance_nf         at most 4 dB                           2.442 dB    3.532 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
+vce                       at most 1.4 V                          1.050 V     1.101 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
+trim                      at most 5 %                            1.615 %     1.728 %     slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
+trim_spread               none (stretch)                         1.680 %     15.70 %     fast_cold, 20 samples         extracted layout           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
+power                     at most 20 mW                          16.98 mW    16.98 mW    tt                            extracted layout           signoff/larlna.toml       supply power at the end of the start-up transient
+model_nf                  at most 0.5 dB                         0.1354 dB   0.1879 dB   slow_hot_fast_rc              model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
+iip3                      at least -12 dBm (stretch)             -6.510 dBm  -6.510 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
+nf_stretch                at most 3.5 dB (stretch)               2.524 dB    2.524 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
+sense_alone               at most 0.5 %                          0.1384 %    0.2454 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
+below_band_peak           at most 0.1 dB                         0.0590 dB   0.0885 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
+views_noise_parameters    at most 0.1 dB                         0.0001 dB   0.0003 dB   slow_hot_fast_rc              extracted layout           signoff/larlna.toml       greatest gap, 1 to 9 GHz, between NF at 50 ohm from the Touchstone noise parameters and the noise deck
+pd_vcc                    at most 1000 nA                        1.842 nA    2.870 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCC's current in power-down
+pd_vccl                   at most 1000 nA                        9.966 nA    13.92 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCCL's current in power-down
+pd_isolation              at least 30 dB                         42.72 dB    41.61 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least loss from IN to OUT in power-down, 2 to 6 GHz
+pd_wake                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after PD falls, against its value 3 us after
+pd_vce                    at most 1.4 V                          1.080 V     1.105 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2 through power-down and both edges of PD
+board_k                   at least 1                             7.825       7.018       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, at the worst bonding
+board_delta               at most 1                              0.9494      0.9693      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, at the worst bonding
+board_s11                 at most -9 dB                          -13.32 dB   -11.60 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, at the worst bonding
+board_s21                 at least 9 dB                          11.93 dB    9.572 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, at the worst bonding
+coil_tolerance_s21        at least 9 dB                          11.49 dB    9.104 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
+coil_tolerance_nf         at most 4 dB                           2.586 dB    3.776 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
 coil_tolerance_le         at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the tolerance run, coil and VSSIN's pin
 coil_tolerance_lch        at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the tolerance run
 coil_tolerance_noise_le   at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the noise deck's tolerance run
 coil_tolerance_noise_lch  at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the noise deck's tolerance run
-model_nf_4g               at most 4 dB                           2.355 dB    3.414 dB    slow_hot_fast_rc              model                      signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
-core_s21                  at least 9 dB                          12.43 dB    10.43 dB    slow_hot                      extracted core alone       signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
+model_nf_4g               at most 4 dB                           2.389 dB    3.463 dB    slow_hot_fast_rc              model                      signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
+core_s21                  at least 9 dB                          12.52 dB    10.52 dB    slow_hot                      extracted core alone       signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
 tap_resistance            at least 1 kohm, at most 3 kohm        2.125 kohm  1.910 kohm  fast_cold                     extracted tap alone        signoff/lna_sense.toml    DC resistance of the tap from VCCL to SENSE
 pad_capacitance           at most 90 fF                          82.03 fF    84.76 fF    slow_hot                      ESD pair alone, estimated  signoff/lna_esd.toml      capacitance that the pair adds at its pad at 4 GHz, pad at 0 V
 clamp_above               at most 1.2 V                          0.9405 V    0.9883 V    fast_cold                     ESD pair alone, estimated  signoff/lna_esd.toml      pad above VDD with 5 mA forced into it
@@ -231,22 +236,22 @@ the pads, with 50 ohm behind 80 fF at IN and 50 ohm with 100 fF at OUT.
 =============================  ======  ========  =========  =========  ================
 figure                         tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 =============================  ======  ========  =========  =========  ================
-trimmed code                   10      15        6          15         7
-S21 min, 2 to 6 GHz (dB)       12.30   10.51     13.29      12.08      10.02
-S21 min, model (dB)            12.44   10.66     13.31      12.29      10.06
-S11 max, 2 to 6 GHz (dB)       -14.74  -13.27    -12.35     -14.65     -13.70
-S11 max, model (dB)            -15.50  -12.89    -13.26     -14.63     -13.67
-S22 max, 2 to 6 GHz (dB)       -4.40   -6.33     -3.05      -5.05      -5.37
-S22 max, model (dB)            -4.12   -6.01     -2.72      -4.76      -5.06
-Rollett K min, 0.1 to 30 GHz   5.93    7.05      5.15       5.91       7.36
-abs(Delta) max, 0.1 to 30 GHz  0.954   0.924     0.973      0.935      0.954
-NF at 4 GHz (dB)               2.40    3.17      1.84       2.25       3.47
-NF at 4 GHz, model (dB)        2.35    3.11      1.80       2.22       3.41
-NFmin at 4 GHz, model (dB)     2.12    2.73      1.67       1.94       3.08
-Rn at 4 GHz, model (ohm)       18.4    28.1      12.1       18.1       29.3
-transient gain at 4 GHz (dB)   12.73   11.41     13.38      12.58      10.17
-VCE max of any npn13G2 (V)     1.143   1.091     1.195      1.183      1.081
-supply power (mW)              16.69   11.89     23.94      13.04      13.11
+trimmed code                   8       13        4          13         6
+S21 min, 2 to 6 GHz (dB)       12.28   10.53     13.15      12.13      9.88
+S21 min, model (dB)            12.36   10.66     13.17      12.29      9.91
+S11 max, 2 to 6 GHz (dB)       -13.83  -11.93    -12.06     -13.66     -12.25
+S11 max, model (dB)            -14.45  -11.98    -12.52     -13.80     -12.49
+S22 max, 2 to 6 GHz (dB)       -4.22   -6.06     -2.96      -4.78      -5.12
+S22 max, model (dB)            -3.92   -5.77     -2.64      -4.49      -4.80
+Rollett K min, 0.1 to 30 GHz   5.16    6.57      4.06       5.37       6.85
+abs(Delta) max, 0.1 to 30 GHz  0.949   0.919     0.969      0.931      0.949
+NF at 4 GHz (dB)               2.52    3.33      1.95       2.36       3.65
+NF at 4 GHz, model (dB)        2.39    3.17      1.83       2.24       3.46
+NFmin at 4 GHz, model (dB)     2.14    2.76      1.68       1.95       3.10
+Rn at 4 GHz, model (ohm)       18.7    28.8      12.3       18.4       29.9
+transient gain at 4 GHz (dB)   12.43   11.03     13.14      12.33      9.88
+VCE max of any npn13G2 (V)     1.050   0.962     1.101      1.065      0.974
+supply power (mW)              16.98   12.05     24.39      13.39      13.21
 =============================  ======  ========  =========  =========  ================
 
 .. end table corners
@@ -289,12 +294,12 @@ greatest NFmin at 4 GHz, from ``make views`` on the extracted layout.
 ================  ===============  ==========  ==============  ===========  ========
 corner            frequency (GHz)  NFmin (dB)  abs(Gamma_opt)  angle (deg)  Rn (ohm)
 ================  ===============  ==========  ==============  ===========  ========
-tt                2                2.21        0.278           49.1         19.2
-tt                4                2.17        0.290           57.1         18.4
-tt                6                2.19        0.324           70.4         18.0
-slow_hot_fast_rc  2                3.28        0.296           49.1         31.7
-slow_hot_fast_rc  4                3.15        0.311           58.5         29.4
-slow_hot_fast_rc  6                3.13        0.342           72.4         28.0
+tt                2                2.28        0.302           51.3         20.4
+tt                4                2.28        0.298           58.7         19.3
+tt                6                2.27        0.324           71.6         18.4
+slow_hot_fast_rc  2                3.39        0.325           50.9         34.3
+slow_hot_fast_rc  4                3.29        0.322           60.3         31.2
+slow_hot_fast_rc  6                3.23        0.344           73.8         28.7
 ================  ===============  ==========  ==============  ===========  ========
 
 .. end table noise_parameters
@@ -398,9 +403,9 @@ process, on the extracted layout, at each temperature and supply.
 ========  =================  =================  =================  ==================  ==================  ==================
 temp (C)  VCC at 1.4 V (mA)  VCC at 1.5 V (mA)  VCC at 1.6 V (mA)  VCCL at 1.4 V (mA)  VCCL at 1.5 V (mA)  VCCL at 1.6 V (mA)
 ========  =================  =================  =================  ==================  ==================  ==================
--20       3.57               4.44               5.33               6.26                7.39                8.54
-27        3.48               4.23               5.00               5.90                6.89                7.89
-85        3.41               4.06               4.71               5.58                6.44                7.30
+-20       3.80               4.68               5.57               6.25                7.44                8.63
+27        3.66               4.42               5.19               5.88                6.90                7.94
+85        3.54               4.19               4.85               5.55                6.42                7.31
 ========  =================  =================  =================  ==================  ==================  ==================
 
 .. end table supplies
@@ -463,7 +468,8 @@ buffer's loop closes on the chip: in the sign-off run K is 5.15 on the row
 decks (fast_cold) and 8.29 at the worst bonding (slow_cold), both on the
 extracted layout. Bonding a bypass's return apart from the load's would undo
 that: on this layout a 1 nH pad in the VCC bypass's return alone gives K
--0.53 at fast_cold (``make returns``), and no pin of the core allows it. VCC's pin sits over Q2's collector, where
+-0.22 at fast_cold on the row deck and -0.72 at the worst bonding (``make
+returns``), and no pin of the core allows it. VCC's pin sits over Q2's collector, where
 the extraction places the collector. The returns on the chip that the
 extraction cannot see are given in the current-density record, section 3.3,
 with their effect; RE's and Q1's substrate ring's, 0.25 nH each by hand,
@@ -504,7 +510,7 @@ E to the Le coil               0.03 nH              rows coil_tolerance_s21 and
                                                     VSSIN's 0.1 nH bond)
 VSSIN's bond to the board      counted in Le        as E
 LT and COL to the Lch coil     0.3 nH together      ``make crossings``, Le 0.27 nH and Lch
-                                                    3.3 nH (S11 -11.0 dB, K 5.23 worst);
+                                                    3.3 nH (S11 -10.6 dB, K 4.11 worst);
                                                     the rows hold down to Lch 2.7 nH
 IN, OUT, SENSE to their pairs  none simulated       cells abut; grounds below
 VCCL and SENSE, core to tap    none simulated       cells abut
@@ -556,6 +562,19 @@ over power-down and both edges.
 
 .. begin table power_down
 
+====================================  =====  ========  =========  =========  ================
+figure                                tt     slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
+====================================  =====  ========  =========  =========  ================
+trimmed code                          8      13        4          13         6
+VCC in power-down (nA)                1.842  2.867     1.904      1.665      2.870
+VCCL in power-down (nA)               9.97   13.68     8.80       8.47       13.92
+isolation IN to OUT, 2 to 6 GHz (dB)  42.7   42.0      43.8       41.9       41.6
+Ic 1 us after PD falls, error (%)     0.000  0.000     0.000      0.000      0.000
+Ic after wake-up (mA)                 6.894  5.527     8.744      6.259      5.645
+Ic within 2 % after PD falls (ns)     37     67        25         56         59
+VCE max over PD's edges (V)           1.080  0.963     1.105      1.067      0.974
+====================================  =====  ========  =========  =========  ================
+
 .. end table power_down
 
 The current of each supply in power-down at tt against temperature and
@@ -563,6 +582,14 @@ supply is given below, from ``make supplies`` (the pd bench at the trimmed
 code, extracted layout).
 
 .. begin table power_down_supplies
+
+========  =================  =================  =================  ==================  ==================  ==================
+temp (C)  VCC at 1.4 V (nA)  VCC at 1.5 V (nA)  VCC at 1.6 V (nA)  VCCL at 1.4 V (nA)  VCCL at 1.5 V (nA)  VCCL at 1.6 V (nA)
+========  =================  =================  =================  ==================  ==================  ==================
+-20       1.666              1.783              1.899              8.473               8.606               8.759
+27        1.729              1.843              1.960              9.834               9.967               10.249
+85        5.160              5.313              5.471              17.316              17.687              19.530
+========  =================  =================  =================  ==================  ==================  ==================
 
 .. end table power_down_supplies
 
@@ -685,9 +712,12 @@ footer_gate_on_vccl   the CODE inverters' footer gated  row pd_vccl
 The crossings of the ranges (fast and hot at 1.4 V, fast transistors with
 slow passives, slow transistors with fast passives at 1.6 V and -20 C), the
 VSS-return sweep and the coils' other direction were run outside CI with
-``make crossings`` on the extracted layout; every row held (the crossings
-record). With both ports on the board's ground, as on a test chip, K falls
-to -0.54 at 0.1 nH of VSS return; the macro is specified with the load
+``make crossings`` on the extracted layout; every row of the specification
+held, and the project's below_band_peak held with nominal coils but not
+with Le 10 % high and Lch 10 % low at two crossings, 0.104 dB worst
+against 0.1 dB (the crossings record; signoff/pending). With both ports on
+the board's ground, as on a test chip, K falls to -0.49 at 0.1 nH of VSS
+return; the macro is specified with the load
 on VSS. ``make returns`` reran the sparam and board decks with each ground
 return on the chip changed in turn (the current-density record, section
 3.3).

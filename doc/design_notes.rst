@@ -573,3 +573,30 @@ failed. The table's deck (benches/table.sp) reads the operating point of
 the same tester circuit instead; two extractions agree there to 1e-10,
 and the ratios moved by at most 2e-6. A tighter reltol made some codes
 fail gmin stepping, so the sign-off's is kept.
+
+46. A fault patch behind its layout
+===================================
+
+The LADB riser was redrawn narrow on TopMetal1 alone after its planted
+fault had been written against the wider riser of Metal5 and TopMetal1, so
+the patch no longer applied and the core's faults check failed in CI. The
+patch is written again against the drawn riser and stops it 1 um short of
+the trim, as before.
+
+47. Unit tests without the ngspice set-up
+=========================================
+
+The trim table's rule stopped depending on build/spice/.spiceinit when the
+table moved to the extracted core, so ``make test`` on a clean clone no
+longer wrote it, and the two tests that simulate a composed deck failed
+for want of it. ``make all`` now writes it.
+
+48. A power-down bench that held CI past 30 minutes
+===================================================
+
+The pd bench capped its transient step at 1 ns over 8.2 us, about 5 min a
+corner on the extracted layout, and the planted fault that it catches ran
+it at every corner again, two at a time; CI took 30 min 41 s. The step is
+now capped at 10 ns, with PD's edges as breakpoints. At tt (-20 C, 1.6 V)
+and at fast_cold every figure moved by 0.2 % or less (wake-up 30.02 to
+30.05 ns, VCE unchanged) and a run took 1 min 45 s with its trim.
