@@ -195,8 +195,8 @@ nf_stretch                at most 3.5 dB (stretch)               2.524 dB    2.5
 sense_alone               at most 0.5 %                          0.1384 %    0.2454 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
 below_band_peak           at most 0.1 dB                         0.0590 dB   0.0885 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
 views_noise_parameters    at most 0.1 dB                         0.0001 dB   0.0003 dB   slow_hot_fast_rc              extracted layout           signoff/larlna.toml       greatest gap, 1 to 9 GHz, between NF at 50 ohm from the Touchstone noise parameters and the noise deck
-pd_vcc                    at most 1000 nA                        1.842 nA    2.870 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCC's current in power-down
-pd_vccl                   at most 1000 nA                        9.966 nA    13.92 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCCL's current in power-down
+pd_vcc                    at most 1000 nA                        1.847 nA    2.874 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCC's current in power-down
+pd_vccl                   at most 1000 nA                        9.943 nA    13.93 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCCL's current in power-down
 pd_isolation              at least 30 dB                         42.72 dB    41.61 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least loss from IN to OUT in power-down, 2 to 6 GHz
 pd_wake                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after PD falls, against its value 3 us after
 pd_vce                    at most 1.4 V                          1.080 V     1.105 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2 through power-down and both edges of PD
@@ -364,8 +364,10 @@ code 8.
 ``make trim-record`` runs the trim over 100 fixed-seed samples at each
 process corner on the extracted layout and writes the codes picked, the
 range left beyond them and the spread before and after trim to
-doc/trim_record.rst. At every process at least one step of range is left
-at both ends; the record gives each process's codes.
+doc/trim_record.rst. Over 100 samples each, tt trims to code 8 or 9,
+slow_hot to 13 or 14, fast_cold to 4 and slow_hot_fast_rc to 5 or 6, so at
+every process at least one step of range is left at both ends, and every
+sample ends within 1.81 % of the target.
 
 7. Integration
 ==============
@@ -411,7 +413,7 @@ temp (C)  VCC at 1.4 V (mA)  VCC at 1.5 V (mA)  VCC at 1.6 V (mA)  VCCL at 1.4 V
 .. end table supplies
 
 The supply power is a row at tt, 1.5 V and 27 C alone; at 1.6 V it reaches
-20.6 mW at 27 C and 22.2 mW at -20 C.
+21.0 mW at 27 C and 22.7 mW at -20 C (``make supplies``, extracted).
 
 7.2 Protection
 --------------
@@ -464,8 +466,8 @@ VCCL      a pad of its own and wire, with 0.5 ohm       1 nH     1 nH
 The core has one VSS pin, on TopMetal1 over the column at its right edge
 (section 2). Both bypasses' damping resistors return onto it, the buffer's
 under its lower end, and with the load returning at the same pin the
-buffer's loop closes on the chip: in the sign-off run K is 5.15 on the row
-decks (fast_cold) and 8.29 at the worst bonding (slow_cold), both on the
+buffer's loop closes on the chip: in the sign-off run K is 4.06 on the row
+decks and 7.02 at the worst bonding (both fast_cold), both on the
 extracted layout. Bonding a bypass's return apart from the load's would undo
 that: on this layout a 1 nH pad in the VCC bypass's return alone gives K
 -0.22 at fast_cold on the row deck and -0.72 at the worst bonding (``make
@@ -519,7 +521,7 @@ VCCL and SENSE, core to tap    none simulated       cells abut
 The rows hold for coils within 10 % of their nominal values, each coil
 with its wires: Le from 0.27 to 0.33 nH and Lch from 2.7 to 3.3 nH. Two
 combinations were run, Le high with Lch low (the coil-tolerance rows, S21
-9.31 dB and NF 3.53 dB at slow_hot_fast_rc) and Le low
+9.10 dB and NF 3.78 dB at slow_hot_fast_rc) and Le low
 with Lch high (``make crossings``). A coil outside that band is outside the
 datasheet: at 20 % in the costly direction S21 at slow_hot_fast_rc fell to
 8.76 dB on the landed core (design review, L6).
@@ -566,8 +568,8 @@ over power-down and both edges.
 figure                                tt     slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 ====================================  =====  ========  =========  =========  ================
 trimmed code                          8      13        4          13         6
-VCC in power-down (nA)                1.842  2.867     1.904      1.665      2.870
-VCCL in power-down (nA)               9.97   13.68     8.80       8.47       13.92
+VCC in power-down (nA)                1.847  2.872     1.903      1.667      2.874
+VCCL in power-down (nA)               9.94   13.67     8.79       8.46       13.93
 isolation IN to OUT, 2 to 6 GHz (dB)  42.7   42.0      43.8       41.9       41.6
 Ic 1 us after PD falls, error (%)     0.000  0.000     0.000      0.000      0.000
 Ic after wake-up (mA)                 6.894  5.527     8.744      6.259      5.645
@@ -586,12 +588,19 @@ code, extracted layout).
 ========  =================  =================  =================  ==================  ==================  ==================
 temp (C)  VCC at 1.4 V (nA)  VCC at 1.5 V (nA)  VCC at 1.6 V (nA)  VCCL at 1.4 V (nA)  VCCL at 1.5 V (nA)  VCCL at 1.6 V (nA)
 ========  =================  =================  =================  ==================  ==================  ==================
--20       1.666              1.783              1.899              8.473               8.606               8.759
-27        1.729              1.843              1.960              9.834               9.967               10.249
-85        5.160              5.313              5.471              17.316              17.687              19.530
+-20       1.667              1.783              1.899              8.466               8.593               8.746
+27        1.728              1.847              1.961              9.819               9.941               10.223
+85        5.161              5.318              5.479              17.301              17.677              19.526
 ========  =================  =================  =================  ==================  ==================  ==================
 
 .. end table power_down_supplies
+
+The same run gives the wake-up and the edges at tt over temperature and
+supply. Q1's current is within 2 % 30 to 48 ns after PD falls (48 ns at
+85 C and 1.4 V) and 0.000 % off 1 us after, and the isolation stays at
+42.7 to 42.8 dB. The greatest VCE over PD's edges is 1.35 V at -20 C and
+1.6 V, within the 1.4 V limit by 0.05 V; at the locked corners it is
+1.105 V or less.
 
 8. Layout
 =========
@@ -678,7 +687,7 @@ The sweeps that are too long for CI (the band at every corner, -20 to 85 C
 in 5 C steps, the trim table predicted against the simulated one and the
 noise parameters per corner) run with ``make sweeps`` on the extracted
 layout, and the model sweeps record (doc/sweeps.rst) holds their figures.
-Over temperature the worst NF at 4 GHz lies at 85 C at every corner: 3.41 dB
+SWEEPS_STATUS Over temperature the worst NF at 4 GHz lies at 85 C at every corner: 3.41 dB
 from the model and 3.47 dB from the transistors at slow_hot_fast_rc, the
 model within 0.058 dB of the transistors at every point. None of the 110 points
 misses the NF, S21 or S11 limit. The model takes the extracted wiring as
@@ -723,11 +732,14 @@ return on the chip changed in turn (the current-density record, section
 3.3).
 
 The high-current paths were checked against the process specification's
-current densities with ``make currents``, on the schematic before the ESD
-pairs and the trim inverters' move, which draw no DC current, and both
-supply orders with ``make power-order`` (the current-density record).
+current densities with ``make currents``, on the schematic with the
+power-down switches and the header (the ESD pairs draw no DC current), and
+both supply orders with ``make power-order`` on the extracted layout (the
+current-density record).
 
 signoff/pending lists what is not yet met or built. Every row is met and
 every part of the specification is built; the list holds the returns of RE
 and of Q1's substrate ring, 0.25 nH each by hand, which the extraction joins
-to VSS with no inductance and no bench carries (section 7.3).
+to VSS with no inductance and no bench carries (section 7.3), and the
+project's below_band_peak at two crossings with the coils at their
+tolerance (0.104 dB against 0.1 dB, the crossings record).

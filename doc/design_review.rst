@@ -37,7 +37,7 @@ lna_esd.toml), unless they name another run.
        0.4 pF (about 0.35 ns), RE near 100 ohm, RB Cin near 1.8 ns.
      - startup.vce_max_v at every corner; the crossing of ss bipolars with
        bcs passives at 1.6 V and -20 C
-     - met (1.195 V worst, fast_cold, sign-off run); 1.223 V at the
+     - met (1.101 V worst, fast_cold, sign-off run); 1.105 V at the
        crossing (``make crossings``, extracted); 1.169 V in ``make
        power-order``
    * - R2
@@ -53,14 +53,14 @@ lna_esd.toml), unless they name another run.
      - Trim at the slow_hot process: code 15 reaches only +15 %, so a
        mismatch sample ends outside the verify window.
      - serious
-     - The ladder is specified by its simulated Ic table (0.739 at code 0,
-       1.212 at code 15, largest step 3.37 % of Ic(8)); the procedure uses
-       that table, a 4 % window and one retry.
+     - The ladder is specified by its simulated Ic table (now of the
+       extracted core: 0.746 at code 0, 1.207 at code 15, largest step
+       3.32 % of Ic(8)); the procedure uses that table, a 4 % window and
+       one retry.
      - trim.ic_trim_err_pct over 20 samples at tt, slow_hot, fast_cold and
        slow_hot_fast_rc; tests/test_trim.py
-     - met (2.61 % worst, slow_hot); tests pass. Extracted with
-       resistance, slow_hot trims to code 15, the end of the range
-       (design note 28)
+     - met (1.73 % worst, slow_hot_fast_rc); tests pass. With the ladder
+       centred on the drawn core slow_hot trims to code 13 or 14 (L2)
    * - R4
      - Rows at a fixed code 8: at fast_cold the collector resonates near
        20 GHz and K falls below 1.
@@ -68,13 +68,13 @@ lna_esd.toml), unless they name another run.
      - Every row runs at the code that trim picks for its process; Lch
        3 nH, Le 0.3 nH and RD of about 590 ohm across Lch.
      - sparam.k_min and sparam.s11_max_db at every corner
-     - met (K 5.15 worst, fast_cold; S11 -12.3 dB worst, fast_cold)
+     - met (K 4.06 worst, fast_cold; S11 -11.9 dB worst, slow_hot)
    * - R5
      - NF at slow_hot with Q1 of Nx 4 reaches 4.6 to 4.8 dB.
      - moderate
      - Q1 is two halves of Nx 8.
      - noise.nf_4g_db at every corner
-     - met (3.47 dB worst, slow_hot_fast_rc)
+     - met (3.65 dB worst, slow_hot_fast_rc)
    * - R6
      - A model without the thermal noise of re uses most of the 0.5 dB
        agreement allowance.
@@ -82,7 +82,7 @@ lna_esd.toml), unless they name another run.
      - The model's noise must include rbx, rbi, re, every resistor and coil
        loss and both shot noises, at each device's junction temperature.
      - model.nf_err_db at every corner
-     - met (0.058 dB worst, slow_hot, extracted); the model also keeps
+     - met (0.188 dB worst, slow_hot_fast_rc, extracted); the model also keeps
        ngspice's rbp noise across re, worth 0.20 to 0.30 dB
    * - R7
      - ngspice's default step can stride over the 10 ns ramp or crawl.
@@ -124,8 +124,8 @@ a ground-return inductance. The table below gives those findings.
      - Each bypass returns through an rsil of about 8 ohm; the ground pin is
        VSS; the benches return VSS through 0.2 nH, with ports and loads on VSS.
      - sparam.k_min at every corner; the sweep of 0 to 1 nH at fast_cold
-     - met (K 5.15 worst); with the source on the board's ground the
-       sweep holds K at 2.72 or more from 0 to 0.5 nH (``make
+     - met (K 4.06 worst); with the source on the board's ground the
+       sweep holds K at 2.28 or more from 0 to 0.5 nH (``make
        crossings``, extracted)
    * - G2
      - Slow transistors with fast passives at 1.4 V and 85 C: NF 3.85 dB on
@@ -134,8 +134,9 @@ a ground-return inductance. The table below gives those findings.
      - slow_hot_fast_rc is a locked corner; Q1 is two halves of Nx 8, with
        three attempts recorded in the design notes.
      - noise.nf_4g_db at every corner, schematic and extracted
-     - met: 3.10 dB on the schematic before the ESD pairs, 3.47 dB
-       extracted with resistance and the pairs, at slow_hot_fast_rc
+     - met: 3.10 dB on the schematic before the ESD pairs, 3.65 dB
+       extracted with resistance, the pairs and the power-down switches,
+       at slow_hot_fast_rc
    * - G3
      - S21 peaks 1.7 to 1.9 dB above the in-band S21 near 1.4 GHz.
      - moderate
@@ -248,7 +249,7 @@ findings.
        head, where Magic attaches the base, joins the base side.
      - every row of signoff/larlna.toml on the core extracted with
        resistance; the hand table of the current-density record
-     - met: NF 3.47 dB and S21 10.02 dB at
+     - met: NF 3.65 dB and S21 9.88 dB at
        slow_hot_fast_rc (the plan's 10.5 dB aim for S21 missed); base feed
        1.60 ohm extracted, 0.28 ohm of it drawn (the rest RB's contacts,
        where Magic ties the bases)
@@ -260,8 +261,8 @@ findings.
        every bench puts the source and the input pad on the board's ground.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner;
        ``make crossings`` records the sweep and both ports on the board
-     - met: board_k 8.29 (slow_cold), S11 -12.1 dB
-       and S21 9.73 dB worst, now at the worst bonding (L3);
+     - met: board_k 7.02 (fast_cold), S11 -11.6 dB
+       and S21 9.57 dB worst, now at the worst bonding (L3);
        the sweep and the test-chip case are in the crossings record
    * - J3
      - The bypass returns run through long thin Metal1; with their estimated
@@ -271,7 +272,7 @@ findings.
        every level to a VSS column with a VSS pin beside it.
      - stability_k and board_k at every corner; the table of returns
      - met, then found to hold only on the bench's one port (L1): the
-       returns are redrawn onto one VSS pin, K 5.15 worst
+       returns are redrawn onto one VSS pin, K 4.06 worst
    * - J4
      - With Le 10 % high and Lch 10 % low, S21 at slow_hot_fast_rc is
        8.91 dB and NF 4.31 dB.
@@ -279,7 +280,7 @@ findings.
      - Le counts the emitter's path to the board; rows hold S21 and NF at
        that tolerance, and the benches print the coils they simulated.
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner
-     - met: S21 9.31 dB and NF 3.53 dB at
+     - met: S21 9.10 dB and NF 3.78 dB at
        slow_hot_fast_rc, Le 0.33 nH and Lch 2.7 nH read back
    * - J5
      - IN, OUT and SENSE reach pads with no ESD protection.
@@ -290,8 +291,8 @@ findings.
      - every row of signoff/larlna.toml at every corner with the pairs in
        place; signoff/lna_esd.toml
      - met: every row holds with the pairs, IN's and OUT's now on their
-       loops' grounds (L7); S21 10.02 dB, NF 3.47 dB
-       (slow_hot_fast_rc) and S11 -12.3 dB worst
+       loops' grounds (L7); S21 9.88 dB, NF 3.65 dB
+       (slow_hot_fast_rc) and S11 -11.9 dB worst
    * - J6
      - With VCCL up and VCC off the ladder runs at code 15; the CODE pins
        float until a code is loaded.
@@ -389,7 +390,7 @@ below gives those findings.
        extraction, and the ESD pairs' from a block simulation at their
        bias.
      - row model_nf at every corner
-     - met: 0.058 dB worst (slow_hot)
+     - met: 0.188 dB worst (slow_hot_fast_rc)
    * - K6
      - ngspice's S-parameter noise takes the source at the circuit's
        temperature.
@@ -398,7 +399,7 @@ below gives those findings.
      - row views_noise_parameters at every corner: the NF at 50 ohm from
        each Touchstone file's noise block, read back by scikit-rf, against
        the noise deck; tests/test_views.py
-     - met: 0.00024 dB worst
+     - met: 0.0003 dB worst
    * - K7
      - A LEF of the core alone says nothing of the wires to the coils,
        though 0.1 nH more on E costs 0.7 dB of S21.
@@ -447,13 +448,14 @@ landed core as found and, for L1, the same cases rerun on this layout by
      - rows stability_k and board_k at every corner; ``make returns``, the
        landed cases on this layout and every return of the current-density
        record, section 3.3
-     - met: K 5.15 on the row decks (fast_cold) and 8.29 at the worst
-       bonding (slow_cold), over the plan's 1.5. The landed cases on this
-       layout, sparam and board decks at fast_cold: the column's 0.28 and
-       0.35 nH give 0.98 and -0.08, both pads of their own -0.37 and -0.70,
-       the VCC bypass's pad alone -0.53 and -0.82, VCCL's alone 4.34 and
-       3.80. No pin of this layout lets a bypass return apart, and its
-       returns by hand (0.015 and 0.05 nH) leave K at 5.25 or more. RE's
+     - met: K 4.06 on the row decks and 7.02 at the worst bonding (both
+       fast_cold), over the plan's 1.5. The landed cases on this layout,
+       sparam and board decks at fast_cold: the column's 0.28 and 0.35 nH
+       give 3.66 and 1.19, both pads of their own 0.09 and -0.53, the VCC
+       bypass's pad alone -0.22 and -0.72, VCCL's alone 3.54 and 4.25. No
+       pin of this layout lets a bypass return apart, and its returns by
+       hand (0.015 and 0.05 nH, with RE's and Q1's ring) leave K at 4.03
+       or more. RE's
        return and Q1's substrate ring (0.25 nH each) are not benched:
        signoff/pending
    * - L2
@@ -463,9 +465,14 @@ landed core as found and, for L1, the same cases rerun on this layout by
      - serious
      - The plan, section 11.6: the ladder and the table centred on the drawn
        core.
-     - the trim row over 100 samples at each process
-     - open: the next step of the plan; the trim row holds (2.61 %
-       worst over 20 samples)
+     - the trim row over 100 samples at each process (``make
+       trim-record``, the trim record); the trim row in CI
+     - met: the ladder and the table are centred on the extracted core;
+       tt trims to code 8 or 9, slow_hot to 13 or 14, fast_cold to 4 and
+       slow_hot_fast_rc to 5 or 6 over 100 samples each, with at least one
+       step of range left at both ends (slow_hot: one above), and every
+       sample within 1.81 % of the target after trim; the trim row holds
+       1.73 % worst over 20 samples
    * - L3
      - The board deck equals the sparam deck, and its four rows equal the
        locked rows to every digit.
@@ -474,8 +481,8 @@ landed core as found and, for L1, the same cases rerun on this layout by
        allows: VSS on 0.5 nH, VSSIN on 0.11 nH; it states which place of
        each supply's port it simulates.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner
-     - met: K 8.29, S11 -12.1 dB and S21 9.73 dB worst, against 5.15,
-       -12.3 dB and 10.02 dB on the row decks
+     - met: K 7.02, S11 -11.6 dB and S21 9.57 dB worst, against 4.06,
+       -11.9 dB and 9.88 dB on the row decks
    * - L4
      - Budgets of the plan, section 11.1, are recorded as met though
        missed, and the current-density record quotes K from a run that is
@@ -486,11 +493,12 @@ landed core as found and, for L1, the same cases rerun on this layout by
        run.
      - this table, the design notes, the README and the current-density
        record against the CI run and ``make returns``
-     - met: S21 10.02 dB at slow_hot_fast_rc against the
+     - met: S21 9.88 dB at slow_hot_fast_rc against the
        10.5 dB aim (missed); the base feed 1.60 ohm against 1 ohm (missed);
        the bypass returns about 0.015 and 0.05 nH against 0.05 nH (met),
        the far capacitors' paths across their plates 0.089 and 0.11 nH by
-       the 1 nH/mm rule (missed); NF 3.47 dB against 3.6 dB (met).
+       the 1 nH/mm rule (missed); NF 3.65 dB against 3.6 dB (missed since
+       the power-down switches and the header, 3.47 dB before).
        The record's K figures from an unkept run are gone
    * - L5
      - The extraction puts Q2's collector at the VCC port, 4.4 ohm from
@@ -512,7 +520,7 @@ landed core as found and, for L1, the same cases rerun on this layout by
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner; the
        other direction in ``make crossings``
      - met: datasheet, section 7.4: 10 % either way; S21
-       9.31 dB and NF 3.53 dB at slow_hot_fast_rc with
+       9.10 dB and NF 3.78 dB at slow_hot_fast_rc with
        Le 10 % high and Lch 10 % low
    * - L7
      - The kit's ESD diodes couple IN to the rail and ground they sit on:
@@ -527,5 +535,5 @@ landed core as found and, for L1, the same cases rerun on this layout by
        larlna.spice carries at its estimated inductance.
      - every row of signoff/larlna.toml at every corner with the pairs and
        every bond in place
-     - met: K as L1; S21 10.02 dB, NF 3.47 dB at
+     - met: K as L1; S21 9.88 dB, NF 3.65 dB at
        slow_hot_fast_rc

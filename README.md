@@ -87,30 +87,31 @@ no row is simulated on a schematic.
 
 | row | limit | extracted | worst corner |
 |---|---|---|---|
-| S21, 2 to 6 GHz | at least 9 dB | 10.02 dB | slow_hot_fast_rc |
-| S11, 2 to 6 GHz | at most -9 dB | -12.3 dB | fast_cold |
-| NF at 4 GHz | at most 4.0 dB | 3.47 dB | slow_hot_fast_rc |
-| Rollett K, 0.1 to 30 GHz | above 1 | 5.15 | fast_cold |
-| \|Delta\|, 0.1 to 30 GHz | below 1 | 0.973 | fast_cold |
+| S21, 2 to 6 GHz | at least 9 dB | 9.88 dB | slow_hot_fast_rc |
+| S11, 2 to 6 GHz | at most -9 dB | -11.9 dB | slow_hot |
+| NF at 4 GHz | at most 4.0 dB | 3.65 dB | slow_hot_fast_rc |
+| Rollett K, 0.1 to 30 GHz | above 1 | 4.06 | fast_cold |
+| \|Delta\|, 0.1 to 30 GHz | below 1 | 0.969 | fast_cold |
 | Ic 1 us after the ramp | within 2 % | 0.00 % | all |
-| VCE of any npn13G2 | at most 1.4 V | 1.195 V | fast_cold |
-| Ic after trim, 20 samples | within 5 % | 2.61 % | slow_hot |
-| supply power | at most 20 mW | 16.7 mW | tt only |
-| transient gain at 4 GHz, tt | at least 9 dB | 12.73 dB | tt only |
-| transient gain at 4 GHz | at least 9 dB | 10.17 dB | slow_hot_fast_rc |
-| IIP3 (stretch) | at least -12 dBm | -7.4 dBm | tt only |
-| NF at 4 GHz (stretch) | under 3.5 dB | 2.40 dB | tt only |
-| model NF against transistors | within 0.5 dB | 0.058 dB | slow_hot |
-| model NF at 4 GHz (own row) | at most 4.0 dB | 3.41 dB | slow_hot_fast_rc |
+| VCE of any npn13G2 | at most 1.4 V | 1.101 V | fast_cold |
+| Ic after trim, 20 samples | within 5 % | 1.73 % | slow_hot_fast_rc |
+| supply power | at most 20 mW | 17.0 mW | tt only |
+| transient gain at 4 GHz, tt | at least 9 dB | 12.43 dB | tt only |
+| transient gain at 4 GHz | at least 9 dB | 9.88 dB | slow_hot_fast_rc |
+| IIP3 (stretch) | at least -12 dBm | -6.5 dBm | tt only |
+| NF at 4 GHz (stretch) | under 3.5 dB | 2.52 dB | tt only |
+| model NF against transistors | within 0.5 dB | 0.188 dB | slow_hot_fast_rc |
+| model NF at 4 GHz (own row) | at most 4.0 dB | 3.46 dB | slow_hot_fast_rc |
 
 Every NF from .noise reads 0.2 to 0.3 dB high, because ngspice's VBIC places
 the thermal noise of rbp across re; the model follows it. Magic ties each
 npn13G2's base to the head of the resistor on its base net, so that the
 head's contacts stand in the extracted base feed (1.60 ohm from Cin's plate,
 0.28 ohm of it drawn), which makes the extracted figures slightly
-pessimistic. Three budgets of the plan are missed, though the limits hold:
-S21 of 10.5 dB at every corner (10.02 dB at slow_hot_fast_rc,
-this run), the extracted base feed of 1 ohm (1.60 ohm), and the bypass
+pessimistic. Four budgets of the plan are missed, though the limits hold:
+S21 of 10.5 dB at every corner (9.88 dB at slow_hot_fast_rc, this run), NF
+of 3.6 dB at 4 GHz (3.65 dB at slow_hot_fast_rc, this run), the extracted
+base feed of 1 ohm (1.60 ohm), and the bypass
 returns of 0.05 nH for each capacitor (the far capacitor of each bypass
 reaches its damping resistor across its neighbour's plate, 0.089 and
 0.11 nH by the 1 nH/mm rule, though each bypass closes on the VSS pin
@@ -119,21 +120,34 @@ through about 0.015 and 0.05 nH; doc/current_density.rst, section 3.3).
 The configuration adds rows of its own, each met at every corner in the
 same run. sense_alone holds the tester's reading to within 0.5 % of RT times
 the collector current of Q1 (0.25 % worst). below_band_peak holds S21
-below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.013 dB
-worst). The board rows hold K, Delta, S11 and S21 at the worst bonding that
-the datasheet allows, VSS on 0.5 nH and VSSIN on 0.11 nH (K 8.29,
-S11 -12.1 dB, S21 9.73 dB worst). The coil-tolerance
-rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.31 dB
-and 3.53 dB worst, slow_hot_fast_rc), and the Le and Lch that those
+below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.089 dB
+worst, slow_hot). The board rows hold K, Delta, S11 and S21 at the worst
+bonding that the datasheet allows, VSS on 0.5 nH and VSSIN on 0.11 nH (K
+7.02, S11 -11.6 dB, S21 9.57 dB worst). The coil-tolerance
+rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.10 dB
+and 3.78 dB worst, slow_hot_fast_rc), and the Le and Lch that those
 runs simulated (0.33 and 2.7 nH). The model rows compare the hybrid-pi model
 of larlna/model.py, fed by block simulations of the same netlist, with the
 noise deck. views_noise_parameters holds the NF at 50 ohm that each corner's
 Touchstone noise parameters give, read back by scikit-rf, to the noise
-deck's (0.00024 dB worst).
+deck's (0.0003 dB worst).
+
+The power-down rows hold, at every corner in the same run, each supply's
+current with PD high under 1 uA (pd_vcc and pd_vccl, from the transient, 2.87
+and 13.9 nA worst, slow_hot_fast_rc), the loss from IN to OUT with PD high at
+30 dB or more from 2 to 6 GHz (pd_isolation, 41.6 dB worst, slow_hot_fast_rc),
+Q1's current 1 us after PD falls within 2 % of its final value (pd_wake, 0.00
+% at every corner), and VCE of every npn13G2 through power-down and both edges
+of PD at 1.4 V or less (pd_vce, 1.105 V worst, fast_cold). A planted fault
+whose footer is gated from VCCL leaves a bit branch on in power-down, and row
+pd_vccl catches it. `make trim-record` runs the trim over 100 fixed-seed
+samples at each process on the extracted layout: every process keeps at least
+one step of range at both ends, and every sample ends within 1.81 % of the
+target (doc/trim_record.rst).
 
 Each drawn cell passes DRC, LVS and its LEF check in a configuration of its
 own, with one or more rows on the cell alone: signoff/larlna_core.toml (S21 of
-the core with its coils at code 8, 10.43 dB worst, slow_hot),
+the core with its coils at code 8, 10.52 dB worst, slow_hot),
 signoff/lna_sense.toml (the tap's resistance, 1.91 to 2.35 kohm) and
 signoff/lna_esd.toml (the pair's capacitance at its pad, 84.8 fF worst, and its
 clamping with 5 mA forced, 0.99 V worst). The datasheet, doc/datasheet.rst,
@@ -141,8 +155,10 @@ gives every row with its source and run, the figures of every corner and the
 integration, protection and trim details. What is not yet met or built is
 listed in signoff/pending, which `make test` prints: the returns of RE and of
 Q1's substrate ring, 0.25 nH each by hand, which the extraction joins to VSS
-and no bench carries (`make returns` runs them in copies: K moves by 0.06 or
-less, S21 by 0.02 dB or less).
+and no bench carries (`make returns` runs them in copies: K moves by 0.07 or
+less, S21 by 0.01 dB or less), and below_band_peak at two crossings of the
+ranges with the coils at their tolerance, 0.104 dB against 0.1 dB (`make
+crossings`).
 
 The main curves of the typical schematic at code 8 are shown below (`make
 plots`, schematic, tt, 1.5 V, 27 C).
@@ -207,13 +223,14 @@ is signed off; all four configurations in signoff/ end SIGNOFF PASS on this
 commit.
 
 ```
-make typical      # every bench at the typical corner, with its results (10 min on 8 cores)
+make typical      # every bench at the typical corner, with its results
 bash .ci/run      # the tests as CI runs them: pytest, then signoff run of every configuration
 ```
 
 `make typical` builds the netlists and layout and runs every bench of
 signoff/larlna.toml at tt at once, without mismatch samples, which stay in
-CI; in this work tree it took 9 min 55 s on 8 cores.
+CI; on the design before power-down it took 9 min 55 s on 8 cores, and it
+has not been timed since.
 
 `make layout` builds the GDS and LEF of the core, the sense tap and the ESD
 pair into build/layout from the layout scripts, and `make picture` the
@@ -234,9 +251,9 @@ a Touchstone file with noise parameters and an NF sweep of the extracted
 layout at every corner into build/views, `make curves` draws
 doc/curves_corners.png from them (matplotlib), and `make sweeps` runs the
 model over band, temperature and trim at every corner into doc/sweeps.rst.
-doc/sweeps.rst and doc/crossings.rst were recorded before the power-down
-change (the trim centred on the drawn core, the fixed branch's switch and
-the buffer's header) and have not been run again since.
+doc/sweeps.rst was recorded before the power-down change (the trim centred
+on the drawn core, the fixed branch's switch and the buffer's header) and
+has not been run again since.
 `make datasheet` writes the figure tables of doc/datasheet.rst from the last
 runs of `make test`, `make supplies` and `make views`. CI installs pytest,
 numpy, scipy and scikit-rf, which the tests and the model import.
