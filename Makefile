@@ -224,21 +224,29 @@ curves:
 
 # Model sweeps over band, temperature and trim at the trimmed code: each corner
 # on the extracted core, then tt on the schematic, whose trim table is the
-# committed one; the CSVs go to build/sweeps and doc/sweeps.rst is written from them.
+# committed one, all six at once, one core each; the CSVs go to build/sweeps
+# and doc/sweeps.rst is written from them.
 SWEEP_CORNERS := $(VIEW_CORNERS)
-SWEEP_RUNS    := build/signoff/larlna_outside.sim.sweeps/spec/sweeps
+SWEEP_OUT     := build/signoff/sweeps
 
 sweeps: all
-	rm -rf build/sweeps
+	rm -rf build/sweeps $(SWEEP_OUT)
 	@mkdir -p build/sweeps/schematic
 	@for corner in $(SWEEP_CORNERS); do \
-	    signoff sim $(OUTSIDE) sweeps --corner $$corner || exit 1; \
-	    cp $(SWEEP_RUNS)/$$corner/band_$$corner.csv $(SWEEP_RUNS)/$$corner/temperature_$$corner.csv \
-	       $(SWEEP_RUNS)/$$corner/trim_$$corner.csv build/sweeps/ || exit 1; \
+	    signoff sim $(OUTSIDE) sweeps --corner $$corner --out $(SWEEP_OUT)/$$corner \
+	        > build/sweeps/$$corner.txt 2>&1 & \
+	done; \
+	signoff sim $(OUTSIDE) sweeps --corner tt --schematic --out $(SWEEP_OUT)/schematic \
+	    > build/sweeps/schematic.txt 2>&1 & \
+	wait
+	@for corner in $(SWEEP_CORNERS); do \
+	    runs=$(SWEEP_OUT)/$$corner/spec/sweeps/$$corner; \
+	    cp $$runs/band_$$corner.csv $$runs/temperature_$$corner.csv $$runs/trim_$$corner.csv \
+	       build/sweeps/ || { tail -20 build/sweeps/$$corner.txt; exit 1; }; \
 	done
-	signoff sim $(OUTSIDE) sweeps --corner tt --schematic
-	cp $(SWEEP_RUNS)/tt/band_tt.csv $(SWEEP_RUNS)/tt/temperature_tt.csv $(SWEEP_RUNS)/tt/trim_tt.csv \
-	   build/sweeps/schematic/
+	runs=$(SWEEP_OUT)/schematic/spec/sweeps/tt; \
+	cp $$runs/band_tt.csv $$runs/temperature_tt.csv $$runs/trim_tt.csv build/sweeps/schematic/ \
+	    || { tail -20 build/sweeps/schematic.txt; exit 1; }
 	$(PYTHON) scripts/record_sweeps.py build/sweeps doc/sweeps.rst $(SWEEP_CORNERS)
 
 # Figure tables of the datasheet, from the last sign-off runs of make test and

@@ -687,14 +687,10 @@ The sweeps that are too long for CI (the band at every corner, -20 to 85 C
 in 5 C steps, the trim table predicted against the simulated one and the
 noise parameters per corner) run with ``make sweeps`` on the extracted
 layout, and the model sweeps record (doc/sweeps.rst) holds their figures.
-SWEEPS_STATUS Over temperature the worst NF at 4 GHz lies at 85 C at every corner: 3.41 dB
-from the model and 3.47 dB from the transistors at slow_hot_fast_rc, the
-model within 0.058 dB of the transistors at every point. None of the 110 points
-misses the NF, S21 or S11 limit. The model takes the extracted wiring as
-shorts but for the base feed, so its trim table lies within 2.35 % of the
-one simulated on the extracted core; the simulated ratios themselves fall
-up to 3.1 % short of the committed table at code 15, which the procedure's
-verify reading absorbs.
+The record was written again on the design with the power-down switches
+and the header; its tables give the worst NF over temperature, the model's
+error against the transistors at every point and the trim table predicted
+against the simulated one.
 
 10. Verification status
 =======================

@@ -251,9 +251,6 @@ a Touchstone file with noise parameters and an NF sweep of the extracted
 layout at every corner into build/views, `make curves` draws
 doc/curves_corners.png from them (matplotlib), and `make sweeps` runs the
 model over band, temperature and trim at every corner into doc/sweeps.rst.
-doc/sweeps.rst was recorded before the power-down change (the trim centred
-on the drawn core, the fixed branch's switch and the buffer's header) and
-has not been run again since.
 `make datasheet` writes the figure tables of doc/datasheet.rst from the last
 runs of `make test`, `make supplies` and `make views`. CI installs pytest,
 numpy, scipy and scikit-rf, which the tests and the model import.
