@@ -35,7 +35,8 @@ VPORT2  OUT VSS dc 0 ac 0 portnum 2 z0 50
 * reaches 98 % of that value. Peak VCE over both runs, Q2's from its own
 * collector VCCB behind the header. Last, S21 in power-down from 2 to 6 GHz.
 * The step is capped at 10 ns, with PD's edges as breakpoints; a 1 ns cap
-* took three times as long and moved no figure by more than 0.2 %.
+* took three times as long and moved no figure by more than 0.2 % at tt
+* (-20 C, 1.6 V) and fast_cold.
 .control
 save i(LVCC) i(LVCCL) v(IN) v(XDUT.COL) v(XDUT.E) v(XDUT.XCORE.XBUFFER.VCCB)
 save v(XDUT.XCORE.XBUFFER.E2)

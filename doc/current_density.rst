@@ -148,7 +148,7 @@ included, since Magic puts them in the path.
      - RB, 14 contacts (about 1.07 ohm)
    * - Cc's plate to Q2's base, tied at RBOT's upper terminal
      - 24.5 ohm
-     - RBOT, 0.62 um wide, its contacts and Via1 (most of it)
+     - RBOT, 0.62 um wide, its contacts and Via1 (not split out)
    * - Cout's plate to Q2's emitter
      - 0.19 ohm
      - none
@@ -182,8 +182,8 @@ the core's top edge, the VCC pin was 4.4 ohm from the bypass, which the
 extraction put between Q2's collector and its bypass (design review, L5).
 Q2's base is tied to the head of a divider resistor in the same way as
 Q1's to RB's: before the header it was RTOP's (10.1 ohm from Cc's plate),
-and with the header's divider it is RBOT's, 0.62 um wide, whose head stands
-in most of the 24.5 ohm. Moving the tie onto Cc's plate in an edited copy
+and with the header's divider it is RBOT's, 0.62 um wide, whose head lies
+in the 24.5 ohm; the head's share was not split out. Moving the tie onto Cc's plate in an edited copy
 of the netlist raised S21 at slow_hot_fast_rc by 0.11 dB on the core before
 the header (design note 23); that edit was not run again.
 

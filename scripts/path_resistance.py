@@ -163,9 +163,10 @@ def main(argv):
           "(python3 scripts/path_resistance.py)")
     print(f"netlist: {argv[1]}")
     print()
-    print(f"{'path':<50} {'ohm':>7}  ends")
+    width = max(len(name) for name, _, _ in PATHS)
+    print(f"{'path':<{width}} {'ohm':>7}  ends")
     for name, net_a, net_b, ohm in rows:
-        print(f"{name:<50} {ohm:>7.3f}  {net_a} to {net_b}")
+        print(f"{name:<{width}} {ohm:>7.3f}  {net_a} to {net_b}")
     return 0
 
 
