@@ -428,10 +428,12 @@ SENSE's pair sits on VCCL and VSS and leans on the chip's supply clamps.
 The kit states the pair's rating only in the devices' names, 2 kV; the
 kit's layout rules (SG13G2 Layout Rules, section 6.8, ESD Protection
 Devices) defer the protection level to ESD documents that the kit does not
-hold, and no test model or current is given. Each pair adds 80 to 85 fF at
-its pin at 4 GHz (row pad_capacitance), of which 51 to 56 fF is the
-junctions and 28 fF the metal of the kit's cells and straps. A pad then
-adds only its own capacitance.
+hold, and no test model or current is given. SENSE's pair, with one diode
+reverse-biased by VCCL, adds 80 to 85 fF at its pin at 4 GHz (row
+pad_capacitance), of which 51 to 56 fF is the junctions and 28 fF the metal
+of the kit's cells and straps. IN's and OUT's pairs, with both diodes at
+zero bias, add more and fail the row's 90 fF. A pad then adds only its own
+capacitance.
 
 A pair on a supply couples its pin, through those femtofarads, to whatever
 that rail carries. IN's pair on VCC carried the buffer's supply current

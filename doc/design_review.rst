@@ -537,3 +537,11 @@ landed core as found and, for L1, the same cases rerun on this layout by
        every bond in place
      - met: K as L1; S21 9.88 dB, NF 3.65 dB at
        slow_hot_fast_rc
+   * - L8
+     - The README and datasheet gave row pad_capacitance, run at SENSE's
+       bias, as every pair's; IN's and OUT's diodes sit at zero bias and add
+       more.
+     - minor
+     - Both give it for SENSE's pair alone.
+     - none; documents alone
+     - closed

@@ -149,7 +149,8 @@ Each drawn cell passes DRC, LVS and its LEF check in a configuration of its
 own, with one or more rows on the cell alone: signoff/larlna_core.toml (S21 of
 the core with its coils at code 8, 10.52 dB worst, slow_hot),
 signoff/lna_sense.toml (the tap's resistance, 1.91 to 2.35 kohm) and
-signoff/lna_esd.toml (the pair's capacitance at its pad, 84.8 fF worst, and its
+signoff/lna_esd.toml (the capacitance that the pair adds at its pad with one
+diode reverse-biased by the supply, as at SENSE, 84.8 fF worst, and its
 clamping with 5 mA forced, 0.99 V worst). The datasheet, doc/datasheet.rst,
 gives every row with its source and run, the figures of every corner and the
 integration, protection and trim details. What is not yet met or built is
@@ -189,8 +190,10 @@ is safe: with VCC first, PD has followed VCC up and holds the part powered
 down until the pull-downs take every pin low, and Q1 never exceeds its
 settled current by more than 2.2 % (7.60 mA at most, fast_cold, `make
 power-order`, extracted). IN, OUT and SENSE carry
-the kit's 2 kV ESD diodes, which add 80 to 85 fF each; IN's and OUT's clamp
-their pins at about 0.7 V either side of their grounds, and SENSE's lean on the
+the kit's 2 kV ESD diodes. SENSE's pair, with one diode reverse-biased by VCCL,
+adds 80 to 85 fF; IN's and OUT's pairs, with both diodes at zero bias, add
+more and fail the 90 fF of row pad_capacitance. IN's and OUT's clamp their
+pins at about 0.7 V either side of their grounds, and SENSE's lean on the
 chip's supply clamps.
 
 The source and the input pad refer to the board's ground, to which VSSIN is
