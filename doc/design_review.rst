@@ -82,7 +82,7 @@ lna_esd.toml), unless they name another run.
      - The model's noise must include rbx, rbi, re, every resistor and coil
        loss and both shot noises, at each device's junction temperature.
      - model.nf_err_db at every corner
-     - met (0.187 dB worst, slow_hot_fast_rc, extracted); the model also keeps
+     - met (0.188 dB worst, slow_hot_fast_rc, extracted); the model also keeps
        ngspice's rbp noise across re, worth 0.20 to 0.30 dB
    * - R7
      - ngspice's default step can stride over the 10 ns ramp or crawl.
@@ -280,7 +280,7 @@ findings.
      - Le counts the emitter's path to the board; rows hold S21 and NF at
        that tolerance, and the benches print the coils they simulated.
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner
-     - met: S21 9.11 dB and NF 3.78 dB at
+     - met: S21 9.10 dB and NF 3.78 dB at
        slow_hot_fast_rc, Le 0.33 nH and Lch 2.7 nH read back
    * - J5
      - IN, OUT and SENSE reach pads with no ESD protection.
@@ -390,7 +390,7 @@ below gives those findings.
        extraction, and the ESD pairs' from a block simulation at their
        bias.
      - row model_nf at every corner
-     - met: 0.187 dB worst (slow_hot_fast_rc)
+     - met: 0.188 dB worst (slow_hot_fast_rc)
    * - K6
      - ngspice's S-parameter noise takes the source at the circuit's
        temperature.
@@ -520,7 +520,7 @@ landed core as found and, for L1, the same cases rerun on this layout by
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner; the
        other direction in ``make crossings``
      - met: datasheet, section 7.4: 10 % either way; S21
-       9.11 dB and NF 3.78 dB at slow_hot_fast_rc with
+       9.10 dB and NF 3.78 dB at slow_hot_fast_rc with
        Le 10 % high and Lch 10 % low
    * - L7
      - The kit's ESD diodes couple IN to the rail and ground they sit on:

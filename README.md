@@ -96,11 +96,11 @@ no row is simulated on a schematic.
 | VCE of any npn13G2 | at most 1.4 V | 1.101 V | fast_cold |
 | Ic after trim, 20 samples | within 5 % | 1.73 % | slow_hot_fast_rc |
 | supply power | at most 20 mW | 17.0 mW | tt only |
-| transient gain at 4 GHz, tt | at least 9 dB | 12.44 dB | tt only |
-| transient gain at 4 GHz | at least 9 dB | 9.89 dB | slow_hot_fast_rc |
+| transient gain at 4 GHz, tt | at least 9 dB | 12.43 dB | tt only |
+| transient gain at 4 GHz | at least 9 dB | 9.88 dB | slow_hot_fast_rc |
 | IIP3 (stretch) | at least -12 dBm | -6.5 dBm | tt only |
 | NF at 4 GHz (stretch) | under 3.5 dB | 2.52 dB | tt only |
-| model NF against transistors | within 0.5 dB | 0.187 dB | slow_hot_fast_rc |
+| model NF against transistors | within 0.5 dB | 0.188 dB | slow_hot_fast_rc |
 | model NF at 4 GHz (own row) | at most 4.0 dB | 3.46 dB | slow_hot_fast_rc |
 
 Every NF from .noise reads 0.2 to 0.3 dB high, because ngspice's VBIC places
@@ -120,11 +120,11 @@ through about 0.015 and 0.05 nH; doc/current_density.rst, section 3.3).
 The configuration adds rows of its own, each met at every corner in the
 same run. sense_alone holds the tester's reading to within 0.5 % of RT times
 the collector current of Q1 (0.25 % worst). below_band_peak holds S21
-below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.088 dB
+below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.089 dB
 worst, slow_hot). The board rows hold K, Delta, S11 and S21 at the worst
 bonding that the datasheet allows, VSS on 0.5 nH and VSSIN on 0.11 nH (K
 7.02, S11 -11.6 dB, S21 9.57 dB worst). The coil-tolerance
-rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.11 dB
+rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.10 dB
 and 3.78 dB worst, slow_hot_fast_rc), and the Le and Lch that those
 runs simulated (0.33 and 2.7 nH). The model rows compare the hybrid-pi model
 of larlna/model.py, fed by block simulations of the same netlist, with the
