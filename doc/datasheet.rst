@@ -610,7 +610,12 @@ supply. Q1's current is within 2 % 30 to 48 ns after PD falls (48 ns at
 The macro's drawn cells are listed below, each DRC and LVS clean in its own
 configuration and each with a LEF abstract that ``make layout`` writes from
 its layout (build/layout/CELL.lef), held to the layout by the sign-off's lef
-check.
+check. The kit's KLayout deck, which the drc check runs, does not report a
+space under 0.22 um beside wide Metal1 (M1.e) or under 0.24 um beside wide
+Metal2 (M2.e): run by hand, it passes two Metal1 lines 1 um wide and 0.18 um
+apart. A script run by hand that measures the space beside wide metal (M1.e
+to M5.e, M1.f to M5.f) finds none too small in the three cells as drawn now
+(larlna design notes, note 49); CI does not run it.
 
 ===========  ================  =========  ========================================
 cell         size (um)         placed     configuration

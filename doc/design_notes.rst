@@ -600,3 +600,21 @@ it at every corner again, two at a time; CI took 30 min 41 s. The step is
 now capped at 10 ns, with PD's edges as breakpoints. At tt (-20 C, 1.6 V)
 and at fast_cold every figure moved by 0.2 % or less (wake-up 30.02 to
 30.05 ns, VCE unchanged) and a run took 1 min 45 s with its trim.
+
+49. Space beside wide metal in the stage and the buffer
+=======================================================
+
+Beside a wide line the kit asks for more than the minimum space: 0.22 um on
+Metal1 beside a line wider than 0.3 um (M1.e) and 0.24 um on Metal2 beside
+one wider than 0.39 um (M2.e), over a run of more than 1 um. The stage's
+base strap lay 0.215 um from the emitter Metal2 of both halves of Q1; in the
+buffer the base Metal1 lay 0.18 um from Q2's ptap ring, and the base and
+collector Metal2 lay 0.235 and 0.23 um from Q2's emitter Metal2. Each had
+been drawn to the minimum space alone. The kit's KLayout deck, which the
+sign-off's drc check runs, reported none of these (``run_drc.py`` by hand on
+the core, 0 errors), and it also passes two Metal1 lines 1 um wide and 0.18
+um apart over 5 um. The stage's strap and the buffer's Metal2 are now 0.24
+um clear, and the buffer's base Metal1 0.22 um. A script run by hand that
+measures the space beside wide metal on Metal1 to Metal5 (M1.e to M5.e, M1.f
+to M5.f) finds no other case in the core, the sense tap or the ESD pair; it
+is not kept, and CI runs no such check.

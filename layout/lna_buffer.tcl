@@ -146,17 +146,19 @@ rect m1     56.9   113.17 57.4   119.88
 
 # Collector: Metal1 grown over the strip up to the ring for three Via1 rows
 # (66 cuts), stack to TopMetal1 over the ring, 0.7 um clear of the CBYP1
-# plate (wide Metal5 space 0.6)
+# plate (wide Metal5 space 0.6). Metal2 0.24 um over the emitter's (M2.e)
 rect m1     44.1   117.32 55.15  119.1
 via  via1   44.3   117.42 54.95  119.0
-rect m2     44.2   117.3  55.1   120.6
+rect m2     44.2   117.31 55.1   120.6
 rect m2     38.9   118.3  55.1   120.2
 stack 2 4   44.5   117.9  54.8   120.2
 via  via5   44.6   118.0  54.7   120.2
 
-# Base: Metal1 grown below the strip to the ring for three Via1 rows
-rect m1     44.3   113.85 55.0   115.28
-via  via1   44.5   113.95 54.8   115.18
+# Base: Metal1 grown below the strip for three Via1 rows, 0.22 um over
+# the ring (M1.e); the Via1's metals 0.06 um around it keep M2.e's 0.24 um
+# under the emitter's Metal2
+rect m1     44.3   113.89 55.0   115.28
+via  via1   44.5   113.95 54.8   115.18 0.06
 
 # Emitter: Metal3 over the Metal2 strip, widened right of Q2 into a 16 x 5
 # um stack beside COUT, clear of the collector stack
@@ -314,7 +316,7 @@ rect m6     1.0    193.0  142.8  195.0
 # B2: Metal2 and Metal3 from the base to RTOP, RBOT and the CC stack, 2.7
 # um wide (0.34 ohm); a 9.4 x 2.5 um stack, and TopMetal1 lapping 8 um of
 # the CC top plate
-rect m2     20.5   112.6  54.9   115.28
+rect m2     20.5   112.6  54.9   115.275
 rect m3     20.5   112.6  54.6   115.3
 via  via2   24.0   112.8  54.4   115.1
 stack 2 4   20.6   112.6  30.0   115.1
@@ -370,7 +372,7 @@ box values 56.0um 115.6um 57.0um 117.0um
 label E2 c metal3
 box values 45.0um 118.2um 46.0um 119.6um
 label VCCB c metal3
-box values 25.0um 114.4um 30.0um 115.28um
+box values 25.0um 114.4um 30.0um 115.275um
 label B2 c metal2
 
 # ---------------------------------------------------------------------------

@@ -156,8 +156,9 @@ rect metal1 $gap_x1 $gap_y1 $gap_x2 $gap_y2
 rect via1   [expr {$gap_x1 + 0.1}] [expr {$gap_y1 + 0.1}] \
             [expr {$gap_x2 - 0.1}] [expr {$gap_y2 - 0.1}]        ;# 217 cuts
 
-# Strap 0.215 um from the emitter Metal2 of both halves (M2.b 0.21)
-rect metal2 $feed_x1 [expr {$gap_y1 - 0.02}] [expr {$gap_x2 + 0.025}] $feed_y2
+# Strap 0.24 um from the emitter Metal2 of both halves: the strap is
+# wide, so M2.e's 0.24 um applies, not M2.b's 0.21 um
+rect metal2 $feed_x1 [expr {$gap_y1 + 0.005}] [expr {$gap_x2 + 0.025}] [expr {$gap_y2 - 0.005}]
 
 # B stack up to the CIN top plate, 270 cuts at each level
 foreach layer {metal2 metal3 metal4 metal5} {
