@@ -51,24 +51,24 @@ Le 10 % high and Lch 10 % low second where the bench runs both.
      - VCE max
      - power
    * - fast_hot_low
-     - 11.14, 10.46 dB
+     - 11.15, 10.47 dB
      - -13.2, -14.2 dB
-     - 6.26, 6.07
+     - 6.22, 6.03
      - 3.02, 3.10 dB
      - 0.946 V
      - 13.7 mW
    * - fast_slow_rc
-     - 11.82, 10.96 dB
+     - 11.83, 10.97 dB
      - -13.1, -12.4 dB
-     - 6.19, 5.93
+     - 6.14, 5.89
      - 2.72, 2.78 dB
      - 0.953 V
      - 12.4 mW
    * - slow_fast_rc_cold_high
-     - 11.84, 11.09 dB
+     - 11.85, 11.10 dB
      - -11.9, -13.8 dB
-     - 4.89, 4.85
-     - 2.50, 2.59 dB
+     - 4.86, 4.82
+     - 2.50, 2.58 dB
      - 1.105 V
      - 23.7 mW
 
@@ -79,7 +79,7 @@ row at the corners it is given, and it is no limit there. The start-up
 current settled within 0.00 % at each crossing.
 
 The project's own row below_band_peak holds at each crossing with nominal
-coils (0.083 dB worst, fast_slow_rc). With Le 10 % high and Lch 10 % low
+coils (0.082 dB worst, fast_slow_rc). With Le 10 % high and Lch 10 % low
 it does not: S21 below 2 GHz rises over the band's greatest by 0.104 dB at
 fast_slow_rc and 0.101 dB at slow_fast_rc_cold_high, against 0.1 dB
 (0.064 dB at fast_hot_low). The open list, signoff/pending, holds it. These figures, and those of
@@ -106,39 +106,39 @@ The figures come from the extracted layout.
      - S21 min
      - S11 max
    * - 0 nH
-     - 2.28
+     - 2.27
      - 0.969
-     - 13.38 dB
+     - 13.39 dB
      - -12.4 dB
    * - 0.1 nH
-     - 3.09
+     - 3.08
      - 0.969
-     - 13.21 dB
+     - 13.22 dB
      - -12.5 dB
    * - 0.2 nH
-     - 4.06
+     - 4.03
      - 0.969
-     - 13.07 dB
+     - 13.08 dB
      - -12.4 dB
    * - 0.3 nH
-     - 5.11
+     - 5.08
      - 0.969
      - 12.96 dB
      - -12.2 dB
    * - 0.4 nH
-     - 6.14
+     - 6.10
      - 0.969
      - 12.87 dB
      - -12.0 dB
    * - 0.5 nH
-     - 7.02
+     - 6.97
      - 0.969
-     - 12.79 dB
+     - 12.80 dB
      - -11.8 dB
 
 The run also took the steps of 0.05 nH between these, which lie between
 their neighbours. K rises with the VSS return across the sweep and is least,
-2.28, with none at all; the input loop returns through VSSIN alone.
+2.27, with none at all; the input loop returns through VSSIN alone.
 
 3. Both ports on the board's ground
 ===================================
@@ -171,13 +171,13 @@ given below; every row of the specification holds.
      - worst
      - where
    * - S21 min
-     - 10.39 dB
+     - 10.40 dB
      - slow_hot_fast_rc
    * - S11 max
      - -10.6 dB
      - slow_fast_rc_cold_high
    * - K min
-     - 4.11
+     - 4.09
      - fast_cold
    * - Delta max
      - 0.969

@@ -295,12 +295,12 @@ in the open list, signoff/pending.
 in edited copies of the composed sparam and board decks at every corner
 (scripts/return_cases.py; build/returns.txt), on the design with the
 power-down switches. With every return of the table put in series at once
-(VCC 0.015 nH, VCCL 0.05 nH, RE and Q1's ring 0.25 nH each) K is 4.03 or
+(VCC 0.015 nH, VCCL 0.05 nH, RE and Q1's ring 0.25 nH each) K is 4.01 or
 more and S21 moves by 0.03 to 0.06 dB. RE's return alone moves K by 0.07 or
 less and S21 by 0.01 dB or less, Q1's ring K by 0.04 or less and S21 by
 under 0.005 dB; the load's 0.08 nH moves S21 by 0.03 dB or less. A
 substrate path of 20 ohm from VSSIN to VSS under IN's ESD pair, which taps
-the substrate, leaves K at 3.07 or more and moves S21 by 0.22 dB or less.
+the substrate, leaves K at 3.06 or more and moves S21 by 0.22 dB or less.
 
 4. Supply order
 ===============

@@ -177,41 +177,41 @@ the rows marked stretch gate nothing.
 ========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
 row                       limit                                  typical     worst       worst at                      source                     run                       about
 ========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
-amplify_tt                at least 9 dB                          12.43 dB    12.43 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
-amplify                   at least 9 dB                          12.43 dB    9.884 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
-s21                       at least 9 dB                          12.28 dB    9.879 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
-s11                       at most -9 dB                          -13.82 dB   -11.93 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
-nf                        at most 4 dB                           2.524 dB    3.651 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
-stability_k               at least 1                             5.156       4.057       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
+amplify_tt                at least 9 dB                          12.44 dB    12.44 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
+amplify                   at least 9 dB                          12.44 dB    9.895 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
+s21                       at least 9 dB                          12.29 dB    9.890 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
+s11                       at most -9 dB                          -13.83 dB   -11.92 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
+nf                        at most 4 dB                           2.523 dB    3.648 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
+stability_k               at least 1                             5.122       4.035       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
 stability_delta           at most 1                              0.9494      0.9693      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
 startup                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
 vce                       at most 1.4 V                          1.050 V     1.101 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
 trim                      at most 5 %                            1.615 %     1.728 %     slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
 trim_spread               none (stretch)                         1.680 %     15.70 %     fast_cold, 20 samples         extracted layout           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
 power                     at most 20 mW                          16.98 mW    16.98 mW    tt                            extracted layout           signoff/larlna.toml       supply power at the end of the start-up transient
-model_nf                  at most 0.5 dB                         0.1353 dB   0.1876 dB   slow_hot_fast_rc              model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
-iip3                      at least -12 dBm (stretch)             -6.511 dBm  -6.511 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
-nf_stretch                at most 3.5 dB (stretch)               2.524 dB    2.524 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
-sense_alone               at most 0.5 %                          0.1382 %    0.2455 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
-below_band_peak           at most 0.1 dB                         0.0589 dB   0.0885 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
+model_nf                  at most 0.5 dB                         0.1350 dB   0.1874 dB   slow_hot_fast_rc              model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
+iip3                      at least -12 dBm (stretch)             -6.518 dBm  -6.518 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
+nf_stretch                at most 3.5 dB (stretch)               2.523 dB    2.523 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
+sense_alone               at most 0.5 %                          0.1384 %    0.2454 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
+below_band_peak           at most 0.1 dB                         0.0588 dB   0.0883 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
 views_noise_parameters    at most 0.1 dB                         0.0001 dB   0.0003 dB   slow_hot_fast_rc              extracted layout           signoff/larlna.toml       greatest gap, 1 to 9 GHz, between NF at 50 ohm from the Touchstone noise parameters and the noise deck
-pd_vcc                    at most 1000 nA                        1.846 nA    2.875 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCC's current in power-down
-pd_vccl                   at most 1000 nA                        9.951 nA    13.93 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCCL's current in power-down
-pd_isolation              at least 30 dB                         42.72 dB    41.61 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least loss from IN to OUT in power-down, 2 to 6 GHz
+pd_vcc                    at most 1000 nA                        1.846 nA    2.873 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCC's current in power-down
+pd_vccl                   at most 1000 nA                        9.947 nA    13.93 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCCL's current in power-down
+pd_isolation              at least 30 dB                         42.73 dB    41.61 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least loss from IN to OUT in power-down, 2 to 6 GHz
 pd_wake                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after PD falls, against its value 3 us after
-pd_vce                    at most 1.4 V                          1.080 V     1.105 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2 through power-down and both edges of PD
-board_k                   at least 1                             7.825       7.018       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, at the worst bonding
+pd_vce                    at most 1.4 V                          1.081 V     1.105 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2 through power-down and both edges of PD
+board_k                   at least 1                             7.761       6.966       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, at the worst bonding
 board_delta               at most 1                              0.9494      0.9693      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, at the worst bonding
-board_s11                 at most -9 dB                          -13.32 dB   -11.60 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, at the worst bonding
-board_s21                 at least 9 dB                          11.93 dB    9.573 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, at the worst bonding
-coil_tolerance_s21        at least 9 dB                          11.49 dB    9.104 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
-coil_tolerance_nf         at most 4 dB                           2.586 dB    3.776 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
+board_s11                 at most -9 dB                          -13.32 dB   -11.59 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, at the worst bonding
+board_s21                 at least 9 dB                          11.94 dB    9.583 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, at the worst bonding
+coil_tolerance_s21        at least 9 dB                          11.49 dB    9.114 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
+coil_tolerance_nf         at most 4 dB                           2.584 dB    3.774 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
 coil_tolerance_le         at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the tolerance run, coil and VSSIN's pin
 coil_tolerance_lch        at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the tolerance run
 coil_tolerance_noise_le   at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the noise deck's tolerance run
 coil_tolerance_noise_lch  at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the noise deck's tolerance run
-model_nf_4g               at most 4 dB                           2.389 dB    3.463 dB    slow_hot_fast_rc              model                      signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
-core_s21                  at least 9 dB                          12.52 dB    10.52 dB    slow_hot                      extracted core alone       signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
+model_nf_4g               at most 4 dB                           2.388 dB    3.461 dB    slow_hot_fast_rc              model                      signoff/larlna.toml       the hybrid-pi model's NF at 4 GHz, at the specification's NF limit
+core_s21                  at least 9 dB                          12.53 dB    10.53 dB    slow_hot                      extracted core alone       signoff/larlna_core.toml  least S21 from 2 to 6 GHz of the core with its coils at code 8
 tap_resistance            at least 1 kohm, at most 3 kohm        2.125 kohm  1.910 kohm  fast_cold                     extracted tap alone        signoff/lna_sense.toml    DC resistance of the tap from VCCL to SENSE
 pad_capacitance           at most 90 fF                          82.03 fF    84.76 fF    slow_hot                      ESD pair alone, estimated  signoff/lna_esd.toml      capacitance that the pair adds at its pad at 4 GHz, pad at 0 V, VDD rail on the supply as at SENSE
 clamp_above               at most 1.2 V                          0.9405 V    0.9883 V    fast_cold                     ESD pair alone, estimated  signoff/lna_esd.toml      pad above VDD with 5 mA forced into it
@@ -237,19 +237,19 @@ the pads, with 50 ohm behind 80 fF at IN and 50 ohm with 100 fF at OUT.
 figure                         tt      slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 =============================  ======  ========  =========  =========  ================
 trimmed code                   8       13        4          13         6
-S21 min, 2 to 6 GHz (dB)       12.28   10.53     13.15      12.13      9.88
-S21 min, model (dB)            12.36   10.66     13.17      12.29      9.91
-S11 max, 2 to 6 GHz (dB)       -13.82  -11.93    -12.06     -13.66     -12.25
-S11 max, model (dB)            -14.46  -11.98    -12.52     -13.80     -12.49
+S21 min, 2 to 6 GHz (dB)       12.29   10.54     13.16      12.14      9.89
+S21 min, model (dB)            12.37   10.67     13.18      12.30      9.92
+S11 max, 2 to 6 GHz (dB)       -13.83  -11.92    -12.07     -13.66     -12.25
+S11 max, model (dB)            -14.46  -11.96    -12.52     -13.80     -12.49
 S22 max, 2 to 6 GHz (dB)       -4.22   -6.06     -2.96      -4.78      -5.12
 S22 max, model (dB)            -3.92   -5.77     -2.64      -4.49      -4.80
-Rollett K min, 0.1 to 30 GHz   5.16    6.57      4.06       5.37       6.85
+Rollett K min, 0.1 to 30 GHz   5.12    6.53      4.03       5.34       6.81
 abs(Delta) max, 0.1 to 30 GHz  0.949   0.919     0.969      0.931      0.949
 NF at 4 GHz (dB)               2.52    3.33      1.95       2.36       3.65
-NF at 4 GHz, model (dB)        2.39    3.17      1.83       2.24       3.46
+NF at 4 GHz, model (dB)        2.39    3.16      1.83       2.24       3.46
 NFmin at 4 GHz, model (dB)     2.14    2.76      1.68       1.95       3.10
 Rn at 4 GHz, model (ohm)       18.7    28.8      12.3       18.4       29.9
-transient gain at 4 GHz (dB)   12.43   11.03     13.14      12.33      9.88
+transient gain at 4 GHz (dB)   12.44   11.04     13.15      12.34      9.90
 VCE max of any npn13G2 (V)     1.050   0.962     1.101      1.065      0.974
 supply power (mW)              16.98   12.05     24.39      13.39      13.21
 =============================  ======  ========  =========  =========  ================
@@ -295,11 +295,11 @@ greatest NFmin at 4 GHz, from ``make views`` on the extracted layout.
 corner            frequency (GHz)  NFmin (dB)  abs(Gamma_opt)  angle (deg)  Rn (ohm)
 ================  ===============  ==========  ==============  ===========  ========
 tt                2                2.28        0.302           51.3         20.4
-tt                4                2.28        0.298           58.7         19.3
-tt                6                2.27        0.324           71.6         18.4
-slow_hot_fast_rc  2                3.39        0.325           50.9         34.3
-slow_hot_fast_rc  4                3.29        0.322           60.3         31.2
-slow_hot_fast_rc  6                3.23        0.344           73.8         28.7
+tt                4                2.28        0.298           58.6         19.3
+tt                6                2.27        0.323           71.5         18.5
+slow_hot_fast_rc  2                3.39        0.324           50.9         34.3
+slow_hot_fast_rc  4                3.29        0.322           60.2         31.2
+slow_hot_fast_rc  6                3.23        0.344           73.7         28.7
 ================  ===============  ==========  ==============  ===========  ========
 
 .. end table noise_parameters
@@ -468,8 +468,8 @@ VCCL      a pad of its own and wire, with 0.5 ohm       1 nH     1 nH
 The core has one VSS pin, on TopMetal1 over the column at its right edge
 (section 2). Both bypasses' damping resistors return onto it, the buffer's
 under its lower end, and with the load returning at the same pin the
-buffer's loop closes on the chip: in the sign-off run K is 4.06 on the row
-decks and 7.02 at the worst bonding (both fast_cold), both on the
+buffer's loop closes on the chip: in the sign-off run K is 4.03 on the row
+decks and 6.97 at the worst bonding (both fast_cold), both on the
 extracted layout. Bonding a bypass's return apart from the load's would undo
 that: on this layout a 1 nH pad in the VCC bypass's return alone gives K
 -0.22 at fast_cold on the row deck and -0.72 at the worst bonding (``make
@@ -514,7 +514,7 @@ E to the Le coil               0.03 nH              rows coil_tolerance_s21 and
                                                     VSSIN's 0.1 nH bond)
 VSSIN's bond to the board      counted in Le        as E
 LT and COL to the Lch coil     0.3 nH together      ``make crossings``, Le 0.27 nH and Lch
-                                                    3.3 nH (S11 -10.6 dB, K 4.11 worst);
+                                                    3.3 nH (S11 -10.6 dB, K 4.09 worst);
                                                     the rows hold down to Lch 2.7 nH
 IN, OUT, SENSE to their pairs  none simulated       cells abut; grounds below
 VCCL and SENSE, core to tap    none simulated       cells abut
@@ -523,7 +523,7 @@ VCCL and SENSE, core to tap    none simulated       cells abut
 The rows hold for coils within 10 % of their nominal values, each coil
 with its wires: Le from 0.27 to 0.33 nH and Lch from 2.7 to 3.3 nH. Two
 combinations were run, Le high with Lch low (the coil-tolerance rows, S21
-9.10 dB and NF 3.78 dB at slow_hot_fast_rc) and Le low
+9.11 dB and NF 3.77 dB at slow_hot_fast_rc) and Le low
 with Lch high (``make crossings``). A coil outside that band is outside the
 datasheet: at 20 % in the costly direction S21 at slow_hot_fast_rc fell to
 8.76 dB on the landed core (design review, L6).
@@ -570,13 +570,13 @@ over power-down and both edges.
 figure                                tt     slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 ====================================  =====  ========  =========  =========  ================
 trimmed code                          8      13        4          13         6
-VCC in power-down (nA)                1.846  2.872     1.903      1.668      2.875
-VCCL in power-down (nA)               9.95   13.68     8.79       8.47       13.93
-isolation IN to OUT, 2 to 6 GHz (dB)  42.7   42.0      43.8       41.9       41.6
+VCC in power-down (nA)                1.846  2.870     1.903      1.668      2.873
+VCCL in power-down (nA)               9.95   13.67     8.79       8.47       13.93
+isolation IN to OUT, 2 to 6 GHz (dB)  42.7   42.0      43.9       41.9       41.6
 Ic 1 us after PD falls, error (%)     0.000  0.000     0.000      0.000      0.000
 Ic after wake-up (mA)                 6.894  5.527     8.744      6.259      5.645
-Ic within 2 % after PD falls (ns)     37     67        25         56         59
-VCE max over PD's edges (V)           1.080  0.963     1.105      1.067      0.974
+Ic within 2 % after PD falls (ns)     38     67        25         56         59
+VCE max over PD's edges (V)           1.081  0.963     1.105      1.067      0.974
 ====================================  =====  ========  =========  =========  ================
 
 .. end table power_down
@@ -590,9 +590,9 @@ code, extracted layout).
 ========  =================  =================  =================  ==================  ==================  ==================
 temp (C)  VCC at 1.4 V (nA)  VCC at 1.5 V (nA)  VCC at 1.6 V (nA)  VCCL at 1.4 V (nA)  VCCL at 1.5 V (nA)  VCCL at 1.6 V (nA)
 ========  =================  =================  =================  ==================  ==================  ==================
--20       1.667              1.783              1.899              8.466               8.593               8.746
-27        1.728              1.847              1.961              9.819               9.941               10.223
-85        5.161              5.318              5.479              17.301              17.677              19.526
+-20       1.665              1.782              1.898              8.468               8.595               8.749
+27        1.727              1.846              1.961              9.826               9.949               10.232
+85        5.159              5.315              5.477              17.305              17.684              19.532
 ========  =================  =================  =================  ==================  ==================  ==================
 
 .. end table power_down_supplies

@@ -68,7 +68,7 @@ lna_esd.toml), unless they name another run.
      - Every row runs at the code that trim picks for its process; Lch
        3 nH, Le 0.3 nH and RD of about 590 ohm across Lch.
      - sparam.k_min and sparam.s11_max_db at every corner
-     - met (K 4.06 worst, fast_cold; S11 -11.9 dB worst, slow_hot)
+     - met (K 4.03 worst, fast_cold; S11 -11.9 dB worst, slow_hot)
    * - R5
      - NF at slow_hot with Q1 of Nx 4 reaches 4.6 to 4.8 dB.
      - moderate
@@ -82,7 +82,7 @@ lna_esd.toml), unless they name another run.
      - The model's noise must include rbx, rbi, re, every resistor and coil
        loss and both shot noises, at each device's junction temperature.
      - model.nf_err_db at every corner
-     - met (0.188 dB worst, slow_hot_fast_rc, extracted); the model also keeps
+     - met (0.187 dB worst, slow_hot_fast_rc, extracted); the model also keeps
        ngspice's rbp noise across re, worth 0.20 to 0.30 dB
    * - R7
      - ngspice's default step can stride over the 10 ns ramp or crawl.
@@ -124,8 +124,8 @@ a ground-return inductance. The table below gives those findings.
      - Each bypass returns through an rsil of about 8 ohm; the ground pin is
        VSS; the benches return VSS through 0.2 nH, with ports and loads on VSS.
      - sparam.k_min at every corner; the sweep of 0 to 1 nH at fast_cold
-     - met (K 4.06 worst); with the source on the board's ground the
-       sweep holds K at 2.28 or more from 0 to 0.5 nH (``make
+     - met (K 4.03 worst); with the source on the board's ground the
+       sweep holds K at 2.27 or more from 0 to 0.5 nH (``make
        crossings``, extracted)
    * - G2
      - Slow transistors with fast passives at 1.4 V and 85 C: NF 3.85 dB on
@@ -249,7 +249,7 @@ findings.
        head, where Magic attaches the base, joins the base side.
      - every row of signoff/larlna.toml on the core extracted with
        resistance; the hand table of the current-density record
-     - met: NF 3.65 dB and S21 9.88 dB at
+     - met: NF 3.65 dB and S21 9.89 dB at
        slow_hot_fast_rc (the plan's 10.5 dB aim for S21 missed); base feed
        1.60 ohm extracted, 0.28 ohm of it drawn (the rest RB's contacts,
        where Magic ties the bases)
@@ -261,8 +261,8 @@ findings.
        every bench puts the source and the input pad on the board's ground.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner;
        ``make crossings`` records the sweep and both ports on the board
-     - met: board_k 7.02 (fast_cold), S11 -11.6 dB
-       and S21 9.57 dB worst, now at the worst bonding (L3);
+     - met: board_k 6.97 (fast_cold), S11 -11.6 dB
+       and S21 9.58 dB worst, now at the worst bonding (L3);
        the sweep and the test-chip case are in the crossings record
    * - J3
      - The bypass returns run through long thin Metal1; with their estimated
@@ -272,7 +272,7 @@ findings.
        every level to a VSS column with a VSS pin beside it.
      - stability_k and board_k at every corner; the table of returns
      - met, then found to hold only on the bench's one port (L1): the
-       returns are redrawn onto one VSS pin, K 4.06 worst
+       returns are redrawn onto one VSS pin, K 4.03 worst
    * - J4
      - With Le 10 % high and Lch 10 % low, S21 at slow_hot_fast_rc is
        8.91 dB and NF 4.31 dB.
@@ -280,7 +280,7 @@ findings.
      - Le counts the emitter's path to the board; rows hold S21 and NF at
        that tolerance, and the benches print the coils they simulated.
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner
-     - met: S21 9.10 dB and NF 3.78 dB at
+     - met: S21 9.11 dB and NF 3.77 dB at
        slow_hot_fast_rc, Le 0.33 nH and Lch 2.7 nH read back
    * - J5
      - IN, OUT and SENSE reach pads with no ESD protection.
@@ -291,7 +291,7 @@ findings.
      - every row of signoff/larlna.toml at every corner with the pairs in
        place; signoff/lna_esd.toml
      - met: every row holds with the pairs, IN's and OUT's now on their
-       loops' grounds (L7); S21 9.88 dB, NF 3.65 dB
+       loops' grounds (L7); S21 9.89 dB, NF 3.65 dB
        (slow_hot_fast_rc) and S11 -11.9 dB worst
    * - J6
      - With VCCL up and VCC off the ladder runs at code 15; the CODE pins
@@ -390,7 +390,7 @@ below gives those findings.
        extraction, and the ESD pairs' from a block simulation at their
        bias.
      - row model_nf at every corner
-     - met: 0.188 dB worst (slow_hot_fast_rc)
+     - met: 0.187 dB worst (slow_hot_fast_rc)
    * - K6
      - ngspice's S-parameter noise takes the source at the circuit's
        temperature.
@@ -448,11 +448,11 @@ landed core as found and, for L1, the same cases rerun on this layout by
      - rows stability_k and board_k at every corner; ``make returns``, the
        landed cases on this layout and every return of the current-density
        record, section 3.3
-     - met: K 4.06 on the row decks and 7.02 at the worst bonding (both
+     - met: K 4.03 on the row decks and 6.97 at the worst bonding (both
        fast_cold), over the plan's 1.5. The landed cases on this layout,
        sparam and board decks at fast_cold: the column's 0.28 and 0.35 nH
-       give 3.66 and 1.19, both pads of their own 0.09 and -0.53, the VCC
-       bypass's pad alone -0.22 and -0.72, VCCL's alone 3.54 and 4.25. No
+       give 3.64 and 1.20, both pads of their own 0.10 and -0.53, the VCC
+       bypass's pad alone -0.22 and -0.72, VCCL's alone 3.52 and 4.23. No
        pin of this layout lets a bypass return apart, and its returns by
        hand (0.015 and 0.05 nH, with RE's and Q1's ring) leave K at 4.03
        or more. RE's
@@ -481,8 +481,8 @@ landed core as found and, for L1, the same cases rerun on this layout by
        allows: VSS on 0.5 nH, VSSIN on 0.11 nH; it states which place of
        each supply's port it simulates.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner
-     - met: K 7.02, S11 -11.6 dB and S21 9.57 dB worst, against 4.06,
-       -11.9 dB and 9.88 dB on the row decks
+     - met: K 6.97, S11 -11.6 dB and S21 9.58 dB worst, against 4.03,
+       -11.9 dB and 9.89 dB on the row decks
    * - L4
      - Budgets of the plan, section 11.1, are recorded as met though
        missed, and the current-density record quotes K from a run that is
@@ -493,7 +493,7 @@ landed core as found and, for L1, the same cases rerun on this layout by
        run.
      - this table, the design notes, the README and the current-density
        record against the CI run and ``make returns``
-     - met: S21 9.88 dB at slow_hot_fast_rc against the
+     - met: S21 9.89 dB at slow_hot_fast_rc against the
        10.5 dB aim (missed); the base feed 1.60 ohm against 1 ohm (missed);
        the bypass returns about 0.015 and 0.05 nH against 0.05 nH (met),
        the far capacitors' paths across their plates 0.089 and 0.11 nH by
@@ -520,7 +520,7 @@ landed core as found and, for L1, the same cases rerun on this layout by
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner; the
        other direction in ``make crossings``
      - met: datasheet, section 7.4: 10 % either way; S21
-       9.10 dB and NF 3.78 dB at slow_hot_fast_rc with
+       9.11 dB and NF 3.77 dB at slow_hot_fast_rc with
        Le 10 % high and Lch 10 % low
    * - L7
      - The kit's ESD diodes couple IN to the rail and ground they sit on:
@@ -535,7 +535,7 @@ landed core as found and, for L1, the same cases rerun on this layout by
        larlna.spice carries at its estimated inductance.
      - every row of signoff/larlna.toml at every corner with the pairs and
        every bond in place
-     - met: K as L1; S21 9.88 dB, NF 3.65 dB at
+     - met: K as L1; S21 9.89 dB, NF 3.65 dB at
        slow_hot_fast_rc
    * - L8
      - The README and datasheet gave row pad_capacitance, run at SENSE's

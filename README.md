@@ -87,20 +87,20 @@ no row is simulated on a schematic.
 
 | row | limit | extracted | worst corner |
 |---|---|---|---|
-| S21, 2 to 6 GHz | at least 9 dB | 9.88 dB | slow_hot_fast_rc |
+| S21, 2 to 6 GHz | at least 9 dB | 9.89 dB | slow_hot_fast_rc |
 | S11, 2 to 6 GHz | at most -9 dB | -11.9 dB | slow_hot |
 | NF at 4 GHz | at most 4.0 dB | 3.65 dB | slow_hot_fast_rc |
-| Rollett K, 0.1 to 30 GHz | above 1 | 4.06 | fast_cold |
+| Rollett K, 0.1 to 30 GHz | above 1 | 4.03 | fast_cold |
 | \|Delta\|, 0.1 to 30 GHz | below 1 | 0.969 | fast_cold |
 | Ic 1 us after the ramp | within 2 % | 0.00 % | all |
 | VCE of any npn13G2 | at most 1.4 V | 1.101 V | fast_cold |
 | Ic after trim, 20 samples | within 5 % | 1.73 % | slow_hot_fast_rc |
 | supply power | at most 20 mW | 17.0 mW | tt only |
-| transient gain at 4 GHz, tt | at least 9 dB | 12.43 dB | tt only |
-| transient gain at 4 GHz | at least 9 dB | 9.88 dB | slow_hot_fast_rc |
+| transient gain at 4 GHz, tt | at least 9 dB | 12.44 dB | tt only |
+| transient gain at 4 GHz | at least 9 dB | 9.90 dB | slow_hot_fast_rc |
 | IIP3 (stretch) | at least -12 dBm | -6.5 dBm | tt only |
 | NF at 4 GHz (stretch) | under 3.5 dB | 2.52 dB | tt only |
-| model NF against transistors | within 0.5 dB | 0.188 dB | slow_hot_fast_rc |
+| model NF against transistors | within 0.5 dB | 0.187 dB | slow_hot_fast_rc |
 | model NF at 4 GHz (own row) | at most 4.0 dB | 3.46 dB | slow_hot_fast_rc |
 
 Every NF from .noise reads 0.2 to 0.3 dB high, because ngspice's VBIC places
@@ -109,7 +109,7 @@ npn13G2's base to the head of the resistor on its base net, so that the
 head's contacts stand in the extracted base feed (1.60 ohm from Cin's plate,
 0.28 ohm of it drawn), which makes the extracted figures slightly
 pessimistic. Four budgets of the plan are missed, though the limits hold:
-S21 of 10.5 dB at every corner (9.88 dB at slow_hot_fast_rc, this run), NF
+S21 of 10.5 dB at every corner (9.89 dB at slow_hot_fast_rc, this run), NF
 of 3.6 dB at 4 GHz (3.65 dB at slow_hot_fast_rc, this run), the extracted
 base feed of 1 ohm (1.60 ohm), and the bypass
 returns of 0.05 nH for each capacitor (the far capacitor of each bypass
@@ -120,12 +120,12 @@ through about 0.015 and 0.05 nH; doc/current_density.rst, section 3.3).
 The configuration adds rows of its own, each met at every corner in the
 same run. sense_alone holds the tester's reading to within 0.5 % of RT times
 the collector current of Q1 (0.25 % worst). below_band_peak holds S21
-below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.089 dB
+below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.088 dB
 worst, slow_hot). The board rows hold K, Delta, S11 and S21 at the worst
 bonding that the datasheet allows, VSS on 0.5 nH and VSSIN on 0.11 nH (K
-7.02, S11 -11.6 dB, S21 9.57 dB worst). The coil-tolerance
-rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.10 dB
-and 3.78 dB worst, slow_hot_fast_rc), and the Le and Lch that those
+6.97, S11 -11.6 dB, S21 9.58 dB worst). The coil-tolerance
+rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.11 dB
+and 3.77 dB worst, slow_hot_fast_rc), and the Le and Lch that those
 runs simulated (0.33 and 2.7 nH). The model rows compare the hybrid-pi model
 of larlna/model.py, fed by block simulations of the same netlist, with the
 noise deck. views_noise_parameters holds the NF at 50 ohm that each corner's
@@ -147,7 +147,7 @@ target (doc/trim_record.rst).
 
 Each drawn cell passes DRC, LVS and its LEF check in a configuration of its
 own, with one or more rows on the cell alone: signoff/larlna_core.toml (S21 of
-the core with its coils at code 8, 10.52 dB worst, slow_hot),
+the core with its coils at code 8, 10.53 dB worst, slow_hot),
 signoff/lna_sense.toml (the tap's resistance, 1.91 to 2.35 kohm) and
 signoff/lna_esd.toml (the capacitance that the pair adds at its pad with one
 diode reverse-biased by the supply, as at SENSE, 84.8 fF worst, and its
