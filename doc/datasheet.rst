@@ -177,35 +177,35 @@ the rows marked stretch gate nothing.
 ========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
 row                       limit                                  typical     worst       worst at                      source                     run                       about
 ========================  =====================================  ==========  ==========  ============================  =========================  ========================  ======================================================================================================
-amplify_tt                at least 9 dB                          12.44 dB    12.44 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
-amplify                   at least 9 dB                          12.44 dB    9.895 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
-s21                       at least 9 dB                          12.29 dB    9.890 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
-s11                       at most -9 dB                          -13.83 dB   -11.92 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
+amplify_tt                at least 9 dB                          12.45 dB    12.45 dB    tt                            extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at typical alone
+amplify                   at least 9 dB                          12.45 dB    9.898 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       transient gain at 4 GHz, -30 dBm from 50 ohm, at every corner
+s21                       at least 9 dB                          12.29 dB    9.892 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, 50 ohm behind 80 fF into 50 ohm with 100 fF
+s11                       at most -9 dB                          -13.82 dB   -11.93 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz
 nf                        at most 4 dB                           2.523 dB    3.648 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, source at 290 K
 stability_k               at least 1                             5.122       4.035       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz
 stability_delta           at most 1                              0.9494      0.9693      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz
 startup                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after a 10 ns supply ramp, against its final value
-vce                       at most 1.4 V                          1.050 V     1.101 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
-trim                      at most 5 %                            1.615 %     1.728 %     slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
+vce                       at most 1.4 V                          1.049 V     1.101 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2, start-up included
+trim                      at most 5 %                            1.614 %     1.728 %     slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       collector current after trim against its target, at 1.5 V and 27 C
 trim_spread               none (stretch)                         1.680 %     15.70 %     fast_cold, 20 samples         extracted layout           signoff/larlna.toml       collector current at code 8 against the target, printed beside the trimmed figure
 power                     at most 20 mW                          16.98 mW    16.98 mW    tt                            extracted layout           signoff/larlna.toml       supply power at the end of the start-up transient
-model_nf                  at most 0.5 dB                         0.1350 dB   0.1874 dB   slow_hot_fast_rc              model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
-iip3                      at least -12 dBm (stretch)             -6.518 dBm  -6.518 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
+model_nf                  at most 0.5 dB                         0.1348 dB   0.1867 dB   slow_hot_fast_rc              model against extracted    signoff/larlna.toml       model NF at 4 GHz against the transistor NF at the same corner
+iip3                      at least -12 dBm (stretch)             -6.520 dBm  -6.520 dBm  tt                            extracted layout           signoff/larlna.toml       input IP3 from two tones at 4.0 and 4.1 GHz
 nf_stretch                at most 3.5 dB (stretch)               2.523 dB    2.523 dB    tt                            extracted layout           signoff/larlna.toml       noise figure at 4 GHz, typical corner
-sense_alone               at most 0.5 %                          0.1384 %    0.2454 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
-below_band_peak           at most 0.1 dB                         0.0588 dB   0.0883 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
+sense_alone               at most 0.5 %                          0.1382 %    0.2455 %    slow_hot_fast_rc, 20 samples  extracted layout           signoff/larlna.toml       bias-sense reading over RT times Ic of Q1, at the trimmed code
+below_band_peak           at most 0.1 dB                         0.0583 dB   0.0881 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S21 from 0.1 to 2 GHz over the greatest S21 from 2 to 6 GHz
 views_noise_parameters    at most 0.1 dB                         0.0001 dB   0.0003 dB   slow_hot_fast_rc              extracted layout           signoff/larlna.toml       greatest gap, 1 to 9 GHz, between NF at 50 ohm from the Touchstone noise parameters and the noise deck
 pd_vcc                    at most 1000 nA                        1.846 nA    2.873 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCC's current in power-down
-pd_vccl                   at most 1000 nA                        9.947 nA    13.93 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCCL's current in power-down
-pd_isolation              at least 30 dB                         42.73 dB    41.61 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least loss from IN to OUT in power-down, 2 to 6 GHz
+pd_vccl                   at most 1000 nA                        9.943 nA    13.92 nA    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       VCCL's current in power-down
+pd_isolation              at least 30 dB                         42.75 dB    41.64 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least loss from IN to OUT in power-down, 2 to 6 GHz
 pd_wake                   at most 2 %                            0 %         0 %         tt                            extracted layout           signoff/larlna.toml       collector current 1 us after PD falls, against its value 3 us after
-pd_vce                    at most 1.4 V                          1.081 V     1.105 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2 through power-down and both edges of PD
+pd_vce                    at most 1.4 V                          1.080 V     1.105 V     fast_cold                     extracted layout           signoff/larlna.toml       greatest collector-emitter voltage of any npn13G2 through power-down and both edges of PD
 board_k                   at least 1                             7.761       6.966       fast_cold                     extracted layout           signoff/larlna.toml       least Rollett K from 0.1 to 30 GHz, at the worst bonding
 board_delta               at most 1                              0.9494      0.9693      fast_cold                     extracted layout           signoff/larlna.toml       greatest \|Delta\| from 0.1 to 30 GHz, at the worst bonding
 board_s11                 at most -9 dB                          -13.32 dB   -11.59 dB   slow_hot                      extracted layout           signoff/larlna.toml       greatest S11 from 2 to 6 GHz, at the worst bonding
-board_s21                 at least 9 dB                          11.94 dB    9.583 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, at the worst bonding
-coil_tolerance_s21        at least 9 dB                          11.49 dB    9.114 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
-coil_tolerance_nf         at most 4 dB                           2.584 dB    3.774 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
+board_s21                 at least 9 dB                          11.94 dB    9.585 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, at the worst bonding
+coil_tolerance_s21        at least 9 dB                          11.49 dB    9.116 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       least S21 from 2 to 6 GHz, Le 10 % high and Lch 10 % low
+coil_tolerance_nf         at most 4 dB                           2.584 dB    3.773 dB    slow_hot_fast_rc              extracted layout           signoff/larlna.toml       noise figure at 4 GHz from .noise, Le 10 % high and Lch 10 % low
 coil_tolerance_le         at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the tolerance run, coil and VSSIN's pin
 coil_tolerance_lch        at least 2.699 nH, at most 2.701 nH    2.700 nH    2.700 nH    tt                            extracted layout           signoff/larlna.toml       Lch simulated in the tolerance run
 coil_tolerance_noise_le   at least 0.3299 nH, at most 0.3301 nH  0.3300 nH   0.3300 nH   tt                            extracted layout           signoff/larlna.toml       Le simulated in the noise deck's tolerance run
@@ -239,18 +239,18 @@ figure                         tt      slow_hot  fast_cold  slow_cold  slow_hot_
 trimmed code                   8       13        4          13         6
 S21 min, 2 to 6 GHz (dB)       12.29   10.54     13.16      12.14      9.89
 S21 min, model (dB)            12.37   10.67     13.18      12.30      9.92
-S11 max, 2 to 6 GHz (dB)       -13.83  -11.92    -12.07     -13.66     -12.25
-S11 max, model (dB)            -14.46  -11.96    -12.52     -13.80     -12.49
+S11 max, 2 to 6 GHz (dB)       -13.82  -11.93    -12.06     -13.66     -12.25
+S11 max, model (dB)            -14.46  -11.96    -12.52     -13.81     -12.49
 S22 max, 2 to 6 GHz (dB)       -4.22   -6.06     -2.96      -4.78      -5.12
 S22 max, model (dB)            -3.92   -5.77     -2.64      -4.49      -4.80
 Rollett K min, 0.1 to 30 GHz   5.12    6.53      4.03       5.34       6.81
 abs(Delta) max, 0.1 to 30 GHz  0.949   0.919     0.969      0.931      0.949
-NF at 4 GHz (dB)               2.52    3.33      1.95       2.36       3.65
+NF at 4 GHz (dB)               2.52    3.33      1.95       2.35       3.65
 NF at 4 GHz, model (dB)        2.39    3.16      1.83       2.24       3.46
 NFmin at 4 GHz, model (dB)     2.14    2.76      1.68       1.95       3.10
 Rn at 4 GHz, model (ohm)       18.7    28.8      12.3       18.4       29.9
-transient gain at 4 GHz (dB)   12.44   11.04     13.15      12.34      9.90
-VCE max of any npn13G2 (V)     1.050   0.962     1.101      1.065      0.974
+transient gain at 4 GHz (dB)   12.45   11.04     13.15      12.34      9.90
+VCE max of any npn13G2 (V)     1.049   0.962     1.101      1.065      0.974
 supply power (mW)              16.98   12.05     24.39      13.39      13.21
 =============================  ======  ========  =========  =========  ================
 
@@ -523,7 +523,7 @@ VCCL and SENSE, core to tap    none simulated       cells abut
 The rows hold for coils within 10 % of their nominal values, each coil
 with its wires: Le from 0.27 to 0.33 nH and Lch from 2.7 to 3.3 nH. Two
 combinations were run, Le high with Lch low (the coil-tolerance rows, S21
-9.11 dB and NF 3.77 dB at slow_hot_fast_rc) and Le low
+9.12 dB and NF 3.77 dB at slow_hot_fast_rc) and Le low
 with Lch high (``make crossings``). A coil outside that band is outside the
 datasheet: at 20 % in the costly direction S21 at slow_hot_fast_rc fell to
 8.76 dB on the landed core (design review, L6).
@@ -570,13 +570,13 @@ over power-down and both edges.
 figure                                tt     slow_hot  fast_cold  slow_cold  slow_hot_fast_rc
 ====================================  =====  ========  =========  =========  ================
 trimmed code                          8      13        4          13         6
-VCC in power-down (nA)                1.846  2.870     1.903      1.668      2.873
-VCCL in power-down (nA)               9.95   13.67     8.79       8.47       13.93
-isolation IN to OUT, 2 to 6 GHz (dB)  42.7   42.0      43.9       41.9       41.6
+VCC in power-down (nA)                1.846  2.870     1.904      1.668      2.873
+VCCL in power-down (nA)               9.94   13.67     8.79       8.46       13.92
+isolation IN to OUT, 2 to 6 GHz (dB)  42.8   42.0      43.9       41.9       41.6
 Ic 1 us after PD falls, error (%)     0.000  0.000     0.000      0.000      0.000
 Ic after wake-up (mA)                 6.894  5.527     8.744      6.259      5.645
-Ic within 2 % after PD falls (ns)     38     67        25         56         59
-VCE max over PD's edges (V)           1.081  0.963     1.105      1.067      0.974
+Ic within 2 % after PD falls (ns)     37     67        25         56         59
+VCE max over PD's edges (V)           1.080  0.963     1.105      1.067      0.974
 ====================================  =====  ========  =========  =========  ================
 
 .. end table power_down

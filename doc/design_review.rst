@@ -262,7 +262,7 @@ findings.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner;
        ``make crossings`` records the sweep and both ports on the board
      - met: board_k 6.97 (fast_cold), S11 -11.6 dB
-       and S21 9.58 dB worst, now at the worst bonding (L3);
+       and S21 9.59 dB worst, now at the worst bonding (L3);
        the sweep and the test-chip case are in the crossings record
    * - J3
      - The bypass returns run through long thin Metal1; with their estimated
@@ -280,7 +280,7 @@ findings.
      - Le counts the emitter's path to the board; rows hold S21 and NF at
        that tolerance, and the benches print the coils they simulated.
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner
-     - met: S21 9.11 dB and NF 3.77 dB at
+     - met: S21 9.12 dB and NF 3.77 dB at
        slow_hot_fast_rc, Le 0.33 nH and Lch 2.7 nH read back
    * - J5
      - IN, OUT and SENSE reach pads with no ESD protection.
@@ -481,7 +481,7 @@ landed core as found and, for L1, the same cases rerun on this layout by
        allows: VSS on 0.5 nH, VSSIN on 0.11 nH; it states which place of
        each supply's port it simulates.
      - rows board_k, board_delta, board_s11 and board_s21 at every corner
-     - met: K 6.97, S11 -11.6 dB and S21 9.58 dB worst, against 4.03,
+     - met: K 6.97, S11 -11.6 dB and S21 9.59 dB worst, against 4.03,
        -11.9 dB and 9.89 dB on the row decks
    * - L4
      - Budgets of the plan, section 11.1, are recorded as met though
@@ -520,7 +520,7 @@ landed core as found and, for L1, the same cases rerun on this layout by
      - rows coil_tolerance_s21 and coil_tolerance_nf at every corner; the
        other direction in ``make crossings``
      - met: datasheet, section 7.4: 10 % either way; S21
-       9.11 dB and NF 3.77 dB at slow_hot_fast_rc with
+       9.12 dB and NF 3.77 dB at slow_hot_fast_rc with
        Le 10 % high and Lch 10 % low
    * - L7
      - The kit's ESD diodes couple IN to the rail and ground they sit on:

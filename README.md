@@ -96,7 +96,7 @@ no row is simulated on a schematic.
 | VCE of any npn13G2 | at most 1.4 V | 1.101 V | fast_cold |
 | Ic after trim, 20 samples | within 5 % | 1.73 % | slow_hot_fast_rc |
 | supply power | at most 20 mW | 17.0 mW | tt only |
-| transient gain at 4 GHz, tt | at least 9 dB | 12.44 dB | tt only |
+| transient gain at 4 GHz, tt | at least 9 dB | 12.45 dB | tt only |
 | transient gain at 4 GHz | at least 9 dB | 9.90 dB | slow_hot_fast_rc |
 | IIP3 (stretch) | at least -12 dBm | -6.5 dBm | tt only |
 | NF at 4 GHz (stretch) | under 3.5 dB | 2.52 dB | tt only |
@@ -123,8 +123,8 @@ the collector current of Q1 (0.25 % worst). below_band_peak holds S21
 below 2 GHz to within 0.1 dB of the greatest in-band S21 (0.088 dB
 worst, slow_hot). The board rows hold K, Delta, S11 and S21 at the worst
 bonding that the datasheet allows, VSS on 0.5 nH and VSSIN on 0.11 nH (K
-6.97, S11 -11.6 dB, S21 9.58 dB worst). The coil-tolerance
-rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.11 dB
+6.97, S11 -11.6 dB, S21 9.59 dB worst). The coil-tolerance
+rows hold S21 and NF with Le 10 % high and Lch 10 % low (9.12 dB
 and 3.77 dB worst, slow_hot_fast_rc), and the Le and Lch that those
 runs simulated (0.33 and 2.7 nH). The model rows compare the hybrid-pi model
 of larlna/model.py, fed by block simulations of the same netlist, with the
